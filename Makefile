@@ -1,0 +1,38 @@
+# 2.45 GHz class E power amplifier, SKY130
+
+PYTHON ?= python3
+VENV := build/venv
+ACTIVATE := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+
+.PHONY: all tx stability test signoff corners clean
+
+all: test signoff
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# main job: the tx bench at the typical corner
+tx: $(VENV)/done
+	$(ACTIVATE) signoff sim signoff/pa.toml tx --corner tt --samples 0
+
+stability: $(VENV)/done
+	$(ACTIVATE) signoff sim signoff/pa.toml stability --corner tt --samples 0
+
+# tx at every corner, one at a time
+corners: $(VENV)/done
+	for corner in tt ss_hot ss_cold ff_hot ff_cold; do \
+	  $(ACTIVATE) signoff sim signoff/pa.toml tx --corner $$corner --samples 0 || exit 1; \
+	done
+
+test: $(VENV)/done
+	$(VENV)/bin/python -m pytest -q tests
+
+CONFIG ?= signoff/pa.toml
+
+signoff: $(VENV)/done
+	$(ACTIVATE) signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+* tx: settled transient at 0 dBm available drive
+.include cells/pa_top.sp
+
+.param f0=2.45e9
+.param pavail_dbm=0
+.param vsrc_amp={sqrt(8*50*1e-3*10**(pavail_dbm/10))}
+.param tramp=2n
+
+* supply through bond wire
+vsup vsrc 0 {vdd}
+rbond vsrc vbw 0.2
+lbond vbw vdd 1n
+
+* reference current, Norton source
+iref vsrc irefsrc 10u
+rref vsrc irefsrc 5meg
+cref vsrc irefsrc 50f
+vrefmeter irefsrc iref 0
+
+* 50 ohm source, amplitude ramped over 2 ns
+bsig sig 0 v={vsrc_amp*min(time/tramp,1)*sin(2*3.141592653589793*f0*time)}
+rsig sig rfin_src 50
+vinmeter rfin_src rfin 0
+cpadin rfin 0 0.1p
+
+xdut rfin rfout vdd 0 iref pa_top
+
+cpadout rfout 0 0.1p
+vloadmeter rfout load 0
+rload load 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vsup) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias)
+tran 2p 60n 0 2p
+let v_rfin = v(rfin)
+let i_rfin = i(vinmeter)
+let v_rfout = v(rfout)
+let i_load = i(vloadmeter)
+let v_vdd = v(vdd)
+let i_vdd = -i(vsup)
+let i_iref = i(vrefmeter)
+let v_drain = v(xdut.drain)
+let v_sw_x = v(xdut.sw_x)
+let v_sw_gate = v(xdut.sw_gate)
+let v_drv_gate = v(xdut.drv_gate)
+let v_drv_x = v(xdut.drv_x)
+let v_vcasc = v(vdd)
+let mim_shunt_top = v(xdut.drain) - v(xdut.xout.shunt_mid)
+let mim_shunt_bottom = v(xdut.xout.shunt_mid)
+let mim_res_top = v(xdut.xout.res_in) - v(xdut.xout.res_mid)
+let mim_res_bottom = v(xdut.xout.res_mid) - v(xdut.xout.match)
+let mim_trap = v(xdut.xout.trap)
+let mim_coupling = v(xdut.drv_drain) - v(xdut.sw_gate)
+let mim_decap = v(vdd)
+let mim_input = v(rfin) - v(xdut.drv_gate)
+let mim_bias = v(xdut.bias)
+wrdata tx.dat v_rfin i_rfin v_rfout i_load v_vdd i_vdd i_iref v_drain v_sw_x v_sw_gate v_drv_gate v_drv_x v_vcasc mim_shunt_top mim_shunt_bottom mim_res_top mim_res_bottom mim_trap mim_coupling mim_decap mim_input mim_bias
+.endc
+.end

@@ -1,0 +1,9 @@
+* Driver load and coupling to the switch gate
+.include coil.sp
+
+.subckt pa_interstage drv_drain sw_gate vdd vss
+* resonates the switch gate through the coupling MIM at f0
+xlload vdd drv_drain coil l=5.8n
+* 3.4 pF, about three times the switch gate
+xccpl drv_drain sw_gate sky130_fd_pr__cap_mim_m3_1 w=41.08 l=41.08
+.ends pa_interstage

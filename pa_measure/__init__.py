@@ -1,0 +1,1 @@
+"""Figures of a class E power amplifier transient, read from an ngspice wrdata file."""
