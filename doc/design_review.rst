@@ -72,4 +72,5 @@ wire loads.
      - high
      - both are two MIMs of double value in series, their midpoint held at VDD/2 by two 50 kohm
        res_high_po; project row mim_v holds every MIM of the IP to 5 V at every corner
-     - row mim_v (3.60 V at ff_cold)
+     - row mim_v (3.60 V at ff_cold); one tx run at ff_cold with single MIMs gave 7.12 V on
+       the resonator MIM and 4.84 V on the shunt MIM
