@@ -6,7 +6,7 @@
 xmsw sw_x sw_gate vss vss sky130_fd_pr__nfet_01v8 w=700 l=0.15 nf=140
 + ad=101.5 as=102.95 pd=740.6 ps=751.18
 
-* output cascode, 2 mm keeps the stack near 10 ohm at ss_hot
+* output cascode, 2 mm keeps the stack near 5 ohm at ss_hot
 * two 1 mm halves because the kit's model bins stop at 1.01 mm a device
 xmcasa drain vcasc sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100
 + ad=145 as=147.9 pd=1029 ps=1049.58

@@ -13,7 +13,8 @@ tt but only 8.7 dBm at ss_hot. At 1.62 V and 85 C the stack measured 9.9 ohm wit
 0.4 V. Sweeps of R_E, the shunt MIM and the resonator tuning moved ss_hot by less than 0.5 dB, which
 showed that the switch, not the network, was short. We widened the cascode to 2 mm and the switch to
 700 um, retuned the interstage coil for the larger gate (5.8 nH), moved R_E to 65 ohm, and raised
-the switch bias by making the replica a single switch finger. ss_hot now gives 11.4 dBm.
+the switch bias by making the replica a single switch finger. The stack is now 5.1 ohm at ss_hot
+with the gate at its 1.33 V peak, and ss_hot gives 11.4 dBm.
 
 Switch gate-drain voltage at the fast corners
 ---------------------------------------------

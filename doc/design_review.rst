@@ -25,8 +25,8 @@ wire loads.
    * - R2
      - a 500 um cascode gives a 14 to 21 ohm stack at ss_hot and under 10 dBm
      - high
-     - the cascode is 2 mm (two 1 mm devices) and the switch 700 um, so the stack is about 10 ohm
-       at ss_hot; R_E is 65 ohm
+     - the cascode is 2 mm (two 1 mm devices) and the switch 700 um, so the stack is 5.1 ohm at
+       ss_hot with the gate at its 1.33 V peak (3.6 ohm at tt); R_E is 65 ohm
      - row pout (11.39 dBm at ss_hot)
    * - R3
      - the thin-oxide switch sees 2.2 to 2.4 V gate-drain at ff_hot with a full gate swing
