@@ -56,6 +56,7 @@ let mim_coupling = v(xdut.drv_drain) - v(xdut.sw_gate)
 let mim_decap = v(vdd)
 let mim_input = v(rfin) - v(xdut.drv_gate)
 let mim_bias = v(xdut.bias)
+* the run folder is the post script's $SIGNOFF_DIR
 wrdata tx.dat v_rfin i_rfin v_rfout i_load v_vdd i_vdd i_iref v_drain v_sw_x v_sw_gate v_drv_gate v_drv_x v_vcasc mim_shunt_top mim_shunt_bottom mim_res_top mim_res_bottom mim_trap mim_coupling mim_decap mim_input mim_bias
 .endc
 .end

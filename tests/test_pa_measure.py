@@ -58,7 +58,7 @@ def edit_good(tmp_path, edit):
     return str(path)
 
 
-# 1. Known tone on non-uniform steps
+# Known tone on non-uniform steps
 
 def test_known_figures_nonuniform(tmp_path):
     cols = mc.synth(30 * T, ppp=256, pout_dbm=10.0, h2_dbc=-35.0, pin_dbm=0.0, pdc_mw=20.0)
@@ -82,7 +82,7 @@ def test_harmonic_power_uniform():
     assert tx.harmonic_power(v, i, 20) == pytest.approx(0.5 * 0.5 * 0.01, rel=1e-12)
 
 
-# 2. Power signs
+# Power signs
 
 def test_swapped_supply_sign_fails():
     assert_fails(run_cli("--dir", CASES, "--file", "tx_swapped_supply.dat", "--stop", repr(30 * T)),
@@ -105,7 +105,7 @@ def test_negative_second_harmonic_power_fails(tmp_path):
         measure(write(tmp_path, cols))
 
 
-# 3. Truncation
+# Truncation
 
 def test_truncated_40ns_fails():
     assert_fails(run_cli("--dir", CASES, "--file", "tx_truncated_40ns.dat", "--stop", "60e-9"),
@@ -127,7 +127,7 @@ def test_stop_tolerance(excess, ok):
             measure(GOOD, stop=stop)
 
 
-# 4. Missing column
+# Missing column
 
 @pytest.mark.parametrize("name", tx.REQUIRED)
 def test_missing_column_fails(tmp_path, name):
@@ -142,7 +142,7 @@ def test_missing_column_fails(tmp_path, name):
     assert_fails(r, "tx.dat", f"missing column {name}")
 
 
-# 5. Garbled input
+# Garbled input
 
 @pytest.mark.parametrize("bad", ["abc", "nan", "inf", "1.0e+00x", "1e999", "1_0"])
 def test_non_numeric_value_fails(tmp_path, bad):
@@ -189,7 +189,7 @@ def test_missing_dir_and_file_fail(tmp_path):
     assert_fails(run_cli(env=env), "SIGNOFF_DIR")
 
 
-# 6. Worst cases in both orders
+# Worst cases in both orders
 
 RAMP_INDEX = 40      # about 0.6 period in: outside both windows
 WINDOW_INDEX = 1800  # inside the last 10 periods of 30 at 64 points each
@@ -261,7 +261,7 @@ def test_settle_pdc(tmp_path, scale, ok):
             measure(path)
 
 
-# 7. CLI end to end
+# CLI end to end
 
 def parse_figures(stdout):
     out = {}
