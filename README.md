@@ -1,8 +1,8 @@
 # 2.45 GHz class E power amplifier, SKY130
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio in SKY130. It takes 0 dBm
-from a 50 ohm source and delivers 11.4 dBm or more into 50 ohm from a 1.62 to 1.98 V supply over
--40 to 85 C. The output stage is a class E switch: a thin-oxide nfet_01v8 whose gate idles near
+from a 50 ohm source and delivers at least 11.4 dBm into 50 ohm from a 1.62 to 1.98 V supply over
+-40 to 85 C (schematic with estimated wire loads, `make signoff`). The output stage is a class E switch: a thin-oxide nfet_01v8 whose gate idles near
 threshold, with a g5v0d10v5 cascode above it whose gate sits at the supply. A cascoded common-source
 driver with a resonant coil load switches it hard each cycle. The cascode drain capacitance is most
 of the class E shunt capacitor, and a small split MIM tops it up.
@@ -38,7 +38,8 @@ of the class E shunt capacitor, and a small split MIM tops it up.
 | coil | cells/coil.sp | a b, parameter l (series loss 2 pi f0 L / 15) |
 
 The bias is a mirror. The replica in pa_core is one finger of the switch, diode-connected at the
-bias node and fed with 10 uA, so the switch idles at about 140 times that (1.5 mA at ss_hot). The
+bias node and fed with 10 uA, so the switch idles at about 140 times that (1.48 mA at ss_hot in the
+stability bench, schematic). The
 driver input device shares the bias node through the input coil. Coils are lumped models of Q 15 and
 stay outside the core.
 
