@@ -1,8 +1,11 @@
 Design notes
 ============
 
-The failures met while bringing up the first cut, each with its cause and fix. Unless a note says
-otherwise, figures come from ``signoff sim signoff/pa.toml tx`` at one corner on the schematic.
+The failures met while bringing up the first cut, each with its cause and fix. Every figure here is
+from the schematic. Power and voltage figures come from the tx deck at one corner, run by
+``signoff sim signoff/pa.toml tx`` or by plain ngspice on the same deck with the corner's model
+includes during the sweeps. Stack resistances come from an operating point of pa_core alone with the
+drain at 50 mV and the cascode gate at VDD.
 
 Output power at ss_hot
 ----------------------

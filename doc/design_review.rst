@@ -26,7 +26,8 @@ wire loads.
      - a 500 um cascode gives a 14 to 21 ohm stack at ss_hot and under 10 dBm
      - high
      - the cascode is 2 mm (two 1 mm devices) and the switch 700 um, so the stack is 5.1 ohm at
-       ss_hot with the gate at its 1.33 V peak (3.6 ohm at tt); R_E is 65 ohm
+       ss_hot with the gate at its 1.33 V peak (3.6 ohm at tt, operating point of pa_core alone,
+       schematic); R_E is 65 ohm
      - row pout (11.39 dBm at ss_hot)
    * - R3
      - the thin-oxide switch sees 2.2 to 2.4 V gate-drain at ff_hot with a full gate swing
@@ -52,8 +53,8 @@ wire loads.
    * - R7
      - CI time was counted as core-minutes over 8 cores
      - medium
-     - the model fault is aimed at a row at tt alone; the whole run of pa.toml takes about 20 s
-       of wall time here
+     - the model fault is aimed at a row at tt alone; ``.ci/run`` on a clean clone, schematic
+       only, took 38 s of wall time here
      - CI run time; the model fault is not built yet
    * - R8
      - a 13 dBm cap on output power read the 3 dB spread goal wrongly

@@ -73,7 +73,7 @@ the one with the least margin.
 | drv_vgd | at most 1.98 V | 1.412 | 1.567 | ss_cold | 0.413 | met, schematic |
 | mim_v | at most 5 V | 2.815 | 3.601 | ff_cold | 1.4 | met, schematic |
 
-The stretch goal of 3 dB output power spread across corners is missed: the run gives
+The stretch goal of 3 dB output power spread across corners is missed: the same run (schematic) gives
 pout_spread_db = 3.83 dB (15.22 dBm at ff_cold against 11.39 dBm at ss_hot). It gates nothing.
 The model_agreement row is open because the Verilog-A model is not built yet.
 
@@ -106,8 +106,8 @@ a failed test or a run that does not end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 | Bench | Deck | Figures | Time at one corner |
 |---|---|---|---|
-| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak | 2.9 s of one core for ngspice (ss_hot), about 2 s more for pa_measure |
-| stability | benches/stability.sp | switch_idle_ua mu_min mu_carrier | 0.3 s of one core (ss_hot) |
+| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak | 2.9 s of one core for ngspice, about 2 s more for pa_measure (deck of `signoff sim` at ss_hot, schematic) |
+| stability | benches/stability.sp | switch_idle_ua mu_min mu_carrier | 0.3 s of one core (deck of `signoff sim` at ss_hot, schematic) |
 
 Both benches use the same fixture. RFIN is driven by a 2.45 GHz sine of 0 dBm available behind
 50 ohm whose amplitude ramps up over 2 ns, RFOUT is loaded by 50 ohm, each RF pad has 0.1 pF, VDD
