@@ -51,3 +51,12 @@ signoff builds each listed cell's netlist from the cell's own files, other liste
 kit, and does not look into ``[spice] include``, so a cell that used ``coil`` failed with "has no
 .subckt coil". Each cell that uses a coil includes cells/coil.sp itself. ngspice then sees the
 same definition more than once and keeps the first, with a warning in each run log.
+
+Bench bring-up
+--------------
+
+The first tx deck wrote its waveforms to ``$SIGNOFF_DIR/tx.dat`` and stopped, because signoff
+sets that variable for the post script and not for the ngspice run. Both run in the same folder,
+so the deck now writes ``tx.dat`` to the current folder. The same deck read the reference current
+as ``i(iref)``, which ngspice does not give for a current source. A 0 V meter in series with the
+Norton source now carries it.
