@@ -6,9 +6,11 @@
 .param vsrc_amp={sqrt(8*50*1e-3*10**(pavail_dbm/10))}
 .param tramp=2n
 
-* supply through bond wire
+* supply through bond wire, metered at the IP's pin
+* The reference also draws from vsrc, so the meter, not vsup, gives the pin current.
 vsup vsrc 0 {vdd}
-rbond vsrc vbw 0.2
+vpinmeter vsrc pin 0
+rbond pin vbw 0.2
 lbond vbw vdd 1n
 
 * reference current, Norton source
@@ -32,14 +34,15 @@ rload load 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vsup) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias)
+save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vpinmeter) v(vsrc) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias)
 tran 2p 60n 0 2p
 let v_rfin = v(rfin)
 let i_rfin = i(vinmeter)
 let v_rfout = v(rfout)
 let i_load = i(vloadmeter)
 let v_vdd = v(vdd)
-let i_vdd = -i(vsup)
+let i_vdd = i(vpinmeter)
+let v_supply = v(vsrc)
 let i_iref = i(vrefmeter)
 let v_drain = v(xdut.drain)
 let v_sw_x = v(xdut.sw_x)
@@ -57,6 +60,6 @@ let mim_decap = v(vdd)
 let mim_input = v(rfin) - v(xdut.drv_gate)
 let mim_bias = v(xdut.bias)
 * the run folder is the post script's $SIGNOFF_DIR
-wrdata tx.dat v_rfin i_rfin v_rfout i_load v_vdd i_vdd i_iref v_drain v_sw_x v_sw_gate v_drv_gate v_drv_x v_vcasc mim_shunt_top mim_shunt_bottom mim_res_top mim_res_bottom mim_trap mim_coupling mim_decap mim_input mim_bias
+wrdata tx.dat v_rfin i_rfin v_rfout i_load v_vdd i_vdd v_supply i_iref v_drain v_sw_x v_sw_gate v_drv_gate v_drv_x v_vcasc mim_shunt_top mim_shunt_bottom mim_res_top mim_res_bottom mim_trap mim_coupling mim_decap mim_input mim_bias
 .endc
 .end

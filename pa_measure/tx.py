@@ -6,8 +6,8 @@ import numpy as np
 
 REQUIRED = (
     "time", "v_rfin", "i_rfin", "v_rfout", "i_load", "v_vdd", "i_vdd",
-    "i_iref", "v_drain", "v_sw_x", "v_sw_gate", "v_drv_gate", "v_drv_x",
-    "v_vcasc",
+    "v_supply", "i_iref", "v_drain", "v_sw_x", "v_sw_gate", "v_drv_gate",
+    "v_drv_x", "v_vcasc",
 )
 WINDOW_PERIODS = 10
 MIN_PERIODS = 20
@@ -91,16 +91,21 @@ def harmonic_power(v, i, k):
 
 
 def window_figures(cols, f0, t_end, periods=WINDOW_PERIODS):
-    """P1 and P2 at the load, P_in and P_DC (W) over `periods` whole periods ending at t_end."""
+    """P1 and P2 at the load, P_in and P_DC (W), and mean VDD (V), over `periods` whole
+    periods ending at t_end."""
     t = cols["time"]
     t_start = t_end - periods / f0
     r = {n: resample(t, cols[n], t_start, f0, periods)
-         for n in ("v_rfin", "i_rfin", "v_rfout", "i_load", "v_vdd", "i_vdd", "i_iref")}
+         for n in ("v_rfin", "i_rfin", "v_rfout", "i_load", "v_vdd", "i_vdd", "v_supply",
+                   "i_iref")}
+    # the reference hangs off the supply source, not the pin, so it is taken at v_supply
+    pdc = np.mean(r["v_vdd"] * r["i_vdd"]) + np.mean(r["v_supply"] * r["i_iref"])
     return {
         "p1": harmonic_power(r["v_rfout"], r["i_load"], periods),
         "p2": harmonic_power(r["v_rfout"], r["i_load"], 2 * periods),
         "pin": float(np.mean(r["v_rfin"] * r["i_rfin"])),
-        "pdc": float(np.mean(r["v_vdd"] * r["i_vdd"]) + np.mean(r["v_vdd"] * r["i_iref"])),
+        "pdc": float(pdc),
+        "vdd": float(np.mean(r["v_vdd"])),
     }
 
 
@@ -136,6 +141,22 @@ def peaks(cols):
     return {k: float(v) for k, v in out.items()}
 
 
+def turn_on_drain(cols, f0, ppp=POINTS_PER_PERIOD):
+    """Drain voltage where v_sw_x last falls through half its off level in the last period."""
+    t = cols["time"]
+    # both ends of the period, so that an edge on the boundary is not lost
+    grid = t[-1] - 1.0 / f0 + np.arange(ppp + 1) / (ppp * f0)
+    sw_x = np.interp(grid, t, cols["v_sw_x"])
+    level = 0.5 * np.max(sw_x)
+    falls = np.flatnonzero((sw_x[:-1] >= level) & (sw_x[1:] < level))
+    if not falls.size:
+        raise MeasureError(
+            f"v_sw_x never falls through half its off level ({level:.6g} V) in the last period")
+    k = falls[-1]
+    t_on = grid[k] + (sw_x[k] - level) / (sw_x[k] - sw_x[k + 1]) / (ppp * f0)
+    return float(np.interp(t_on, t, cols["v_drain"]))
+
+
 def measure(path, f0, stop, available_dbm):
     """All tx figures of one file, in print order; raises MeasureError on any fault."""
     _, cols = read_wrdata(path)
@@ -163,4 +184,9 @@ def measure(path, f0, stop, available_dbm):
         "pdc_mw": pdc * 1e3,
     }
     figures.update(peaks(cols))
+
+    # drain at turn-on, and drain peak over the window
+    figures["drain_turnon_v"] = turn_on_drain(cols, f0)
+    window = t >= t[-1] - WINDOW_PERIODS / f0
+    figures["drain_peak_ratio"] = float(np.max(cols["v_drain"][window])) / last["vdd"]
     return figures

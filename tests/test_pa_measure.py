@@ -21,7 +21,7 @@ T = 1.0 / F0
 GOOD = os.path.join(CASES, "tx_good.dat")
 NAMES = ["pout_dbm", "pae_pct", "gain_db", "transducer_gain_db", "h2_dbc", "pdc_mw",
          "switch_vds_peak", "cascode_vds_peak", "cascode_vdg_peak", "sw_vgd_peak",
-         "drv_vgd_peak", "mim_v_peak"]
+         "drv_vgd_peak", "mim_v_peak", "drain_turnon_v", "drain_peak_ratio"]
 
 
 def run_cli(*args, env=None):
@@ -80,6 +80,17 @@ def test_harmonic_power_uniform():
     i = 0.1 * np.cos(ph - 0.4) + 0.01 * np.sin(2 * ph)
     assert tx.harmonic_power(v, i, 10) == pytest.approx(0.5 * 2.0 * 0.1 * math.cos(0.4), rel=1e-12)
     assert tx.harmonic_power(v, i, 20) == pytest.approx(0.5 * 0.5 * 0.01, rel=1e-12)
+
+
+# DC power
+
+def test_pdc_counts_reference_once(tmp_path):
+    cols = mc.synth(30 * T)
+    cols["i_vdd"] = np.full_like(cols["time"], 10e-3)
+    cols["v_supply"] = np.full_like(cols["time"], 1.85)
+    cols["i_iref"] = np.full_like(cols["time"], 2e-3)
+    # 10 mA into the pin at 1.8 V, 2 mA into the reference at 1.85 V
+    assert measure(write(tmp_path, cols))["pdc_mw"] == pytest.approx(18.0 + 3.7, abs=1e-3)
 
 
 # Power signs
@@ -219,7 +230,7 @@ def test_mim_peak_either_column(tmp_path, index, c0, c1):
 def test_no_mim_column_prints_no_mim_peak(tmp_path):
     f = measure(write(tmp_path, mc.synth(30 * T, mims=0)))
     assert "mim_v_peak" not in f
-    assert list(f) == NAMES[:-1]
+    assert list(f) == [n for n in NAMES if n != "mim_v_peak"]
 
 
 @pytest.mark.parametrize("index", [RAMP_INDEX, WINDOW_INDEX])
@@ -261,6 +272,34 @@ def test_settle_pdc(tmp_path, scale, ok):
             measure(path)
 
 
+# Drain at turn-on and drain peak
+
+def test_drain_turnon_at_falling_edge(tmp_path):
+    cols = mc.synth(30 * T)
+    cols["v_drain"] = 2.0 + 1.5 * np.cos(2 * np.pi * F0 * cols["time"] - np.pi / 4)
+    # v_sw_x = 0.9 + 0.8 sin falls through 0.85 V at phase pi + asin(1/16). The rising edge
+    # would read 2.99 V and the next half period 3.13 V.
+    expected = 2.0 + 1.5 * math.cos(3 * math.pi / 4 + math.asin(1 / 16))
+    assert measure(write(tmp_path, cols))["drain_turnon_v"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("held_from", [0, 29])
+def test_sw_x_never_falls_fails(tmp_path, held_from):
+    cols = mc.synth(30 * T)
+    cols["v_sw_x"][cols["time"] >= held_from * T] = 0.9
+    path = write(tmp_path, cols)
+    r = run_cli("--dir", os.path.dirname(path), "--file", "tx.dat", "--stop", repr(30 * T))
+    assert_fails(r, "tx.dat", "v_sw_x never falls")
+
+
+@pytest.mark.parametrize("vdd", [1.8, 1.62])
+def test_drain_peak_ratio_in_window(tmp_path, vdd):
+    cols = mc.synth(30 * T, vdd=vdd)
+    cols["v_drain"][RAMP_INDEX] = 9.0
+    cols["v_drain"][WINDOW_INDEX] = 6.3
+    assert measure(write(tmp_path, cols))["drain_peak_ratio"] == pytest.approx(6.3 / vdd, rel=1e-4)
+
+
 # CLI end to end
 
 def parse_figures(stdout):
@@ -286,6 +325,8 @@ def test_cli_end_to_end():
     assert f["gain_db"] == pytest.approx(10.0, abs=0.01)
     assert f["pdc_mw"] == pytest.approx(20.0, abs=1e-3)
     assert f["pae_pct"] == pytest.approx(45.0, abs=0.2)
+    assert f["drain_turnon_v"] == pytest.approx(2.0 - 2.5 / 16, abs=0.01)
+    assert f["drain_peak_ratio"] == pytest.approx(4.5 / 1.8, abs=0.02)
 
 
 def test_cli_dir_from_environment():
