@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 ACTIVATE := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all tx stability test signoff corners clean
+.PHONY: all tx stability test signoff corners crossed clean
 
 all: test signoff
 
@@ -25,6 +25,10 @@ corners: $(VENV)/done
 	for corner in tt ss_hot ss_cold ff_hot ff_cold; do \
 	  $(ACTIVATE) signoff sim signoff/pa.toml tx --corner $$corner --samples 0 || exit 1; \
 	done
+
+# tx and stability at the crossed corners, outside the sign-off
+crossed: $(VENV)/done
+	$(ACTIVATE) python3 scripts/crossed_corners.py
 
 test: $(VENV)/done
 	$(VENV)/bin/python -m pytest -q tests

@@ -14,9 +14,9 @@ xmcasa drain vcasc sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=40
 xmcasb drain vcasc sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=40
 + ad=145 as=152.25 pd=1011.6 ps=1062.18
 
-* driver, a fourteenth of the switch, saturates into the interstage tank
-xmdrv drv_x drv_gate vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4
-+ ad=7.25 as=10.875 pd=51.16 ps=76.74
+* driver, about a tenth of the switch, saturates into the interstage tank
+xmdrv drv_x drv_gate vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=6
++ ad=10.875 as=14.5 pd=76.74 ps=102.32
 xmdcas drv_drain vcasc drv_x vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=2
 + ad=7.25 as=14.5 pd=50.58 ps=101.16
 
