@@ -14,20 +14,20 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # main job: the tx bench at the typical corner
-tx: $(VENV)/done
+tx: $(VENV)/done layout
 	$(ACTIVATE) signoff sim signoff/pa.toml tx --corner tt --samples 0
 
-stability: $(VENV)/done
+stability: $(VENV)/done layout
 	$(ACTIVATE) signoff sim signoff/pa.toml stability --corner tt --samples 0
 
 # tx at every corner, one at a time
-corners: $(VENV)/done
+corners: $(VENV)/done layout
 	for corner in tt ss_hot ss_cold ff_hot ff_cold; do \
 	  $(ACTIVATE) signoff sim signoff/pa.toml tx --corner $$corner --samples 0 || exit 1; \
 	done
 
 # tx and stability at the crossed corners, outside the sign-off
-crossed: $(VENV)/done
+crossed: $(VENV)/done layout
 	$(ACTIVATE) python3 scripts/crossed_corners.py
 
 test: $(VENV)/done
@@ -35,8 +35,10 @@ test: $(VENV)/done
 
 CONFIG ?= signoff/pa.toml
 
-signoff: $(VENV)/done
+signoff: $(VENV)/done layout
 	$(ACTIVATE) signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+include layout/layout.mk

@@ -35,7 +35,7 @@ rload load 0 50
 set wr_singlescale
 set wr_vecnames
 save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vpinmeter) v(vsrc) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias)
-tran 2p 60n 0 2p
+tran 2p 36n 0 2p
 let v_rfin = v(rfin)
 let i_rfin = i(vinmeter)
 let v_rfout = v(rfout)

@@ -24,10 +24,4 @@ xmdcas drv_drain vcasc drv_x vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=2
 xmrep bias bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* estimated wire loads, to be replaced by extraction
-cwdrain drain vss 50f
-cwswx sw_x vss 20f
-cwswg sw_gate vss 40f
-cwdrvd drv_drain vss 15f
-cwdrvg drv_gate vss 10f
 .ends pa_core

@@ -2,13 +2,13 @@
 .include coil.sp
 
 .subckt pa_output_network drain rfout vdd vss
-* feed coil, small enough that its current reverses before turn-on
-xlfeed vdd drain coil l=2.87n
+* feed coil, tuned with the extracted drain
+xlfeed vdd drain coil l=2.6n
 
-* 0.09 pF of C1 on top of the cascode drains
+* 0.05 pF of C1 on top of the extracted cascode drains
 * two MIMs in series so that neither sees more than 5 V
-xcsh1 drain shunt_mid sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34
-xcsh2 shunt_mid vss sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34
+xcsh1 drain shunt_mid sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcsh2 shunt_mid vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xrsh1 vdd shunt_mid vss sky130_fd_pr__res_high_po w=1 l=153
 xrsh2 shunt_mid vss vss sky130_fd_pr__res_high_po w=1 l=153
 

@@ -2,9 +2,17 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand.
-The table keeps each finding, what was done about it, and the run or test that now covers it. The
-runs named are ``signoff run signoff/pa.toml`` (``make signoff``) on the schematic with estimated
-wire loads.
+The first cut was then reviewed from its netlists and waveforms (C1 to C6), and the plan for the
+retune and the drawn core was reviewed before that work started (D1 to D5). The tables keep each
+finding, what was done about it, and the run or test that now covers it.
+
+Figures in the R and M rows come from ``signoff run signoff/pa.toml`` on the first cut's schematic
+with estimated wire loads. Figures in the C and D rows come from the same command on the retuned
+circuit with pa_core drawn and extracted (capacitance only) and every other block as its schematic,
+unless the row names another run.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -75,3 +83,101 @@ wire loads.
        res_high_po; project row mim_v holds every MIM of the IP to 5 V at every corner
      - row mim_v (3.60 V at ff_cold); one tx run at ff_cold with single MIMs gave 7.12 V on
        the resonator MIM and 4.84 V on the shunt MIM
+
+First cut
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - the drain is still at 2 to 4 V when the switch turns on, so the stage hard-switches and
+       the cascode burns 12 mW at tt
+     - high
+     - retuned: feed coil 2.6 nH, resonator Q_L 1.5, driver 75 um, lighter input match, shunt MIM
+       0.05 pF against the extracted drain. The drain now turns on at 0.94 V at tt and PAE is
+       46.9 %. The drain still does not reach zero, because the 2 mm cascode's charge is about
+       three times the class E shunt target, and a cascode narrow enough for class E misses output
+       power at ss_hot (design notes, class E retune)
+     - tx figures drain_turnon_v and drain_peak_ratio at every corner; row pae_typ (46.9 %);
+       row drain_charge of pa_core, unmet and pending (1.43 to 1.73 pF against 0.59 pF)
+   * - C2
+     - P_DC counts the reference current twice
+     - low
+     - the tx bench meters the supply pin apart from the reference source, and pa_measure adds
+       the reference branch once, at the source voltage
+     - test ``test_pdc_counts_reference_once``
+   * - C3
+     - the switch idles in moderate inversion at a mirror ratio other than the drawn one
+     - low
+     - the stability bench prints switch_gm_id beside switch_idle_ua, from a 2 % step of the
+       reference; the README gives the bias as measured (892 uA and 18.9 per volt at tt, a
+       ratio of 87 against the drawn 70)
+     - stability bench at every corner and mismatch sample
+   * - C4
+     - the least margins are on the thin-oxide switch, and extraction and the retune move them
+     - medium
+     - sw_vgd and switch_vds held at every corner after each step; crossed corners run on the
+       retuned schematic and on the extracted core
+     - rows sw_vgd (1.77 V at ff_cold) and switch_vds; crossed-corner table in the design notes
+   * - C5
+     - mu's minimum below the band rests on the DC return at RFOUT and the input termination
+     - note
+     - both kept through the retune
+     - rows mu (1.0098 at ss_hot) and mu_mismatch
+   * - C6
+     - the 3 dB spread stretch is 1.74 dB from supply alone
+     - note
+     - not met; the spread is 4.08 dB (11.57 dBm at ss_hot, 15.65 dBm at ff_cold)
+     - goal pout_spread_db, recorded, gates nothing
+
+Retune and drawn core
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - a class E peak of 3.5 times VDD at tt grows to about 3.85 at ff_cold and passes the
+       cascode drain-gate row
+     - high
+     - every retune step was judged at ff_cold too, with the drain peak held to 3.5 times VDD
+       there; the retuned stage peaks at 2.73 times VDD at ff_cold
+     - row cascode_vdg (3.49 V at ff_cold); figure drain_peak_ratio at every corner
+   * - D2
+     - extracted drain-to-source coupling of the cascode lifts sw_x and the switch gate-drain
+       voltage
+     - high
+     - the cascode sources are joined outside the fingers with no metal on their stripes, which
+       halves the coupling (92 fF extracted, against 203 fF with metal on every stripe); the rows
+       are judged on the extracted core
+     - rows sw_vgd and switch_vds on the extracted core, at the five corners and the crossed corners
+   * - D3
+     - the drain capacitance at VDD misses the charge of sw_x and the cascode channel
+     - high
+     - the core bench ramps the drain from 0 to 7 V and prints drain_charge_pf; its row holds it
+       to the class E target 0.685 / (w0 R_E) = 0.59 pF at R_E = 75.6 ohm. The drawn core reads
+       1.43 to 1.73 pF, so the row is unmet and listed in signoff/pending with its attempts
+     - row drain_charge of signoff/pa_core.toml
+   * - D4
+     - an h2 fault that removes a saved net voids the run instead of failing h2
+     - medium
+     - the fault enters the trap coil in picohenry, which keeps the netlist whole
+     - fault fault_h2 (h2 -13.9 to -17.2 dBc at the five corners)
+   * - D5
+     - a coupling-MIM fault in the wrong unit gives a negative capacitor or a collapsed output
+     - medium
+     - belongs to the model's fault, which is not built yet
+     - listed in signoff/pending

@@ -53,9 +53,10 @@ def simulate(corner, base):
     for bench in ("tx", "stability"):
         run = subprocess.run(["signoff", "sim", path, bench, "--corner", corner["name"], "--samples", "0"],
                              capture_output=True, text=True)
+        # signoff sim exits non-zero on a missed row, so only a missing figure line is an error
         printed = [FIGURE.match(line) for line in run.stdout.splitlines()]
         printed = [match for match in printed if match]
-        if run.returncode != 0 or not printed:
+        if not printed:
             figures[f"{bench}_error"] = (run.stdout + run.stderr).strip().splitlines()[-1:]
             continue
         for pair in printed[0].group(3).split(", "):

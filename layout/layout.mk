@@ -1,0 +1,16 @@
+# drawn core, from the kit's device generators in Magic
+
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+# Always redrawn (about 2 s), so a copy with a patched script never keeps an old GDS.
+# Magic reads stdin after a Tcl error, so /dev/null ends it, and the missing GDS fails the target.
+layout:
+	rm -f build/layout/pa_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl < /dev/null
+	test -s build/layout/pa_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py --gds build/layout/pa_core.gds --out doc/pa_core_layout.png
