@@ -1,11 +1,197 @@
 Design notes
 ============
 
-The failures met while bringing up the first cut, each with its cause and fix. Every figure here is
-from the schematic. Power and voltage figures come from the tx deck at one corner, run by
-``signoff sim signoff/pa.toml tx`` or by plain ngspice on the same deck with the corner's model
-includes during the sweeps. Stack resistances come from an operating point of pa_core alone with the
-drain at 50 mV and the cascode gate at VDD.
+The failures met while bringing up and retuning the PA, each with its cause and fix, and the
+records of the retune and the crossed corners. Figures marked schematic come from the schematic
+with estimated wire loads, and figures marked extracted from pa_core drawn and extracted
+(capacitance only) with every other block as its schematic. Unless a paragraph names another run,
+power and voltage figures come from the tx deck at one corner, run by ``signoff sim
+signoff/pa.toml tx`` or by plain ngspice on copies of the deck that signoff writes, with its
+start-up file and the corner's model includes. The retune's sweeps and searches were run that way
+by scratch scripts that are not part of the project. Those copies still metered the supply before
+the reference source, which adds 18 uW to P_DC, under 0.04 % of it.
+
+Class E retune
+--------------
+
+The first cut switched hard. At tt the drain was still at 2.04 V when the switch took the current
+(schematic, drain_turnon_v) and the drain peaked at only 2.15 times VDD, because the 2 mm cascode
+puts far more capacitance on the drain than class E can ring down at the load the network gives.
+Each attempt below was judged by PAE at tt on the schematic, and the chosen ones at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 44
+
+   * - Attempt
+     - PAE at tt
+     - drain_turnon_v
+     - Worst row, or why it was dropped
+   * - first cut, refingered (70 switch fingers of 10 um, 1:70 replica)
+     - 40.3 %
+     - 2.04 V
+     - pout 11.0 dBm at ss_hot
+   * - single knobs: feed coil 2.0 to 4.5 nH, shunt MIM out, resonator MIM 0.4 to 0.7 pF,
+       L-match coil 0 to 2.5 nH
+     - 34.0 to 42.0 %
+     - 0.89 to 2.67 V
+     - tt only. A 2 nH feed coil turns on at 0.89 V but its DC current drops PAE to 36.5 %
+   * - textbook parallel-circuit class E with a narrow cascode: 0.5, 0.7 and 0.9 mm, R_E 70 to
+       130 ohm, feed coil 0.5 to 1.5 times 0.732 R_E / w0, 48 points
+     - 38.9 % at best
+     - 2.0 V there
+     - output power 10.1 to 12.3 dBm at tt, too little for ss_hot
+   * - random search, 300 points: R_E 60 to 150 ohm, excess reactance -0.3 to 0.8 R_E, Q_L 1.0 to
+       2.2, feed coil, cascode 0.5 to 1.2 mm, switch 0.4 to 0.9 mm, replica 7 to 14 um,
+       interstage coil
+     - 40.7 % at best
+     - 1.63 V there
+     - 12.8 dBm at tt (cascode 1.18 mm, R_E 82 ohm)
+   * - ideal tanh gate drive in place of the driver (exploration only), first cut network and
+       class E networks with 0.7 and 1.0 mm cascodes
+     - 41.9 %, 42.6 % at best
+     - 2.42 V, 1.61 V
+     - shows that the gate drive is not what holds PAE back
+   * - local search from the first cut over every network, drive and input value, judged at tt and
+       ss_hot, 35 generations of 6
+     - 44.5 %
+     - 1.71 V
+     - h2 -26.7 dBc at ff_cold, because the search pulled the trap off 2 f0
+   * - the same with ff_cold judged too, H2 held to -36 dBc, sw_vgd to 1.75 V and the drain peak to
+       3.5 times VDD there, 17 generations
+     - 43.8 %
+     - 1.30 V
+     - pout 11.3 dBm at ss_hot. Chosen, with the driver rounded to 6 fingers (75 um) and the
+       replica kept at one switch finger: 43.6 %, 1.27 V
+   * - chosen point retuned to the extracted drain: feed coil 2.87 to 2.6 nH, shunt MIM 0.09 to
+       0.05 pF (extracted)
+     - 46.9 %
+     - 0.94 V
+     - pout 11.57 dBm at ss_hot (sign-off run)
+
+The chosen point lowers the resonator's Q_L from 2 to 1.5 (7.2 nH), which cuts its coil loss, and
+the 2.6 nH feed coil lets the drain ring down further before turn-on. The larger driver and the
+lighter input match (0.32 pF, 6.6 nH, about 600 ohm) raise the power gain at tt from 13.7 to
+18.0 dB (schematic), so less drive power is subtracted in PAE. Worked out by hand from the element
+values with Q 15 coils and the 0.1 pF pad, the network presents R_E = 75.6 ohm at the drain at f0,
+7 ohm of it lost in the resonator coil.
+
+The loss at tt of the chosen point, extracted, is below. Device loss is the channel current times
+the drain-source voltage of every extracted finger, and coil loss the coil current squared times its
+series resistance, over the last 10 carrier cycles (plain ngspice on the sign-off run's tt deck,
+with those currents saved). The first cut's cascode took 12.0 mW and its switch 6.9 mW.
+
+=======================  ========
+Where                    mW
+=======================  ========
+load, fundamental        25.0
+output cascode           8.1
+switch                   6.4
+feed coil                5.8
+resonator coil           3.1
+L-match series coil      1.2
+driver and its cascode   1.1
+interstage coil          0.7
+trap coil                0.4
+input coil               0.1
+P_DC                     52.6
+=======================  ========
+
+Drain charge against the class E target
+---------------------------------------
+
+The core bench gives the drawn core's charge-equivalent drain capacitance over a 0 to 7 V swing.
+It reads 1.59 pF at tt and 1.43 to 1.73 pF over the corners (``signoff run
+signoff/pa_core.toml``, extracted). About half of the charge arrives below 1.5 V, where the cascode
+is in triode and the network must also move its channel charge and sw_x. The class E target at
+R_E = 75.6 ohm is 0.685 / (w0 R_E) = 0.59 pF, so the core carries about three times what class E can
+ring down to zero, and the drain turns on at 0.85 to 1.04 V instead. The row drain_charge is unmet
+and listed in signoff/pending.
+
+A core under 0.59 pF needs a cascode of about 0.7 mm or less, since the charge scales with its
+width. Three attempts showed that such a cascode misses the 10 dBm output power row at ss_hot,
+where the stack runs at 1.62 V with a weak thick-oxide gate drive:
+
+1. Textbook parallel-circuit class E with 0.5, 0.7 and 0.9 mm cascodes (48 points, table above):
+   at most 12.3 dBm at tt, about 2.5 dB above ss_hot on this stage.
+2. The random search with cascodes from 0.5 to 1.2 mm (300 points, table above): no point at or
+   under 1 mm beat 12.3 dBm at tt.
+3. The chosen network with the cascode cut to 0.7 and 1.0 mm and the feed coil retuned from 3 to
+   6.5 nH, with the shunt MIM out (schematic, tt and ss_hot): at most 10.8 dBm at tt and 6.9 dBm
+   at ss_hot with 0.7 mm, and 12.3 dBm at tt and 9.06 dBm at ss_hot with 1.0 mm.
+
+The 2 mm cascode therefore stays, and the stage runs as a hard-switched class E at about 1 V of
+turn-on.
+
+Extracted core
+--------------
+
+Signoff extracts one device a finger. The first cut's 355 fingers had made one tx run take 100 s,
+so the core now uses 70 switch fingers of 10 um, 80 cascode fingers of 25 um, 6 driver fingers of
+12.5 um and 2 driver cascode fingers of 25 um. These widths also keep every extracted finger in the
+model bin of the whole schematic device, whose bins start at 7 um for nfet_01v8 and 20 um for
+g5v0d10v5. A finger of 5 um, as the first cut's replica had, lands in another bin. With 159
+devices one 60 ns tx run took 72 s of one core. Output power settles within 0.02 dB of its 60 ns
+value by 30 ns, and the settling check passes from about 24 ns, so the tx run now stops at 36 ns
+and takes 36 s of one core at tt.
+
+On the extracted core the schematic tuning gave 46.1 % PAE at tt, 2.5 points above the schematic.
+Extraction puts 206 fF of wiring on the drain against the estimated 50 fF. The shunt MIM was then
+cut to 0.05 pF and the feed coil to 2.6 nH (table above).
+
+Crossed corners
+---------------
+
+``make crossed`` runs the tx and stability benches at every crossing of slow or fast transistors
+with the other passive corner, at both supply and temperature ends, and at sf and fs with typical
+passives: 20 corners besides the five locked ones. The table gives the extracted run (pa_core drawn,
+the sign-off's final values). The last column is the retuned schematic before the retune to the
+extracted drain (feed coil 2.87 nH, shunt MIM 0.09 pF, estimated wire loads). Figures are in dBm,
+percent, dBc, volts and plain numbers.
+
+==================  ======  ======  =======  =======  =======  =======  ==============
+Corner              Pout    PAE     H2       sw_vgd   cas_vdg  mu_min   Pout sch.
+==================  ======  ======  =======  =======  =======  =======  ==============
+ss_rclow_lv_cold    12.71   47.78   -38.84   1.365    2.4      1.014    12.28
+ss_rclow_lv_hot     10.41   36.22   -38.08   0.9865   1.79     1.013    9.70 (missed)
+ss_rclow_hv_cold    15.28   51.34   -37.73   1.633    3.302    1.014    15.05
+ss_rclow_hv_hot     13.9    43.66   -39.86   1.419    2.675    1.013    13.51
+ff_rchigh_lv_cold   13.83   49.86   -35.29   1.49     2.84     1.01     13.63
+ff_rchigh_lv_hot    12.26   40.75   -37.26   1.29     2.207    1.01     11.87
+ff_rchigh_hv_cold   15.98   51.42   -34.49   1.912    3.688    1.01     15.85
+ff_rchigh_hv_hot    14.84   44.9    -36.58   1.918    3.061    1.01     14.61
+ss_rchigh_hv_cold   15.66   50.85   -34.99   1.775    3.556    1.01     15.45
+ss_rchigh_hv_hot    14.59   44.04   -36.73   1.708    2.956    1.01     14.29
+ff_rclow_lv_cold    13.46   50.46   -38.08   1.411    2.654    1.013    13.24
+ff_rclow_lv_hot     11.35   39.73   -39.69   1.05     1.962    1.013    10.72
+sf_lv_cold          13.65   50.13   -42.57   1.454    2.837    1.012    13.43
+sf_lv_hot           12.29   41.8    -44.15   1.306    2.278    1.011    11.88
+sf_hv_cold          15.79   51.85   -41.91   1.911    3.686    1.012    15.65
+sf_hv_hot           14.78   45.55   -43.69   1.91     3.111    1.011    14.52
+fs_lv_cold          12.9    47.36   -44.51   1.44     2.393    1.012    12.54
+fs_lv_hot           10.84   36.79   -44.42   1.098    1.825    1.011    10.19
+fs_hv_cold          15.5    51.25   -43.02   1.72     3.385    1.012    15.3
+fs_hv_hot           14.28   44.17   -45.3    1.555    2.748    1.011    13.95
+==================  ======  ======  =======  =======  =======  =======  ==============
+
+On the schematic, ss with low passives at 1.62 V and 85 C gave 9.70 dBm and missed the output
+power row. Its entry was first lost to a runner slip (signoff sim exits non-zero on a missed row,
+which the runner took for a failed run) and was run again by hand. The same schematic gave
+11.07 dBm at ss_hot (``signoff run signoff/pa.toml`` at commit 44c2e9d), so low passives cost
+1.4 dB at the slow hot end. The retune to the extracted drain lifted the crossing to 10.41 dBm,
+which meets the row with 0.41 dB to spare. The highest switch gate-drain voltage, 1.918 V, comes at
+fast transistors with high passives at 1.98 V and 85 C, 0.06 V under its row. Both crossings are
+kept as corners of signoff/pa.toml, so that every row is judged there too.
+
+Cascode source metal
+--------------------
+
+With metal on every cascode stripe, the extracted drain-to-sw_x coupling was 203 fF, enough to lift
+sw_x while the cascode is off. The sources are now joined in local interconnect below the fingers,
+with no metal over them, and the coupling is 92 fF, most of it between the generator's full-length
+local interconnect strips. The price is resistance: a trial resistance extraction at tt gave a
+7.0 ohm stack with the sources in local interconnect against 5.9 ohm with metal on them. The
+sign-off extracts capacitance only, so that resistance is not in its figures.
 
 Output power at ss_hot
 ----------------------

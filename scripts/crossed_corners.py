@@ -13,19 +13,22 @@ OUT = "build/crossed"
 FIGURE = re.compile(r"^(tx|stability) (\S+): (.*)$")
 
 
-def corners():
-    """Transistor corners against the other passive corner, at both supply and temperature ends."""
+def corners(existing):
+    """Transistor corners against the other passive corner, at both supply and temperature ends.
+
+    Crossings that the configuration already runs are left out.
+    """
+    taken = {(c["process"], c["vdd"], c["temp"], c.get("res"), c.get("cap")) for c in existing}
     found = []
     ends = list(itertools.product((1.62, 1.98), (-40, 85)))
     for process, passives in (("ss", "low"), ("ff", "high"), ("ss", "high"), ("ff", "low")):
         for vdd, temp in ends:
-            locked = (process == "ss" and passives == "high" and vdd == 1.62) or \
-                     (process == "ff" and passives == "low" and vdd == 1.98)
-            if not locked:
-                found.append(dict(process=process, vdd=vdd, temp=temp, res=passives, cap=passives))
+            found.append(dict(process=process, vdd=vdd, temp=temp, res=passives, cap=passives))
     for process in ("sf", "fs"):
         for vdd, temp in ends:
             found.append(dict(process=process, vdd=vdd, temp=temp))
+    found = [c for c in found
+             if (c["process"], c["vdd"], c["temp"], c.get("res"), c.get("cap")) not in taken]
     for corner in found:
         rc = f"_rc{corner['res']}" if "res" in corner else ""
         volts = "lv" if corner["vdd"] < 1.8 else "hv"
@@ -65,20 +68,22 @@ def simulate(corner, base):
     return corner, figures
 
 
-def limits(base):
-    rows = []
+def configuration(base):
+    """Rows and corners of the configuration and of the file it includes."""
     with open(base, "rb") as handle:
         top = tomllib.load(handle)
-    specs = list(top.get("spec", []))
     with open(top["include"], "rb") as handle:
-        specs += tomllib.load(handle).get("spec", [])
+        included = tomllib.load(handle)
+    specs = top.get("spec", []) + included.get("spec", [])
+    existing = top.get("corner", []) + included.get("corner", [])
+    rows = []
     for spec in specs:
         if spec.get("stretch") or spec.get("samples") or "corners" in spec:
             continue
         bench, figure = spec["figure"].split(".")
         if bench in ("tx", "stability"):
             rows.append((spec["name"], figure, spec.get("min"), spec.get("max")))
-    return rows
+    return rows, existing
 
 
 def main(argv=None):
@@ -87,10 +92,10 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     os.makedirs(OUT, exist_ok=True)
-    rows = limits(args.config)
+    rows, existing = configuration(args.config)
 
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda corner: simulate(corner, args.config), corners()))
+        results = list(pool.map(lambda corner: simulate(corner, args.config), corners(existing)))
 
     names = ["pout_dbm", "pae_pct", "gain_db", "h2_dbc", "switch_vds_peak", "cascode_vdg_peak",
              "sw_vgd_peak", "drv_vgd_peak", "mim_v_peak", "drain_peak_ratio", "drain_turnon_v", "mu_min"]

@@ -1,11 +1,18 @@
 # 2.45 GHz class E power amplifier, SKY130
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio in SKY130. It takes 0 dBm
-from a 50 ohm source and delivers at least 11.4 dBm into 50 ohm from a 1.62 to 1.98 V supply over
--40 to 85 C (schematic with estimated wire loads, `make signoff`). The output stage is a class E switch: a thin-oxide nfet_01v8 whose gate idles near
-threshold, with a g5v0d10v5 cascode above it whose gate sits at the supply. A cascoded common-source
-driver with a resonant coil load switches it hard each cycle. The cascode drain capacitance is most
-of the class E shunt capacitor, and a small split MIM tops it up.
+from a 50 ohm source and delivers at least 11.57 dBm into 50 ohm from a 1.62 to 1.98 V supply over
+-40 to 85 C, with 46.9 % PAE at the typical corner (`make signoff`, pa_core drawn and extracted, the
+other blocks as schematics). The output stage is a switch-mode stage of the class E family: a
+thin-oxide nfet_01v8 whose gate idles near threshold, with a g5v0d10v5 cascode above it whose gate
+sits at the supply. A cascoded common-source driver with a resonant coil load switches it each
+cycle. The cascode drain capacitance is most of the drain shunt capacitor, and a small split MIM
+tops it up.
+
+The stage is not a textbook class E. The 2 mm cascode puts about three times the class E shunt
+capacitance on the drain, so the drain has rung down to 0.85 to 1.04 V, not to zero, when the
+switch takes the current. A cascode narrow enough for class E loses too much output power at the
+slow hot corner. doc/design_notes.rst has the attempts and the numbers.
 
 ## Block diagram
 
@@ -13,14 +20,14 @@ of the class E shunt capacitor, and a small split MIM tops it up.
  IREF ─► pa_bias ── bias (10 pF) ─────────────┬── 3 kohm ──► sw_gate
                                               │
  RFIN ─► pa_input_match ─► drv_gate ─► pa_core driver + cascode ─► drv_drain
-           0.49 pF series,                                           │ pa_interstage
-           8 nH to bias, 500 ohm                    5.8 nH to VDD, 3.4 pF coupling
+           0.32 pF series,                                           │ pa_interstage
+           6.6 nH to bias, 600 ohm                 5.93 nH to VDD, 2.66 pF coupling
                                                                      ▼
                             pa_core switch (700 um) + cascode (2 mm) ◄── sw_gate
                                               │ drain
                                               ▼
-          pa_output_network: 3.7 nH feed, 0.1 pF split shunt MIM, 8.45 nH + 0.5 pF series resonator,
-          L-match with a 2.75 nH + 0.4 pF H2 trap as its shunt arm, 1.78 nH series coil,
+          pa_output_network: 2.6 nH feed, 0.05 pF split shunt MIM, 7.2 nH + 0.58 pF series resonator,
+          L-match with a 2.57 nH + 0.43 pF H2 trap as its shunt arm, 2.2 nH series coil,
           10 kohm DC return ─► RFOUT (50 ohm)
 
  VDD ─► pa_decap (120 pF), cascode gates tied to VDD inside pa_top
@@ -30,65 +37,85 @@ of the class E shunt capacitor, and a small split MIM tops it up.
 |---|---|---|
 | pa_top | cells/pa_top.sp | rfin rfout vdd vss iref |
 | pa_input_match | cells/pa_input_match.sp | rfin drv_gate bias vss |
-| pa_core | cells/pa_core.sp | drv_gate drv_drain sw_gate drain vcasc bias drv_x sw_x vss |
+| pa_core | cells/pa_core.sp, drawn by layout/pa_core.tcl | drv_gate drv_drain sw_gate drain vcasc bias drv_x sw_x vss |
 | pa_interstage | cells/pa_interstage.sp | drv_drain sw_gate vdd vss |
 | pa_bias | cells/pa_bias.sp | iref bias sw_gate vss |
 | pa_output_network | cells/pa_output_network.sp | drain rfout vdd vss |
 | pa_decap | cells/pa_decap.sp | vdd vss |
 | coil | cells/coil.sp | a b, parameter l (series loss 2 pi f0 L / 15) |
 
-The bias is a mirror. The replica in pa_core is one finger of the switch, diode-connected at the
-bias node and fed with 10 uA, so the switch idles at about 140 times that (1.48 mA at ss_hot in the
-stability bench, schematic). The
-driver input device shares the bias node through the input coil. Coils are lumped models of Q 15 and
-stay outside the core.
+The bias is a mirror. The replica in pa_core is one 10 um finger of the switch, diode-connected at
+the bias node and fed with 10 uA, and the switch has 70 such fingers. The stability bench measures
+the switch idling at 892 uA with a gm/Id of 18.9 per volt at tt, so the mirror runs at 87 rather
+than the drawn 70, because the switch drain sits higher than the replica's. Over the five corners
+the idle current runs from 628 uA (ss_cold) to 1285 uA (ff_hot) and gm/Id from 16.7 to 22.2 per
+volt, which is moderate inversion. The driver input device shares the bias node through the input
+coil. Coils are lumped models of Q 15 and stay outside the core.
+
+## Layout
+
+![pa_core layout](doc/pa_core_layout.png)
+
+pa_core is drawn in Magic from the kit's device generators by layout/pa_core.tcl (`make layout`,
+which writes build/layout/pa_core.gds). It measures 71.6 by 46.0 um. The cascodes (two 1 mm
+devices of 40 fingers of 25 um) sit above the switch (70 fingers of 10 um), which is split around
+the replica and its two dummies. Every finger is 10 um or more on the thin devices and 25 um on the
+thick ones, so each extracted finger falls in the same model bin as the whole schematic device.
+The cascode sources are joined below the fingers with no metal over them, which halves their
+extracted coupling to the drain (92 fF). doc/pa_core_layout.png is written by `make layout-png`.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pa.toml` (`make signoff`) on the schematic, with
-the estimated wire loads written in cells/pa_core.sp. No layout has been drawn yet, so no figure is
-from an extracted netlist. The table is printed by doc/results_table.py from that run's
-build/signoff/pa/spec/values.csv. Mismatch rows are 8 fixed-seed samples at tt. The worst corner is
-the one with the least margin.
+Every figure below comes from `signoff run signoff/pa.toml` (`make signoff`), with pa_core drawn
+and extracted (capacitance only) and every other block simulated as its schematic. The table is
+printed by doc/results_table.py from that run's build/signoff/pa/spec/values.csv. Mismatch rows are
+8 fixed-seed samples at tt. The worst corner is the one with the least margin.
 
 | Row | Limit | tt | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 10 dBm | 13.76 | 13.76 | tt | 3.76 | met, schematic |
-| pout | at least 10 dBm | 13.76 | 11.39 | ss_hot | 1.39 | met, schematic |
-| pae | at least 25 % | 40.34 | 34.58 | ss_hot | 9.58 | met, schematic |
-| gain | at least 10 dB | 13.92 | 11.42 | ss_hot | 1.42 | met, schematic |
-| h2 | at most -30 dBc | -47.05 | -37.77 | ff_cold | 7.77 | met, schematic |
-| switch_vds | at most 1.98 V | 0.9854 | 1.252 | ff_hot | 0.728 | met, schematic |
-| cascode_vds | at most 10.5 V | 3.097 | 3.751 | ff_cold | 6.75 | met, schematic |
-| cascode_vdg | at most 5.5 V | 2.155 | 2.805 | ff_cold | 2.69 | met, schematic |
-| mu | at least 1.001 | 1.011 | 1.01 | ss_hot | 0.00874 | met, schematic |
-| pdc | at most 100 mW | 56.52 | 56.52 | tt | 43.5 | met, schematic |
-| pout_mismatch | at least 10 dBm |  | 13.74 | tt sample 5 | 3.74 | met, schematic |
-| pae_mismatch | at least 25 % |  | 40.33 | tt sample 5 | 15.3 | met, schematic |
-| mu_mismatch | at least 1.001 |  | 1.011 | tt sample 3 | 0.0102 | met, schematic |
+| function_tt | at least 10 dBm | 13.98 | 13.98 | tt | 3.98 | met, extracted core |
+| pout | at least 10 dBm | 13.98 | 11.57 | ss_hot | 1.57 | met, extracted core |
+| pae | at least 25 % | 46.85 | 37.86 | ss_hot | 12.9 | met, extracted core |
+| gain | at least 10 dB | 18.33 | 14.84 | ss_hot | 4.84 | met, extracted core |
+| h2 | at most -30 dBc | -43.98 | -36.05 | ss_cold | 6.05 | met, extracted core |
+| switch_vds | at most 1.98 V | 0.9049 | 1.164 | ff_hot | 0.816 | met, extracted core |
+| cascode_vds | at most 10.5 V | 3.729 | 4.425 | ff_cold | 6.08 | met, extracted core |
+| cascode_vdg | at most 5.5 V | 2.788 | 3.487 | ff_cold | 2.01 | met, extracted core |
+| mu | at least 1.001 | 1.011 | 1.01 | ss_hot | 0.00879 | met, extracted core |
+| pdc | at most 100 mW | 52.59 | 52.59 | tt | 47.4 | met, extracted core |
+| pout_mismatch | at least 10 dBm |  | 13.98 | tt sample 2 | 3.98 | met, extracted core |
+| pae_mismatch | at least 25 % |  | 46.85 | tt sample 2 | 21.8 | met, extracted core |
+| mu_mismatch | at least 1.001 |  | 1.011 | tt sample 4 | 0.0102 | met, extracted core |
 | model_agreement | at most 0.5 dB | | | | | not measured |
-| pae_typ | at least 35 % | 40.34 | 40.34 | tt | 5.34 | met, stretch, schematic |
-| pout_max | at most 20 dBm | 13.76 | 15.22 | ff_cold | 4.78 | met, stretch, schematic |
-| sw_vgd | at most 1.98 V | 1.477 | 1.752 | ff_cold | 0.228 | met, schematic |
-| drv_vgd | at most 1.98 V | 1.412 | 1.567 | ss_cold | 0.413 | met, schematic |
-| mim_v | at most 5 V | 2.815 | 3.601 | ff_cold | 1.4 | met, schematic |
+| pae_typ | at least 35 % | 46.85 | 46.85 | tt | 11.9 | met, stretch, extracted core |
+| pout_max | at most 20 dBm | 13.98 | 15.65 | ff_cold | 4.35 | met, stretch, extracted core |
+| sw_vgd | at most 1.98 V | 1.442 | 1.77 | ff_cold | 0.21 | met, extracted core |
+| drv_vgd | at most 1.98 V | 1.052 | 1.273 | ss_cold | 0.707 | met, extracted core |
+| mim_v | at most 5 V | 2.855 | 3.56 | ff_cold | 1.44 | met, extracted core |
 
-The stretch goal of 3 dB output power spread across corners is missed: the same run (schematic) gives
-pout_spread_db = 3.83 dB (15.22 dBm at ff_cold against 11.39 dBm at ss_hot). It gates nothing.
+The stretch goal of 3 dB output power spread across corners is missed: the same run gives
+pout_spread_db = 4.08 dB (15.65 dBm at ff_cold against 11.57 dBm at ss_hot). It gates nothing.
 The model_agreement row is open because the Verilog-A model is not built yet.
+
+The core's own configuration, `signoff run signoff/pa_core.toml`, passes DRC, LVS and extraction
+and catches its layout fault. Its one row is unmet and listed in signoff/pending: the drawn core
+draws 1.43 to 1.73 pF of charge-equivalent drain capacitance over a 0 to 7 V swing (core bench,
+extracted), against a class E target of 0.59 pF.
 
 ## Getting started
 
-On a fresh machine with the EDA tools of this workplace (ngspice 45, the SKY130 PDK under
-`PDK_ROOT`, and `signoff`), two commands do everything:
+On a fresh machine with the EDA tools of this workplace (ngspice 45, Magic, KLayout's Python
+module, the SKY130 PDK under `PDK_ROOT`, and `signoff`), two commands do everything:
 
 ```
-make tx      # main job: the tx bench at the typical corner, prints its figures
+make tx      # main job: draws pa_core, then the tx bench at the typical corner, prints its figures
 make test    # the unit tests of pa_measure
 ```
 
 Both create a Python virtual environment in build/venv from requirements.txt on first use.
-`make signoff` runs the whole sign-off, and `make corners` runs the tx bench at each corner in turn.
+`make signoff` draws the core and runs the whole sign-off of signoff/pa.toml, and
+`make signoff CONFIG=signoff/pa_core.toml` that of the drawn core. `make corners` runs the tx bench
+at each corner in turn, and `make crossed` runs the tx and stability benches at the crossed corners.
 
 ## Sign-off
 
@@ -97,7 +124,13 @@ corners and the mismatch samples. Only a last line of `SIGNOFF PASS` is signed o
 means that everything that failed is listed in signoff/pending, which holds every unmet row and
 every part not yet built. The locked limits are copied into signoff/pa.limits.toml and included by
 signoff/pa.toml, which adds the project's own rows on thin-oxide gate-drain voltage (sw_vgd,
-drv_vgd) and MIM plate voltage (mim_v).
+drv_vgd) and MIM plate voltage (mim_v). signoff/pa_core.toml judges the drawn core alone, with the
+five corners of the locked file.
+
+Two planted faults are patches under tests/faults/ that signoff applies to a copy. fault_h2 enters
+the trap coil in picohenry and must fail the h2 row (it gives -13.9 to -17.2 dBc). fault_layout
+leaves the strap between the switch drains and the cascode sources out of the layout script and
+must fail LVS of pa_core.
 
 `.ci/run` runs the tests and every configuration in signoff/, prints signoff/pending, and fails on
 a failed test or a run that does not end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
@@ -106,17 +139,28 @@ a failed test or a run that does not end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 | Bench | Deck | Figures | Time at one corner |
 |---|---|---|---|
-| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak | 2.9 s of one core for ngspice, about 2 s more for pa_measure (deck of `signoff sim` at ss_hot, schematic) |
-| stability | benches/stability.sp | switch_idle_ua mu_min mu_carrier | 0.3 s of one core (deck of `signoff sim` at ss_hot, schematic) |
+| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio | 36 s of one core for ngspice with the extracted core, about 2 s more for pa_measure (deck of the sign-off run at tt) |
+| stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier | under 1 s of one core (deck of the sign-off run at tt) |
+| core | benches/core.sp, pa_core alone | drain_charge_pf | 2 s of one core (deck of the pa_core sign-off run at tt) |
 
-Both benches use the same fixture. RFIN is driven by a 2.45 GHz sine of 0 dBm available behind
-50 ohm whose amplitude ramps up over 2 ns, RFOUT is loaded by 50 ohm, each RF pad has 0.1 pF, VDD
-arrives through 1 nH and 0.2 ohm, and IREF is 10 uA from a Norton source of 5 Mohm and 50 fF. The
-tx run lasts 60 ns at a 2 ps step. pa_measure takes the last 10 whole carrier cycles and fails the
-run as unsettled if output power moved by more than 0.05 dB, or DC power by more than 0.5 %, from
-the 10 cycles before. Voltage peaks are taken over the whole run, drive ramp included.
+The tx and stability benches use the same fixture. RFIN is driven by a 2.45 GHz sine of 0 dBm
+available behind 50 ohm whose amplitude ramps up over 2 ns, RFOUT is loaded by 50 ohm, each RF pad
+has 0.1 pF, VDD arrives through 1 nH and 0.2 ohm, and IREF is 10 uA from a Norton source of 5 Mohm
+and 50 fF. The supply pin is metered apart from the reference source, and P_DC is the pin's power
+plus the reference branch's, each counted once. The tx run lasts 36 ns at a 2 ps step. pa_measure
+takes the last 10 whole carrier cycles and fails the run as unsettled if output power moved by more
+than 0.05 dB, or DC power by more than 0.5 %, from the 10 cycles before. Voltage peaks are taken
+over the whole run, drive ramp included. drain_turnon_v is the drain voltage where sw_x falls
+through half its off level in the last cycle, which is when the switch takes the current, and
+drain_peak_ratio is the drain peak over the mean supply in the settled window.
+
+The stability bench takes gm/Id from a second operating point with the reference 2 % higher, since
+the extracted core's devices cannot be probed by name. The core bench ramps the drain from 0 to
+7 V in 100 ns through 1 ohm with the switch and driver off and the cascode gates at VDD, and
+divides the charge drawn by 7 V.
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan, with the test or run that covers each finding.
-- doc/design_notes.rst: the design failures met so far, with cause and fix.
+- doc/design_review.rst: the review findings, with the test or run that covers each.
+- doc/design_notes.rst: the retune, the crossed corners and the design failures met so far, with
+  cause and fix.
