@@ -144,8 +144,10 @@ Crossed corners
 
 ``make crossed`` runs the tx and stability benches at every crossing of slow or fast transistors
 with the other passive corner, at both supply and temperature ends, and at sf and fs with typical
-passives: 20 corners besides the five locked ones. The table gives the extracted run (pa_core drawn,
-the sign-off's final values). The last column is the retuned schematic before the retune to the
+passives: 20 corners besides the five locked ones. Two of them are now corners of signoff/pa.toml
+(below), so the runner leaves them out and runs the other 18. The table comes from ``make crossed``
+on the final values with pa_core extracted, run before those two moved, when it still ran all 20
+(3.5 minutes on 6 workers). The last column is the retuned schematic before the retune to the
 extracted drain (feed coil 2.87 nH, shunt MIM 0.09 pF, estimated wire loads). Figures are in dBm,
 percent, dBc, volts and plain numbers.
 
@@ -180,8 +182,15 @@ which the runner took for a failed run) and was run again by hand. The same sche
 11.07 dBm at ss_hot (``signoff run signoff/pa.toml`` at commit 44c2e9d), so low passives cost
 1.4 dB at the slow hot end. The retune to the extracted drain lifted the crossing to 10.41 dBm,
 which meets the row with 0.41 dB to spare. The highest switch gate-drain voltage, 1.918 V, comes at
-fast transistors with high passives at 1.98 V and 85 C, 0.06 V under its row. Both crossings are
-kept as corners of signoff/pa.toml, so that every row is judged there too.
+fast transistors with high passives at 1.98 V and 85 C, 0.06 V under its row. It peaks in the
+first 4 ns of drive while the gate bias settles and is 1.86 V once settled. Both crossings are kept
+as corners of signoff/pa.toml, so that every row is judged there too.
+
+The two margins pull against each other. A sweep at both crossings (plain ngspice, extracted core)
+cut the 3 kohm gate feed to 1.9 and 1.2 kohm and the coupling MIM from 2.66 to 2.4 pF: the
+gate-drain peak fell by 0.08 V at most, while output power at the slow crossing fell by up to
+1.5 dB. A narrower replica (7.5 um) gained 0.4 dB there and left the gate-drain peak unchanged. The
+values stay as they are.
 
 Cascode source metal
 --------------------

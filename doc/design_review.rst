@@ -125,16 +125,19 @@ First cut
      - medium
      - sw_vgd and switch_vds held at every corner after each step; crossed corners run on the
        retuned schematic and on the extracted core
-     - rows sw_vgd (1.77 V at ff_cold) and switch_vds; crossed-corner table in the design notes
+     - rows sw_vgd and switch_vds at the five corners (1.77 V and 1.16 V at worst) and at the two
+       crossed corners kept in signoff/pa.toml (1.918 V at ff_rchigh_hv_hot); crossed-corner
+       table in the design notes
    * - C5
      - mu's minimum below the band rests on the DC return at RFOUT and the input termination
      - note
      - both kept through the retune
-     - rows mu (1.0098 at ss_hot) and mu_mismatch
+     - rows mu (1.0096 at ff_rchigh_hv_hot) and mu_mismatch
    * - C6
      - the 3 dB spread stretch is 1.74 dB from supply alone
      - note
-     - not met; the spread is 4.08 dB (11.57 dBm at ss_hot, 15.65 dBm at ff_cold)
+     - not met; the spread is 4.08 dB over the five corners (11.57 dBm at ss_hot, 15.65 dBm at
+       ff_cold) and 5.24 dB with the kept crossed corners (10.41 dBm at ss_rclow_lv_hot)
      - goal pout_spread_db, recorded, gates nothing
 
 Retune and drawn core
@@ -163,7 +166,8 @@ Retune and drawn core
      - the cascode sources are joined outside the fingers with no metal on their stripes, which
        halves the coupling (92 fF extracted, against 203 fF with metal on every stripe); the rows
        are judged on the extracted core
-     - rows sw_vgd and switch_vds on the extracted core, at the five corners and the crossed corners
+     - rows sw_vgd and switch_vds on the extracted core, at the five corners and two crossed
+       corners; the other 18 crossed corners in the design notes
    * - D3
      - the drain capacitance at VDD misses the charge of sw_x and the cascode channel
      - high

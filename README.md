@@ -1,7 +1,7 @@
 # 2.45 GHz class E power amplifier, SKY130
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio in SKY130. It takes 0 dBm
-from a 50 ohm source and delivers at least 11.57 dBm into 50 ohm from a 1.62 to 1.98 V supply over
+from a 50 ohm source and delivers at least 10.41 dBm into 50 ohm from a 1.62 to 1.98 V supply over
 -40 to 85 C, with 46.9 % PAE at the typical corner (`make signoff`, pa_core drawn and extracted, the
 other blocks as schematics). The output stage is a switch-mode stage of the class E family: a
 thin-oxide nfet_01v8 whose gate idles near threshold, with a g5v0d10v5 cascode above it whose gate
@@ -68,20 +68,23 @@ extracted coupling to the drain (92 fF). doc/pa_core_layout.png is written by `m
 
 Every figure below comes from `signoff run signoff/pa.toml` (`make signoff`), with pa_core drawn
 and extracted (capacitance only) and every other block simulated as its schematic. The table is
-printed by doc/results_table.py from that run's build/signoff/pa/spec/values.csv. Mismatch rows are
+printed by doc/results_table.py from that run's build/signoff/pa/spec/values.csv. Rows are judged
+at the five corners of the specification and at two crossed corners kept from the crossed-corner
+runs: ss_rclow_lv_hot (slow transistors, low resistors and capacitors, 1.62 V, 85 C) and
+ff_rchigh_hv_hot (fast transistors, high resistors and capacitors, 1.98 V, 85 C). Mismatch rows are
 8 fixed-seed samples at tt. The worst corner is the one with the least margin.
 
 | Row | Limit | tt | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
 | function_tt | at least 10 dBm | 13.98 | 13.98 | tt | 3.98 | met, extracted core |
-| pout | at least 10 dBm | 13.98 | 11.57 | ss_hot | 1.57 | met, extracted core |
-| pae | at least 25 % | 46.85 | 37.86 | ss_hot | 12.9 | met, extracted core |
+| pout | at least 10 dBm | 13.98 | 10.41 | ss_rclow_lv_hot | 0.408 | met, extracted core |
+| pae | at least 25 % | 46.85 | 36.22 | ss_rclow_lv_hot | 11.2 | met, extracted core |
 | gain | at least 10 dB | 18.33 | 14.84 | ss_hot | 4.84 | met, extracted core |
 | h2 | at most -30 dBc | -43.98 | -36.05 | ss_cold | 6.05 | met, extracted core |
-| switch_vds | at most 1.98 V | 0.9049 | 1.164 | ff_hot | 0.816 | met, extracted core |
+| switch_vds | at most 1.98 V | 0.9049 | 1.187 | ff_rchigh_hv_hot | 0.793 | met, extracted core |
 | cascode_vds | at most 10.5 V | 3.729 | 4.425 | ff_cold | 6.08 | met, extracted core |
 | cascode_vdg | at most 5.5 V | 2.788 | 3.487 | ff_cold | 2.01 | met, extracted core |
-| mu | at least 1.001 | 1.011 | 1.01 | ss_hot | 0.00879 | met, extracted core |
+| mu | at least 1.001 | 1.011 | 1.01 | ff_rchigh_hv_hot | 0.00859 | met, extracted core |
 | pdc | at most 100 mW | 52.59 | 52.59 | tt | 47.4 | met, extracted core |
 | pout_mismatch | at least 10 dBm |  | 13.98 | tt sample 2 | 3.98 | met, extracted core |
 | pae_mismatch | at least 25 % |  | 46.85 | tt sample 2 | 21.8 | met, extracted core |
@@ -89,12 +92,20 @@ printed by doc/results_table.py from that run's build/signoff/pa/spec/values.csv
 | model_agreement | at most 0.5 dB | | | | | not measured |
 | pae_typ | at least 35 % | 46.85 | 46.85 | tt | 11.9 | met, stretch, extracted core |
 | pout_max | at most 20 dBm | 13.98 | 15.65 | ff_cold | 4.35 | met, stretch, extracted core |
-| sw_vgd | at most 1.98 V | 1.442 | 1.77 | ff_cold | 0.21 | met, extracted core |
+| sw_vgd | at most 1.98 V | 1.442 | 1.918 | ff_rchigh_hv_hot | 0.0616 | met, extracted core |
 | drv_vgd | at most 1.98 V | 1.052 | 1.273 | ss_cold | 0.707 | met, extracted core |
 | mim_v | at most 5 V | 2.855 | 3.56 | ff_cold | 1.44 | met, extracted core |
 
+The two crossed corners hold the least margins: 0.41 dB on output power at ss_rclow_lv_hot and
+0.06 V on the switch gate-drain voltage at ff_rchigh_hv_hot, where the peak comes in the first 4 ns
+of the drive while the gate bias settles (1.86 V once settled, from the same deck run by plain
+ngspice). Over the five corners of the
+specification alone the least output power is 11.57 dBm (ss_hot) and the highest switch gate-drain
+voltage 1.77 V (ff_cold).
+
 The stretch goal of 3 dB output power spread across corners is missed: the same run gives
-pout_spread_db = 4.08 dB (15.65 dBm at ff_cold against 11.57 dBm at ss_hot). It gates nothing.
+pout_spread_db = 5.24 dB (15.65 dBm at ff_cold against 10.41 dBm at ss_rclow_lv_hot), and 4.08 dB
+over the five corners of the specification alone. It gates nothing.
 The model_agreement row is open because the Verilog-A model is not built yet.
 
 The core's own configuration, `signoff run signoff/pa_core.toml`, passes DRC, LVS and extraction
