@@ -108,9 +108,12 @@ R_E = 75.6 ohm is 0.685 / (w0 R_E) = 0.59 pF, so the core carries about three ti
 ring down to zero, and the drain turns on at 0.85 to 1.04 V instead. The row drain_charge is unmet
 and listed in signoff/pending.
 
-A core under 0.59 pF needs a cascode of about 0.7 mm or less, since the charge scales with its
-width. Three attempts showed that such a cascode misses the 10 dBm output power row at ss_hot,
-where the stack runs at 1.62 V with a weak thick-oxide gate drive:
+A core under 0.59 pF needs a cascode of about 0.6 mm. The core bench on the schematic gives
+0.53 pF at tt and 0.58 pF at ff_hot with a single 0.7 mm cascode (``signoff sim
+signoff/pa_core.toml core --schematic`` on a scratch copy with that cascode), against 1.39 and
+1.53 pF with the 2 mm pair, and extraction adds 14 % to the 2 mm core. Three attempts showed that
+a cascode of 1 mm or less misses the 10 dBm output power row at ss_hot, where the stack runs at
+1.62 V with a weak thick-oxide gate drive:
 
 1. Textbook parallel-circuit class E with 0.5, 0.7 and 0.9 mm cascodes (48 points, table above):
    at most 12.3 dBm at tt, about 2.5 dB above ss_hot on this stage.
