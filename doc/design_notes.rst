@@ -214,8 +214,8 @@ tt but only 8.7 dBm at ss_hot. At 1.62 V and 85 C the stack measured 9.9 ohm wit
 0.4 V. Sweeps of R_E, the shunt MIM and the resonator tuning moved ss_hot by less than 0.5 dB, which
 showed that the switch, not the network, was short. We widened the cascode to 2 mm and the switch to
 700 um, retuned the interstage coil for the larger gate (5.8 nH), moved R_E to 65 ohm, and raised
-the switch bias by making the replica a single switch finger. The stack is now 5.1 ohm at ss_hot
-with the gate at its 1.33 V peak, and ss_hot gives 11.4 dBm.
+the switch bias by making the replica a single switch finger. The stack was then 5.1 ohm at ss_hot
+with the gate at its 1.33 V peak, and ss_hot gave 11.4 dBm.
 
 Switch gate-drain voltage at the fast corners
 ---------------------------------------------
@@ -226,21 +226,22 @@ minus its threshold, about 1.25 V at ff_hot against 0.8 V at ss_hot, and the dri
 about 30 % more at the fast corners than at the slow ones. Changing the coupling MIM did not help
 because the driver saturates. We lowered the swing with a smaller driver (50 um) and a gate tank
 tuned at ss_hot, and recovered the drive at the slow corners with the wider switch and the higher
-bias above. The worst case is now 1.75 V at ff_cold.
+bias above. The worst case was then 1.75 V at ff_cold (first cut, schematic).
 
 Devices wider than the model bins
 ---------------------------------
 
 A 1.4 mm g5v0d10v5 made ngspice stop with "could not find a valid modelname": the kit's bins end at
-a total width of 1.01 mm per device, whatever nf is. The cascode is therefore two 1 mm devices of
-100 fingers each, in parallel.
+a total width of 1.01 mm per device, whatever nf is. The cascode is therefore two 1 mm devices in
+parallel, now of 40 fingers of 25 um each.
 
 Replica finger width
 --------------------
 
 A replica of 7 um in two fingers (3.5 um each) stopped at ff_hot with a BSIM4 fatal parameter
-check in the kit's bin for that finger width. The replica now uses exactly the switch finger (5 um,
-one finger), which also makes the mirror ratio a plain finger count.
+check in the kit's bin for that finger width. The replica became exactly one switch finger, which
+also makes the mirror ratio a plain finger count. It was 5 um in the first cut and is 10 um since
+the switch fingers widened (Extracted core).
 
 Coil model and the sign-off netlister
 -------------------------------------
