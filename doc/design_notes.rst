@@ -133,13 +133,16 @@ Signoff extracts one device a finger. The first cut's 355 fingers had made one t
 so the core now uses 70 switch fingers of 10 um, 80 cascode fingers of 25 um, 6 driver fingers of
 12.5 um and 2 driver cascode fingers of 25 um. These widths also keep every extracted finger in the
 model bin of the whole schematic device, whose bins start at 7 um for nfet_01v8 and 20 um for
-g5v0d10v5. A finger of 5 um, as the first cut's replica had, lands in another bin. With 159
-devices one 60 ns tx run took 72 s of one core. Output power settles within 0.02 dB of its 60 ns
-value by 30 ns, and the settling check passes from about 24 ns, so the tx run now stops at 36 ns
-and takes 36 s of one core at tt.
+g5v0d10v5. A finger of 5 um, as the first cut's replica had, lands in another bin. The extracted
+core reaches ngspice as 161 devices (dummies included). Its 60 ns tx deck at tt, run by plain
+ngspice from the ``signoff sim`` folder while other jobs shared the machine, took 72 s of one core.
+In that run's waveform, output power settles within 0.02 dB of its 60 ns value by 30 ns, and the
+settling check passes from about 24 ns, so the tx run now stops at 36 ns. The 36 ns deck of the
+sign-off run at tt takes 36 s of one core on an idle machine (plain ngspice, same start-up file).
 
-On the extracted core the schematic tuning gave 46.1 % PAE at tt, 2.5 points above the schematic.
-Extraction puts 206 fF of wiring on the drain against the estimated 50 fF. The shunt MIM was then
+On the extracted core the schematic tuning gave 46.1 % PAE at tt (``signoff sim signoff/pa.toml
+tx``), 2.5 points above the schematic. Extraction puts 206 fF of wiring on the drain against the
+estimated 50 fF (netlist of the pa_core sign-off run). The shunt MIM was then
 cut to 0.05 pF and the feed coil to 2.6 nH (table above).
 
 Crossed corners
@@ -198,12 +201,15 @@ values stay as they are.
 Cascode source metal
 --------------------
 
-With metal on every cascode stripe, the extracted drain-to-sw_x coupling was 203 fF, enough to lift
-sw_x while the cascode is off. The sources are now joined in local interconnect below the fingers,
-with no metal over them, and the coupling is 92 fF, most of it between the generator's full-length
-local interconnect strips. The price is resistance: a trial resistance extraction at tt gave a
-7.0 ohm stack with the sources in local interconnect against 5.9 ohm with metal on them. The
-sign-off extracts capacitance only, so that resistance is not in its figures.
+With metal on every cascode stripe, the extracted drain-to-sw_x coupling was 203 fF (``signoff
+extract`` of a trial variant of the layout script, not committed), enough to lift sw_x while the
+cascode is off. The sources are now joined in local interconnect below the fingers, with no metal
+over them, and the coupling is 92 fF (netlist of the pa_core sign-off run), most of it between the
+generator's full-length local interconnect strips. The price is resistance. A trial configuration
+with resistance extraction (not committed) gave a 7.0 ohm stack at tt, with the switch and cascode
+on and 50 mV on the drain, for the sources in local interconnect, against 5.9 ohm with metal on
+them and 3.1 ohm on the schematic. The sign-off extracts capacitance only, so that resistance is
+not in its figures.
 
 Output power at ss_hot
 ----------------------

@@ -164,8 +164,8 @@ Retune and drawn core
        voltage
      - high
      - the cascode sources are joined outside the fingers with no metal on their stripes, which
-       halves the coupling (92 fF extracted, against 203 fF with metal on every stripe); the rows
-       are judged on the extracted core
+       halves the coupling (92 fF in the pa_core sign-off run's netlist, against 203 fF from a trial
+       extraction with metal on every stripe); the rows are judged on the extracted core
      - rows sw_vgd and switch_vds on the extracted core, at the five corners and two crossed
        corners; the other 18 crossed corners in the design notes
    * - D3
@@ -179,7 +179,7 @@ Retune and drawn core
      - an h2 fault that removes a saved net voids the run instead of failing h2
      - medium
      - the fault enters the trap coil in picohenry, which keeps the netlist whole
-     - fault fault_h2 (h2 -13.9 to -17.2 dBc at the five corners)
+     - fault fault_h2 (h2 -13.9 to -17.2 dBc at all seven corners of the sign-off run)
    * - D5
      - a coupling-MIM fault in the wrong unit gives a negative capacitor or a collapsed output
      - medium

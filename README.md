@@ -46,7 +46,7 @@ slow hot corner. doc/design_notes.rst has the attempts and the numbers.
 
 The bias is a mirror. The replica in pa_core is one 10 um finger of the switch, diode-connected at
 the bias node and fed with 10 uA, and the switch has 70 such fingers. The stability bench measures
-the switch idling at 892 uA with a gm/Id of 18.9 per volt at tt, so the mirror runs at 87 rather
+the switch idling at 892 uA with a gm/Id of 18.9 per volt at tt (sign-off run, extracted core), so the mirror runs at 87 rather
 than the drawn 70, because the switch drain sits higher than the replica's. Over the five corners
 the idle current runs from 628 uA (ss_cold) to 1285 uA (ff_hot) and gm/Id from 16.7 to 22.2 per
 volt, which is moderate inversion. The driver input device shares the bias node through the input
@@ -57,12 +57,12 @@ coil. Coils are lumped models of Q 15 and stay outside the core.
 ![pa_core layout](doc/pa_core_layout.png)
 
 pa_core is drawn in Magic from the kit's device generators by layout/pa_core.tcl (`make layout`,
-which writes build/layout/pa_core.gds). It measures 71.6 by 46.0 um. The cascodes (two 1 mm
+which writes build/layout/pa_core.gds). Its area is 3314 um2 by the pa_core sign-off run. The cascodes (two 1 mm
 devices of 40 fingers of 25 um) sit above the switch (70 fingers of 10 um), which is split around
 the replica and its two dummies. Every finger is 10 um or more on the thin devices and 25 um on the
 thick ones, so each extracted finger falls in the same model bin as the whole schematic device.
 The cascode sources are joined below the fingers with no metal over them, which halves their
-extracted coupling to the drain (92 fF). doc/pa_core_layout.png is written by `make layout-png`.
+extracted coupling to the drain (92 fF in the netlist of the pa_core sign-off run). doc/pa_core_layout.png is written by `make layout-png`.
 
 ## Results
 
@@ -139,9 +139,9 @@ drv_vgd) and MIM plate voltage (mim_v). signoff/pa_core.toml judges the drawn co
 five corners of the locked file.
 
 Two planted faults are patches under tests/faults/ that signoff applies to a copy. fault_h2 enters
-the trap coil in picohenry and must fail the h2 row (it gives -13.9 to -17.2 dBc). fault_layout
-leaves the strap between the switch drains and the cascode sources out of the layout script and
-must fail LVS of pa_core.
+the trap coil in picohenry and must fail the h2 row. In the sign-off run it gives -13.9 to
+-17.2 dBc at all seven corners (extracted core). fault_layout leaves the strap between the switch
+drains and the cascode sources out of the layout script and must fail LVS of pa_core.
 
 `.ci/run` runs the tests and every configuration in signoff/, prints signoff/pending, and fails on
 a failed test or a run that does not end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
