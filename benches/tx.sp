@@ -6,30 +6,12 @@
 .param vsrc_amp={sqrt(8*50*1e-3*10**(pavail_dbm/10))}
 .param tramp=2n
 
-* supply through bond wire, metered at the IP's pin
-* The reference also draws from vsrc, so the meter, not vsup, gives the pin current.
 vsup vsrc 0 {vdd}
-vpinmeter vsrc pin 0
-rbond pin vbw 0.2
-lbond vbw vdd 1n
 
-* reference current, Norton source
-iref vsrc irefsrc 10u
-rref vsrc irefsrc 5meg
-cref vsrc irefsrc 50f
-vrefmeter irefsrc iref 0
-
-* 50 ohm source, amplitude ramped over 2 ns
+* source EMF, amplitude ramped over 2 ns
 bsig sig 0 v={vsrc_amp*min(time/tramp,1)*sin(2*3.141592653589793*f0*time)}
-rsig sig rfin_src 50
-vinmeter rfin_src rfin 0
-cpadin rfin 0 0.1p
 
-xdut rfin rfout vdd 0 iref pa_top
-
-cpadout rfout 0 0.1p
-vloadmeter rfout load 0
-rload load 0 50
+.include benches/pa_fixture.sp
 
 .control
 set wr_singlescale
