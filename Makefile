@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 ACTIVATE := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all tx stability test signoff corners crossed clean
+.PHONY: all tx stability model test signoff corners crossed clean
 
 all: test signoff
 
@@ -30,12 +30,19 @@ corners: $(VENV)/done layout
 crossed: $(VENV)/done layout
 	$(ACTIVATE) python3 scripts/crossed_corners.py
 
+# compiled Verilog-A model
+model: build/model/pa_env.osdi
+
+build/model/pa_env.osdi: model/pa_env.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 test: $(VENV)/done
 	$(VENV)/bin/python -m pytest -q tests
 
 CONFIG ?= signoff/pa.toml
 
-signoff: $(VENV)/done layout
+signoff: $(VENV)/done layout model
 	$(ACTIVATE) signoff run $(CONFIG)
 
 clean:
