@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 ACTIVATE := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all tx stability model test signoff corners crossed clean
+.PHONY: all tx stability model test signoff corners crossed sweeps clean
 
 all: test signoff
 
@@ -29,6 +29,10 @@ corners: $(VENV)/done layout
 # tx and stability at the crossed corners, outside the sign-off
 crossed: $(VENV)/done layout
 	$(ACTIVATE) python3 scripts/crossed_corners.py
+
+# drive, supply and temperature sweeps at the typical corner, too long for CI
+sweeps: $(VENV)/done layout model
+	$(ACTIVATE) python3 scripts/sweeps.py
 
 # compiled Verilog-A model
 model: build/model/pa_env.osdi

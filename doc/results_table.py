@@ -17,9 +17,9 @@ def rows():
     return specs
 
 
-def netlist_label(label):
+def netlist_label(label, extracted_core=EXTRACTED_CORE):
     """signoff labels a run schematic while any block is; the core may still be extracted."""
-    if label == "schematic" and os.path.isfile(EXTRACTED_CORE):
+    if label == "schematic" and os.path.isfile(extracted_core):
         return "extracted core"
     return label
 

@@ -21,12 +21,13 @@ TEMP_OFFSET_C = 20.0
 RAMP_NS = 2.0
 EDGE_NS = 0.5
 FIRST_STEP_NS = 84.0
-STEP_NS = 14.0
+STEP_NS = 28.0
 SUPPLY_LOW_NS = 36.0
 TEMPERATURE_NS = 32.0
 SUPPLY_RAMP_NS = 8.7
-SUPPLY_HOLD_NS = 18.0
+SUPPLY_HOLD_NS = 40.0
 DRIVE_TOL_DB = 0.05
+MAX_STEP_PS = 4.0
 OSDI = "build/model/pa_env.osdi"
 COLUMNS = ("v_rfin", "i_rfin", "v_rfout", "i_load", "v_vdd", "i_vdd", "v_supply", "i_iref")
 
@@ -56,7 +57,7 @@ bsig sig 0 v={{v(envelope)*sin(2*3.141592653589793*{F0:.6g}*time)}}
 set wr_singlescale
 set wr_vecnames
 save {saves}
-tran 2p {stop_ns:.6g}n 0 2p
+tran {MAX_STEP_PS:g}p {stop_ns:.6g}n 0 {MAX_STEP_PS:g}p
 {lets}
 wrdata {data} {" ".join(COLUMNS)}
 .endc
@@ -69,10 +70,10 @@ def emf(p_dbm):
     return 2 * amplitude(p_dbm)
 
 
-def staircase_plan(drives=DRIVES_DBM):
+def staircase_plan(drives=DRIVES_DBM, first_ns=FIRST_STEP_NS):
     """Envelope points and the end time of each step (ns)."""
     envelope = [(0.0, 0.0), (RAMP_NS, emf(drives[0]))]
-    ends = [FIRST_STEP_NS]
+    ends = [first_ns]
     envelope.append((ends[0], emf(drives[0])))
     for level in drives[1:]:
         envelope.append((ends[-1] + EDGE_NS, emf(level)))
@@ -121,8 +122,8 @@ def settled_point(cols, t_end, drive_dbm, vdd, temp, label):
                  vdd=vdd, temp=temp)
 
 
-def staircase_points(cols, vdd, temp, drives=DRIVES_DBM):
-    _, ends = staircase_plan(drives)
+def staircase_points(cols, vdd, temp, drives=DRIVES_DBM, first_ns=FIRST_STEP_NS):
+    _, ends = staircase_plan(drives, first_ns)
     return [settled_point(cols, end * 1e-9, level, vdd, temp, f"staircase step {level:+g} dBm")
             for level, end in zip(drives, ends)]
 
@@ -170,8 +171,8 @@ print v(out) i(vsup)
 """
 
 
-def run_model(parameters, p_avail_dbm, vdd, temp, workdir, osdi, name="model"):
-    """Output power (dBm) and DC power (W) of the compiled model."""
+def model_point(parameters, p_avail_dbm, vdd, temp, workdir, osdi, name="model"):
+    """Load amplitude (V) and DC power (W) of the compiled model."""
     path = os.path.join(workdir, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(model_deck(parameters, amplitude(p_avail_dbm), vdd, temp, osdi))
@@ -182,10 +183,15 @@ def run_model(parameters, p_avail_dbm, vdd, temp, workdir, osdi, name="model"):
         if not match:
             raise BenchError(f"{name}.sp: no {key} in the ngspice output")
         values[key] = float(match.group(1))
-    a_out = values["v(out)"]
+    return values["v(out)"], -values["i(vsup)"] * vdd
+
+
+def run_model(parameters, p_avail_dbm, vdd, temp, workdir, osdi, name="model"):
+    """Output power (dBm) and DC power (W) of the compiled model."""
+    a_out, p_dc = model_point(parameters, p_avail_dbm, vdd, temp, workdir, osdi, name)
     if not a_out > 0:
         raise BenchError(f"{name}.sp: model output amplitude {a_out:.6g} V")
-    return dbm(a_out ** 2 / (2 * 50.0)), -values["i(vsup)"] * vdd
+    return dbm(a_out ** 2 / (2 * 50.0)), p_dc
 
 
 def main():

@@ -6,8 +6,10 @@ import numpy as np
 
 RLOAD = 50.0
 MAX_ITERATIONS = 200
-P_BOUNDS = (0.5, 20.0)
-RESIDUAL_LIMIT_DB = 1.0
+# Four drive points cannot fix four parameters and leave a residual, so the Rapp smoothness is
+# held at 2, a usual value for a saturated stage; the threshold takes the expansive low end.
+RAPP_P = 2.0
+THRESHOLD_STARTS = (0.0, 0.5, 0.9)
 
 
 class FitError(Exception):
@@ -40,38 +42,13 @@ def rapp(a_in, gain, a_sat, p, a_th=0.0):
     return x / (1 + (x / a_sat) ** (2 * p)) ** (1 / (2 * p))
 
 
-def _unpack(theta, a_floor):
-    gain, a_sat, p = np.exp(theta[:3])
-    return gain, a_sat, p, a_floor * theta[3]
-
-
-def fit_am(a_in, a_out):
-    """Least squares in dB of gain, a_sat, p and a_th, Levenberg-Marquardt.
-
-    The threshold is held below the lowest drive, so every point has drive above it.
-    Returns the four parameters and the RMS residual in dB."""
-    a_in = np.asarray(a_in, dtype=float)
-    a_out = np.asarray(a_out, dtype=float)
-    if a_in.size < 4:
-        raise FitError(f"{a_in.size} drive points, at least 4 needed for gain, a_sat, p and a_th")
-    if np.any(a_in <= 0) or np.any(a_out <= 0) or not np.all(np.isfinite(a_out)):
-        raise FitError("drive and load amplitudes must be positive and finite")
-    if np.any(np.diff(a_in) <= 0):
-        raise FitError("drive points must rise")
-
-    def residual_of(theta):
-        return 20 * np.log10(rapp(a_in, *_unpack(theta, a_in[0])) / a_out)
-
-    # theta: ln gain, ln a_sat, ln p, a_th as a share of the lowest drive
-    theta = np.array([np.log(a_out[0] / a_in[0]), np.log(1.05 * a_out.max()), np.log(2.0), 0.0])
-    lower = np.array([np.log(1e-3), np.log(0.5 * a_out.max()), np.log(P_BOUNDS[0]), 0.0])
-    upper = np.array([np.log(1e4), np.log(100 * a_out.max()), np.log(P_BOUNDS[1]), 0.999])
+def _levenberg_marquardt(residual_of, theta, lower, upper):
+    """Bounded Levenberg-Marquardt; returns theta and its cost, or None past MAX_ITERATIONS."""
     damping = 1e-3
     residual = residual_of(theta)
     cost = residual @ residual
-    converged = False
     for _ in range(MAX_ITERATIONS):
-        jacobian = np.empty((a_in.size, theta.size))
+        jacobian = np.empty((residual.size, theta.size))
         for k in range(theta.size):
             step = np.zeros_like(theta)
             step[k] = 1e-7
@@ -86,24 +63,53 @@ def fit_am(a_in, a_out):
             if np.isfinite(trial_cost) and trial_cost <= cost:
                 break
             damping *= 10
+
+        # no damped step lowers the cost: a minimum, possibly on a bound
         if damping > 1e12:
-            converged = True
-            break
+            return theta, cost
         small = cost - trial_cost <= 1e-14 * (1 + cost) and np.max(np.abs(trial - theta)) < 1e-9
         theta, residual, cost = trial, trial_residual, trial_cost
         damping = max(damping / 10, 1e-12)
         if small:
-            converged = True
-            break
-    if not converged:
-        raise FitError(f"AM-AM fit did not converge in {MAX_ITERATIONS} iterations")
+            return theta, cost
+    return None
 
-    # no step lowers the cost any more; that is a fit only where the points are met
-    rms = math.sqrt(cost / a_in.size)
-    if rms > RESIDUAL_LIMIT_DB:
-        raise FitError(f"AM-AM fit stalled at an RMS residual of {rms:.3g} dB")
-    gain, a_sat, p, a_th = _unpack(theta, a_in[0])
-    return float(gain), float(a_sat), float(p), float(a_th), rms
+
+def fit_am(a_in, a_out, p=RAPP_P):
+    """Least squares in dB of gain, a_sat and a_th at a fixed Rapp smoothness p.
+
+    The threshold is held below the lowest drive, so every point has drive above it. Each of a few
+    starting thresholds is tried, and the best minimum is kept. Returns gain, a_sat, a_th and the
+    RMS residual in dB."""
+    a_in = np.asarray(a_in, dtype=float)
+    a_out = np.asarray(a_out, dtype=float)
+    if a_in.size < 4:
+        raise FitError(f"{a_in.size} drive points, at least 4 needed for gain, a_sat, a_th and a residual")
+    if np.any(a_in <= 0) or np.any(a_out <= 0) or not np.all(np.isfinite(a_out)):
+        raise FitError("drive and load amplitudes must be positive and finite")
+    if np.any(np.diff(a_in) <= 0):
+        raise FitError("drive points must rise")
+
+    # theta: ln gain, ln a_sat, a_th as a share of the lowest drive
+    def unpack(theta):
+        return np.exp(theta[0]), np.exp(theta[1]), a_in[0] * theta[2]
+
+    def residual_of(theta):
+        gain, a_sat, a_th = unpack(theta)
+        return 20 * np.log10(rapp(a_in, gain, a_sat, p, a_th) / a_out)
+
+    lower = np.array([np.log(1e-3), np.log(0.5 * a_out.max()), 0.0])
+    upper = np.array([np.log(1e4), np.log(100 * a_out.max()), 0.999])
+    best = None
+    for share in THRESHOLD_STARTS:
+        start = np.array([np.log(a_out[0] / (a_in[0] * (1 - share))), np.log(1.05 * a_out.max()), share])
+        found = _levenberg_marquardt(residual_of, start, lower, upper)
+        if found is not None and (best is None or found[1] < best[1]):
+            best = found
+    if best is None:
+        raise FitError(f"AM-AM fit did not converge in {MAX_ITERATIONS} iterations from any start")
+    gain, a_sat, a_th = unpack(best[0])
+    return float(gain), float(a_sat), float(a_th), math.sqrt(best[1] / a_in.size)
 
 
 def fit_dc(p_out, p_dc):
@@ -135,7 +141,7 @@ def fit_model(staircase, supply, temperature):
     if len(supply) != 2 or len(temperature) != 2:
         raise FitError("supply and temperature runs need two points each")
     vnom, tnom = staircase[0].vdd, staircase[0].temp
-    gain, a_sat, p, a_th, residual = fit_am([s.a_in for s in staircase], [s.a_out for s in staircase])
+    gain, a_sat, a_th, residual = fit_am([s.a_in for s in staircase], [s.a_out for s in staircase])
     pdc_q, eta0 = fit_dc([s.p_out for s in staircase], [s.p_dc for s in staircase])
 
     def eta(point):
@@ -150,17 +156,9 @@ def fit_model(staircase, supply, temperature):
     eta_v = log_slope(eta(low), eta(high), low.vdd, high.vdd, "efficiency supply slope")
     eta_t = log_slope(eta(cold), eta(hot), cold.temp, hot.temp, "efficiency temperature slope")
     parameters = {
-        "gain0": gain, "asat0": a_sat, "p": p, "a_th": a_th,
+        "gain0": gain, "asat0": a_sat, "p": RAPP_P, "a_th": a_th,
         "gain_v": amp_v, "gain_t": amp_t, "asat_v": amp_v, "asat_t": amp_t,
         "pdc_q": pdc_q, "eta0": eta0, "eta_v": eta_v, "eta_t": eta_t,
         "vnom": vnom, "tnom": tnom,
     }
     return parameters, residual
-
-
-def model_a_out(parameters, a_in, vdd, temp):
-    """The Verilog-A model's equations in NumPy, for sweeps and checks."""
-    dv, dt = vdd - parameters["vnom"], temp - parameters["tnom"]
-    gain = parameters["gain0"] * math.exp(parameters["gain_v"] * dv + parameters["gain_t"] * dt)
-    a_sat = parameters["asat0"] * math.exp(parameters["asat_v"] * dv + parameters["asat_t"] * dt)
-    return rapp(a_in, gain, a_sat, parameters["p"], parameters["a_th"])

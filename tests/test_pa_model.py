@@ -16,26 +16,32 @@ staircase = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(staircase)
 
 DRIVES = np.array([amplitude(p) for p in (-9.0, -6.0, -3.0, 3.0)])
-TRUE = dict(gain=8.0, a_sat=1.5, p=2.5, a_th=0.09)
+TRUE = dict(gain=8.0, a_sat=1.5, p=2.0, a_th=0.09)
 
 
 # AM-AM fit on a known curve
 
 def test_am_fit_recovers_known_curve():
-    gain, a_sat, p, a_th, residual = fit_am(DRIVES, rapp(DRIVES, **TRUE))
+    # recovered to 1e-4 relative, with no residual left
+    gain, a_sat, a_th, residual = fit_am(DRIVES, rapp(DRIVES, **TRUE))
     assert gain == pytest.approx(TRUE["gain"], rel=1e-4)
     assert a_sat == pytest.approx(TRUE["a_sat"], rel=1e-4)
-    assert p == pytest.approx(TRUE["p"], rel=1e-4)
     assert a_th == pytest.approx(TRUE["a_th"], rel=1e-4)
     assert residual < 1e-6
 
 
 def test_am_fit_follows_doubled_output():
     # a load amplitude off by 2 must show up as a doubled gain and saturation, not be absorbed
-    gain, a_sat, _, a_th, _ = fit_am(DRIVES, 2 * rapp(DRIVES, **TRUE))
+    gain, a_sat, a_th, _ = fit_am(DRIVES, 2 * rapp(DRIVES, **TRUE))
     assert gain == pytest.approx(2 * TRUE["gain"], rel=1e-4)
     assert a_sat == pytest.approx(2 * TRUE["a_sat"], rel=1e-4)
     assert a_th == pytest.approx(TRUE["a_th"], rel=1e-4)
+
+
+def test_am_fit_reports_the_residual_of_another_shape():
+    # a curve of smoothness 5 is met only to within a residual, which is returned, not hidden
+    _, _, _, residual = fit_am(DRIVES, rapp(DRIVES, 8.0, 1.5, 5.0, 0.09))
+    assert 0.01 < residual < 1.0
 
 
 def test_am_fit_needs_four_rising_points():
@@ -45,10 +51,10 @@ def test_am_fit_needs_four_rising_points():
         fit_am(DRIVES[::-1], rapp(DRIVES[::-1], **TRUE))
 
 
-def test_am_fit_fails_on_points_no_curve_meets():
-    # output falling with drive: the fit stalls far from the points
-    with pytest.raises(FitError):
-        fit_am(DRIVES, np.array([1.6, 1.0, 0.5, 0.2]))
+def test_am_fit_that_cannot_converge_fails(monkeypatch):
+    monkeypatch.setattr("pa_model.fit.MAX_ITERATIONS", 2)
+    with pytest.raises(FitError, match="did not converge"):
+        fit_am(DRIVES, rapp(DRIVES, **TRUE))
 
 
 def test_dc_fit_recovers_quiescent_power_and_efficiency():

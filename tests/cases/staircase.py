@@ -12,7 +12,8 @@ def columns(envelope_ns, output, stop_ns, ppp=64, vdd=1.8, idc=25e-3):
 
     The PA input is a matched 50 ohm. output(t, a_in) gives the load amplitude for available
     input amplitude a_in at time t (s)."""
-    t = np.arange(int(stop_ns * 1e-9 * F0 * ppp) + 1) / (F0 * ppp)
+    # a uniform grid that ends exactly at the stop time, as ngspice's output does
+    t = np.append(np.arange(int(stop_ns * 1e-9 * F0 * ppp)) / (F0 * ppp), stop_ns * 1e-9)
     times, values = zip(*envelope_ns)
     emf = np.interp(t, np.array(times) * 1e-9, values)
     a_in = emf / 2

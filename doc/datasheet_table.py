@@ -1,0 +1,138 @@
+"""Prints the datasheet's table of electrical characteristics from a sign-off run."""
+import argparse
+import csv
+import os
+import re
+import sys
+
+from results_table import netlist_label
+
+RUN = "build/signoff/pa"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+LOGS = {"tx": "post.log", "stability": "run.log", "model": "command.log"}
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+FIGURE_LINE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+# parameter, bench.figure, unit, decimals. {drive} is the tx bench's available drive.
+PARAMETERS = (
+    ("Output power, {drive} dBm available", "tx.pout_dbm", "dBm", 2),
+    ("Power-added efficiency", "tx.pae_pct", "%", 1),
+    ("Power gain", "tx.gain_db", "dB", 2),
+    ("Transducer gain", "tx.transducer_gain_db", "dB", 2),
+    ("Second harmonic", "tx.h2_dbc", "dBc", 1),
+    ("DC power", "tx.pdc_mw", "mW", 1),
+    ("Switch drain-source voltage, peak", "tx.switch_vds_peak", "V", 2),
+    ("Cascode drain-source voltage, peak", "tx.cascode_vds_peak", "V", 2),
+    ("Cascode drain-gate voltage, peak", "tx.cascode_vdg_peak", "V", 2),
+    ("Switch gate-drain voltage, peak", "tx.sw_vgd_peak", "V", 2),
+    ("Driver gate-drain voltage, peak", "tx.drv_vgd_peak", "V", 2),
+    ("MIM capacitor voltage, peak", "tx.mim_v_peak", "V", 2),
+    ("Stability factor mu, least from 0.1 to 10 GHz", "stability.mu_min", "", 4),
+    ("Switch idle current", "stability.switch_idle_ua", "µA", 0),
+    ("Model output power, {drive} dBm available", "model.pout_dbm", "dBm", 2),
+    ("Model output power error against the transistors, magnitude", "model.pout_error_db", "dB", 2),
+)
+
+
+class DatasheetError(Exception):
+    """An input that leaves a datasheet figure or plot undone."""
+
+
+def bench_figures(run, bench, corner):
+    """The `name = value` lines of one bench run, the last of each name winning as in signoff."""
+    path = os.path.join(run, "spec", bench, corner, LOGS[bench])
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing file")
+    with open(path) as handle:
+        return path, {name.lower(): value for name, value in FIGURE_LINE.findall(handle.read())}
+
+
+def figure(run, bench, name, corner):
+    path, found = bench_figures(run, bench, corner)
+    if name not in found:
+        raise DatasheetError(f"{path}: no figure {name}")
+    if not NUMBER.fullmatch(found[name]):
+        raise DatasheetError(f"{path}: {name} = {found[name]} is not a number")
+    return float(found[name])
+
+
+def tx_option(run, option):
+    """An option of the tx bench's post command as signoff ran it at tt, such as f0."""
+    path = os.path.join(run, "spec", "tx", "tt", "post.log.cmd")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing file")
+    with open(path) as handle:
+        found = re.search(rf"--{re.escape(option)}[ =]({NUMBER.pattern})(?![\w.])", handle.read())
+    if not found:
+        raise DatasheetError(f"{path}: no --{option} in the post command")
+    return float(found[1])
+
+
+def netlist_labels(run):
+    """{where: netlist labels} from values.csv, relabelled as in results_table.py."""
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing file")
+    core = os.path.join(run, "netlists", "pa_core.spice")
+    labels = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in ("row", "where", "netlist") if name not in (reader.fieldnames or [])]
+        if missing:
+            raise DatasheetError(f"{path}: missing column {', '.join(missing)}")
+        for record in reader:
+            labels.setdefault(record["where"], set()).add(netlist_label(record["netlist"], core))
+    for corner in CORNERS:
+        if corner not in labels:
+            raise DatasheetError(f"{path}: no row at corner {corner}")
+    return labels
+
+
+def spoken(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + f" and {names[-1]}"
+
+
+def characteristic(by_corner):
+    """(least, typical, greatest) of {corner: value}, typical at tt."""
+    values = list(by_corner.values())
+    return min(values), by_corner["tt"], max(values)
+
+
+def crossed_corners(labels):
+    return [where for where in labels if where not in CORNERS and " sample " not in f" {where} "]
+
+
+def table(run):
+    labels = netlist_labels(run)
+    source = ", ".join(sorted(set().union(*(labels[corner] for corner in CORNERS))))
+    drive = tx_option(run, "available-dbm")
+    lines = ["| Parameter | Min | Typ (tt) | Max | Unit | Source |", "|---|---|---|---|---|---|"]
+    for parameter, key, unit, places in PARAMETERS:
+        bench, name = key.split(".")
+        least, typical, greatest = characteristic({corner: figure(run, bench, name, corner) for corner in CORNERS})
+        numbers = [f"{value:.{places}f}" for value in (least, typical, greatest)]
+        cells = [parameter.format(drive=f"{drive:g}"), *numbers, unit, "model" if bench == "model" else source]
+        lines.append("| " + " | ".join(cells) + " |")
+
+    crossed = crossed_corners(labels)
+    note = f"Min and Max span the corners {spoken(CORNERS)}"
+    if crossed:
+        note += f", and leave out the crossed corners {spoken(crossed)}"
+    return lines + ["", note + "."]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the datasheet's table of electrical characteristics.")
+    parser.add_argument("--run", default=RUN, help=f"sign-off run folder (default {RUN})")
+    args = parser.parse_args(argv)
+    try:
+        lines = table(args.run)
+    except DatasheetError as error:
+        print(f"datasheet_table: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
