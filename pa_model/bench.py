@@ -267,7 +267,7 @@ def corner_figures(workdir, header, netlist, root, osdi, vdd, temp):
         "pout_error_db": abs(delta),
         "pout_delta_db": delta,
         "pout_transistors_dbm": pout_transistors,
-        "fit_residual_db": residual,
+        "fit_residual_pct": residual,
         "pdc_model_mw": pdc_model * 1e3,
         "pdc_transistors_mw": held_out.p_dc * 1e3,
     }

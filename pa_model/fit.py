@@ -76,11 +76,13 @@ def _levenberg_marquardt(residual_of, theta, lower, upper):
 
 
 def fit_am(a_in, a_out, p=RAPP_P):
-    """Least squares in dB of gain, a_sat and a_th at a fixed Rapp smoothness p.
+    """Least squares of gain, a_sat and a_th at a fixed Rapp smoothness p.
 
-    The threshold is held below the lowest drive, so every point has drive above it. Each of a few
-    starting thresholds is tried, and the best minimum is kept. Returns gain, a_sat, a_th and the
-    RMS residual in dB."""
+    The error is taken on the load amplitude as a share of the largest one, so the points near
+    saturation, which set the output power, weigh most; a dB error would let the weakest step pull
+    the knee away. The threshold is held below the second drive point, and a few starting
+    thresholds are tried, the best minimum being kept. Returns gain, a_sat, a_th and the RMS error
+    in percent of the largest load amplitude."""
     a_in = np.asarray(a_in, dtype=float)
     a_out = np.asarray(a_out, dtype=float)
     if a_in.size < 4:
@@ -89,27 +91,28 @@ def fit_am(a_in, a_out, p=RAPP_P):
         raise FitError("drive and load amplitudes must be positive and finite")
     if np.any(np.diff(a_in) <= 0):
         raise FitError("drive points must rise")
+    scale = a_out.max()
 
-    # theta: ln gain, ln a_sat, a_th as a share of the lowest drive
+    # theta: ln gain, ln a_sat, a_th as a share of the second drive
     def unpack(theta):
-        return np.exp(theta[0]), np.exp(theta[1]), a_in[0] * theta[2]
+        return np.exp(theta[0]), np.exp(theta[1]), a_in[1] * theta[2]
 
     def residual_of(theta):
         gain, a_sat, a_th = unpack(theta)
-        return 20 * np.log10(rapp(a_in, gain, a_sat, p, a_th) / a_out)
+        return (rapp(a_in, gain, a_sat, p, a_th) - a_out) / scale
 
-    lower = np.array([np.log(1e-3), np.log(0.5 * a_out.max()), 0.0])
-    upper = np.array([np.log(1e4), np.log(100 * a_out.max()), 0.999])
+    lower = np.array([np.log(1e-3), np.log(0.5 * scale), 0.0])
+    upper = np.array([np.log(1e4), np.log(100 * scale), 0.999])
     best = None
     for share in THRESHOLD_STARTS:
-        start = np.array([np.log(a_out[0] / (a_in[0] * (1 - share))), np.log(1.05 * a_out.max()), share])
+        start = np.array([np.log(scale / (a_in[-1] - share * a_in[1])), np.log(1.05 * scale), share])
         found = _levenberg_marquardt(residual_of, start, lower, upper)
         if found is not None and (best is None or found[1] < best[1]):
             best = found
     if best is None:
         raise FitError(f"AM-AM fit did not converge in {MAX_ITERATIONS} iterations from any start")
     gain, a_sat, a_th = unpack(best[0])
-    return float(gain), float(a_sat), float(a_th), math.sqrt(best[1] / a_in.size)
+    return float(gain), float(a_sat), float(a_th), 100 * math.sqrt(best[1] / a_in.size)
 
 
 def fit_dc(p_out, p_dc):

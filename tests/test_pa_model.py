@@ -39,9 +39,9 @@ def test_am_fit_follows_doubled_output():
 
 
 def test_am_fit_reports_the_residual_of_another_shape():
-    # a curve of smoothness 5 is met only to within a residual, which is returned, not hidden
+    # a curve of smoothness 5 is met only to within a residual (percent), which is returned, not hidden
     _, _, _, residual = fit_am(DRIVES, rapp(DRIVES, 8.0, 1.5, 5.0, 0.09))
-    assert 0.01 < residual < 1.0
+    assert 0.1 < residual < 10.0
 
 
 def test_am_fit_needs_four_rising_points():
