@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 ACTIVATE := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all tx stability model test signoff corners crossed sweeps clean
+.PHONY: all tx stability model test signoff corners crossed sweeps datasheet-plots clean
 
 all: test signoff
 
@@ -33,6 +33,10 @@ crossed: $(VENV)/done layout
 # drive, supply and temperature sweeps at the typical corner, too long for CI
 sweeps: $(VENV)/done layout model
 	$(ACTIVATE) python3 scripts/sweeps.py
+
+# the datasheet's curves, from doc/sweeps and the last make signoff run
+datasheet-plots: $(VENV)/done
+	$(ACTIVATE) python3 doc/plot_datasheet.py
 
 # compiled Verilog-A model
 model: build/model/pa_env.osdi

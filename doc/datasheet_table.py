@@ -1,6 +1,7 @@
 """Prints the datasheet's table of electrical characteristics from a sign-off run."""
 import argparse
 import csv
+import json
 import os
 import re
 import sys
@@ -121,12 +122,35 @@ def table(run):
     return lines + ["", note + "."]
 
 
+def model_parameters(run):
+    """The model bench's fitted parameters at each corner, one column a corner."""
+    fits = {}
+    for corner in CORNERS:
+        path = os.path.join(run, "spec", "model", corner, "fit.json")
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{path}: missing file")
+        try:
+            with open(path) as handle:
+                fits[corner] = json.load(handle)["parameters"]
+        except (ValueError, KeyError) as error:
+            raise DatasheetError(f"{path}: no fitted parameters ({error})") from None
+    names = list(fits["tt"])
+    lines = ["| Parameter | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for name in names:
+        missing = [corner for corner in CORNERS if name not in fits[corner]]
+        if missing:
+            raise DatasheetError(f"model parameter {name} missing at {spoken(missing)}")
+        lines.append(f"| {name} | " + " | ".join(f"{fits[corner][name]:.4g}" for corner in CORNERS) + " |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the datasheet's table of electrical characteristics.")
     parser.add_argument("--run", default=RUN, help=f"sign-off run folder (default {RUN})")
+    parser.add_argument("--model", action="store_true", help="print the fitted model parameters instead")
     args = parser.parse_args(argv)
     try:
-        lines = table(args.run)
+        lines = model_parameters(args.run) if args.model else table(args.run)
     except DatasheetError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

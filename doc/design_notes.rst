@@ -198,6 +198,61 @@ gate-drain peak fell by 0.08 V at most, while output power at the slow crossing 
 1.5 dB. A narrower replica (7.5 um) gained 0.4 dB there and left the gate-drain peak unchanged. The
 values stay as they are.
 
+Baseband model
+--------------
+
+The model bench fits model/pa_env.va at each corner from four transistor runs of the whole PA
+(pa_core extracted), holds out the 0 dBm step of the drive staircase, and compares the compiled
+model with it there. Getting there took four tries, each run by ``signoff sim signoff/pa.toml
+model`` at tt, ss_cold and ff_cold unless it says otherwise.
+
+A plain Rapp curve could not follow the drive threshold. At tt the staircase gave -0.3, 11.1,
+13.7, 14.0 and 14.1 dBm at -9, -6, -3, 0 and +3 dBm of drive, 11 dB of output for the 3 dB from -9
+to -6 dBm, because the switch gate idles near threshold and the stage barely switches at -9 dBm.
+A Rapp curve rises at most 1 dB a dB, and the best one (least squares on the four fitted steps,
+grid search) missed -9 dBm by 7.3 dB and -6 dBm by 1.1 dB. The model therefore applies the Rapp
+curve to the drive above a threshold a_th, which brought every step within 0.2 dB.
+
+With gain, a_sat, p and a_th free, the four fitted steps were met exactly, so the residual was
+1e-15 and said nothing. The Rapp smoothness p is now held at 2 and the fit has one step to spare.
+The first fit of that kind worked in dB, and at ss_rclow_lv_hot (``signoff run signoff/pa.toml``)
+it missed the held-out step by 1.69 dB. There the threshold lies above -9 dBm (-18.0 dBm out), and
+the dB error of that weakest step pulled the knee of the curve away from the steps that set the
+output power. The fit now minimises the error of the load amplitude as a share of the largest,
+and lets the threshold rise to the second step. On the points of that run, refitted offline, the
+held-out error is 0.20 dB or less at all seven corners.
+
+The supply step first rose in 0.5 ns and rang the bond wire against pa_decap (about 460 MHz). The
+PA's own load leaves that resonance a Q of about 8, so DC power still moved 0.8 % between the two
+10-cycle windows 14 ns later, against the 0.5 % settling check. The step is now a ramp of 8.7 ns,
+four periods of that resonance, which then hardly rings, and is held for 40 ns.
+
+Near its threshold the stage settles slowly, because the switch gate's mean voltage follows the
+drive through the 3 kohm feed and the bias node's 10 pF with a time constant of 30 to 60 ns. At
+-9 dBm and tt, output power still moved 0.049 dB between windows after 64 ns, so the first step is
+84 ns. The -10 dBm start of ``make sweeps`` needs 160 ns. Under the model fault (below) the stage
+sits near threshold at 0 dBm, and its supply step needed the 40 ns hold.
+
+The model bench runs ngspice with a 4 ps step, against 2 ps in the tx bench, which brings one
+corner within about 3.5 minutes of one core. On the same tt staircase (plain ngspice, extracted
+core) the 4 ps run gave 0.004 dB less output at 0 dBm, 0.009 dB less at -3 dBm and 0.35 dB less at
+-9 dBm, on the threshold. Fit and held-out step come from the same run, so the comparison is not
+affected.
+
+Model fault
+-----------
+
+The planted model fault transposes two digits of the interstage coupling MIM's side. The retune
+left that MIM a 36.32 um square, and none of its transpositions works as a fault. 63.32 and 33.62
+gave 13.2 and 13.9 dBm at tt (tx bench), and 3.632 in one side, a tenth of the capacitance, stopped
+the switch from switching and left the -6 dBm step of the staircase unsettled (0.54 % of DC power
+against 0.5 %), so the model bench stopped, which is no catch. The MIM is now drawn 41.08 by 32.11
+um, the same area, and the tx bench at tt gives the same figures to five digits. The fault enters
+14.08 um for 41.08 um, about a third of the capacitance. On a patched copy at tt the staircase gave
+-20.2, -11.1, -0.8, 4.6 and 6.5 dBm, each step settled (``signoff sim`` on the copy). In the
+sign-off run the fault's copy exits cleanly and the model gives 4.45 dBm at tt, so model_pout
+fails as it must.
+
 Cascode source metal
 --------------------
 

@@ -46,13 +46,14 @@ Plan
    * - R4
      - the planted circuit faults of the first plan moved no row
      - high
-     - the H2 fault leaves out the trap coil, the model fault scales the coupling MIM
-     - not built yet, listed in signoff/pending
+     - the H2 fault enters the trap coil in picohenry, the model fault transposes two digits of the
+       coupling MIM's width
+     - faults fault_h2 (h2 -13.9 to -17.2 dBc) and fault_model (model_pout 4.45 dBm at tt)
    * - R5
      - no locked row ran on the extracted core
      - medium
-     - pa_core gets its layout key once drawn
-     - not built yet, listed in signoff/pending
+     - pa_core has its layout key with capacitance-only extraction in signoff/pa.toml
+     - every row of signoff/pa.toml, judged on the extracted core
    * - R6
      - the MIM corners detune the H2 trap, and supply ripple lifts the drain peak
      - medium
@@ -61,9 +62,10 @@ Plan
    * - R7
      - CI time was counted as core-minutes over 8 cores
      - medium
-     - the model fault is aimed at a row at tt alone; ``.ci/run`` on a clean clone, schematic
-       only, took 38 s of wall time here
-     - CI run time; the model fault is not built yet
+     - the model fault is aimed at model_pout at tt alone, and the model bench runs four
+       transients a corner at a 4 ps step (about 3.3 minutes of one core at tt)
+     - CI run time: ``signoff run signoff/pa.toml`` took 7 min 46 s of wall time on 8 cores,
+       faults included
    * - R8
      - a 13 dBm cap on output power read the 3 dB spread goal wrongly
      - low
@@ -183,5 +185,8 @@ Retune and drawn core
    * - D5
      - a coupling-MIM fault in the wrong unit gives a negative capacitor or a collapsed output
      - medium
-     - belongs to the model's fault, which is not built yet
-     - listed in signoff/pending
+     - the fault transposes two digits of the MIM's width (14.08 um for 41.08 um). The retuned
+       36.32 um square had no transposition that both moved the model under 10 dBm and kept every
+       step settled (design notes, model fault), so the MIM is drawn 41.08 by 32.11 um, the same
+       area. A third of the capacitance is left, and every staircase step settles
+     - fault fault_model (model_pout 4.45 dBm at tt, the bench exits cleanly)

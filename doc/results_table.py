@@ -44,8 +44,9 @@ def main():
         typical = next((value for where, value, _ in found if where == "tt"), None)
         margin = worst[1] - bound[1] if bound[0] == "min" else bound[1] - worst[1]
         status = ("met" if margin >= 0 else "missed") + (", stretch" if spec.get("stretch") else "")
+        source = f"model fitted on the {worst[2]}" if spec["figure"].startswith("model.") else worst[2]
         typical_text = "" if typical is None else f"{typical:.4g}"
-        print(f"| {name} | {limit} | {typical_text} | {worst[1]:.4g} | {worst[0]} | {margin:.3g} | {status}, {worst[2]} |")
+        print(f"| {name} | {limit} | {typical_text} | {worst[1]:.4g} | {worst[0]} | {margin:.3g} | {status}, {source} |")
 
 
 if __name__ == "__main__":

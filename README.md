@@ -14,6 +14,11 @@ capacitance on the drain, so the drain has rung down to 0.85 to 1.04 V, not to z
 switch takes the current. A cascode narrow enough for class E loses too much output power at the
 slow hot corner. doc/design_notes.rst has the attempts and the numbers.
 
+A Verilog-A baseband model (model/pa_env.va) comes with the IP. Its parameters are fitted at each
+corner from transistor runs of the whole PA, and it meets the transistors' output power at 0 dBm
+within 0.20 dB at every corner of the sign-off run (`make signoff`). The [datasheet](doc/datasheet.md) has the
+characteristics, the curves and how to use the model.
+
 ## Block diagram
 
 ```
@@ -89,12 +94,13 @@ ff_rchigh_hv_hot (fast transistors, high resistors and capacitors, 1.98 V, 85 C)
 | pout_mismatch | at least 10 dBm |  | 13.98 | tt sample 2 | 3.98 | met, extracted core |
 | pae_mismatch | at least 25 % |  | 46.85 | tt sample 2 | 21.8 | met, extracted core |
 | mu_mismatch | at least 1.001 |  | 1.011 | tt sample 4 | 0.0102 | met, extracted core |
-| model_agreement | at most 0.5 dB | | | | | not measured |
+| model_agreement | at most 0.5 dB | 0.02277 | 0.2004 | ff_hot | 0.3 | met, model fitted on the extracted core |
 | pae_typ | at least 35 % | 46.85 | 46.85 | tt | 11.9 | met, stretch, extracted core |
 | pout_max | at most 20 dBm | 13.98 | 15.65 | ff_cold | 4.35 | met, stretch, extracted core |
 | sw_vgd | at most 1.98 V | 1.442 | 1.918 | ff_rchigh_hv_hot | 0.0616 | met, extracted core |
 | drv_vgd | at most 1.98 V | 1.052 | 1.273 | ss_cold | 0.707 | met, extracted core |
 | mim_v | at most 5 V | 2.855 | 3.56 | ff_cold | 1.44 | met, extracted core |
+| model_pout | at least 10 dBm | 14.02 | 14.02 | tt | 4.02 | met, model fitted on the extracted core |
 
 The two crossed corners hold the least margins: 0.41 dB on output power at ss_rclow_lv_hot and
 0.06 V on the switch gate-drain voltage at ff_rchigh_hv_hot, where the peak comes in the first 4 ns
@@ -106,7 +112,11 @@ voltage 1.77 V (ff_cold).
 The stretch goal of 3 dB output power spread across corners is missed: the same run gives
 pout_spread_db = 5.24 dB (15.65 dBm at ff_cold against 10.41 dBm at ss_rclow_lv_hot), and 4.08 dB
 over the five corners of the specification alone. It gates nothing.
-The model_agreement row is open because the Verilog-A model is not built yet.
+
+The model rows compare the compiled model with the transistors at each corner. model_agreement is
+the magnitude of the model's output power minus that of the held-out 0 dBm step of the transistor
+staircase, and model_pout is the model's own output power at tt, which the model fault must pull
+under 10 dBm.
 
 The core's own configuration, `signoff run signoff/pa_core.toml`, passes DRC, LVS and extraction
 and catches its layout fault. Its one row is unmet and listed in signoff/pending: the drawn core
@@ -115,18 +125,26 @@ extracted), against a class E target of 0.59 pF.
 
 ## Getting started
 
-On a fresh machine with the EDA tools of this workplace (ngspice 45, Magic, KLayout's Python
-module, the SKY130 PDK under `PDK_ROOT`, and `signoff`), two commands do everything:
+On a fresh machine with the EDA tools of this workplace (ngspice 45, Magic, OpenVAF, KLayout's
+Python module, the SKY130 PDK under `PDK_ROOT`, and `signoff`), two commands do everything:
 
 ```
 make tx      # main job: draws pa_core, then the tx bench at the typical corner, prints its figures
-make test    # the unit tests of pa_measure
+make test    # the unit tests of pa_measure, the model fit and the datasheet scripts
 ```
 
-Both create a Python virtual environment in build/venv from requirements.txt on first use.
-`make signoff` draws the core and runs the whole sign-off of signoff/pa.toml, and
-`make signoff CONFIG=signoff/pa_core.toml` that of the drawn core. `make corners` runs the tx bench
-at each corner in turn, and `make crossed` runs the tx and stability benches at the crossed corners.
+Both create a Python virtual environment in build/venv from requirements.txt (NumPy, pytest and
+matplotlib) on first use. `make signoff` draws the core, compiles the model and runs the whole
+sign-off of signoff/pa.toml, and `make signoff CONFIG=signoff/pa_core.toml` that of the drawn
+core. `make model` compiles model/pa_env.va into build/model/pa_env.osdi. `make corners` runs the
+tx bench at each corner in turn, and `make crossed` runs the tx and stability benches at the
+crossed corners.
+
+Records too long for CI are make targets whose results are committed. `make sweeps` (about 7
+minutes on four cores) runs the transistors at tt over drive, supply and temperature, and the
+model fitted at tt over the same grid and a wider drive range, and writes doc/sweeps/*.csv, failed
+points included. `make datasheet-plots` draws the datasheet's curves from those files and the last
+`make signoff` run.
 
 ## Sign-off
 
@@ -138,10 +156,13 @@ signoff/pa.toml, which adds the project's own rows on thin-oxide gate-drain volt
 drv_vgd) and MIM plate voltage (mim_v). signoff/pa_core.toml judges the drawn core alone, with the
 five corners of the locked file.
 
-Two planted faults are patches under tests/faults/ that signoff applies to a copy. fault_h2 enters
+Three planted faults are patches under tests/faults/ that signoff applies to a copy. fault_h2 enters
 the trap coil in picohenry and must fail the h2 row. In the sign-off run it gives -13.9 to
--17.2 dBc at all seven corners (extracted core). fault_layout leaves the strap between the switch
-drains and the cascode sources out of the layout script and must fail LVS of pa_core.
+-17.2 dBc at all seven corners (extracted core). fault_model transposes two digits of the
+interstage coupling MIM's width (14.08 um for 41.08 um) and must fail model_pout. In the sign-off
+run the model fitted to the patched transistors gives 4.45 dBm at tt. fault_layout leaves the
+strap between the switch drains and the cascode sources out of the layout script and must fail LVS
+of pa_core.
 
 `.ci/run` runs the tests and every configuration in signoff/, prints signoff/pending, and fails on
 a failed test or a run that does not end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
@@ -153,6 +174,7 @@ a failed test or a run that does not end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
 | tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio | 36 s of one core for ngspice with the extracted core, about 2 s more for pa_measure (deck of the sign-off run at tt) |
 | stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier | under 1 s of one core (deck of the sign-off run at tt) |
 | core | benches/core.sp, pa_core alone | drain_charge_pf | 2 s of one core (deck of the pa_core sign-off run at tt) |
+| model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | about 3.3 minutes of one core (`signoff sim` of the bench at tt) |
 
 The tx and stability benches use the same fixture. RFIN is driven by a 2.45 GHz sine of 0 dBm
 available behind 50 ohm whose amplitude ramps up over 2 ns, RFOUT is loaded by 50 ohm, each RF pad
@@ -165,6 +187,16 @@ over the whole run, drive ramp included. drain_turnon_v is the drain voltage whe
 through half its off level in the last cycle, which is when the switch takes the current, and
 drain_peak_ratio is the drain peak over the mean supply in the settled window.
 
+The model bench runs the PA in the tx fixture (benches/pa_fixture.sp) four times at the corner. A
+drive staircase steps through -9, -6, -3, 0 and +3 dBm available (84 ns for the first step, 28 ns
+for each other), the supply ramps from 0.05 V below the corner's supply to 0.05 V above it, and two
+runs at 0 dBm sit 20 C either side of the corner's temperature. Each step is measured by pa_measure
+over its last 10 whole cycles and must pass the same settling check as the tx run, and its
+available drive is read back from the source EMF. The fit leaves out the 0 dBm step, which is held
+out for the comparison, and no fitted point lies at the corner's supply and temperature with 0 dBm
+of drive. The bench runs ngspice at a 4 ps step. It writes fit.json (parameters and points) into
+its run folder.
+
 The stability bench takes gm/Id from a second operating point with the reference 2 % higher, since
 the extracted core's devices cannot be probed by name. The core bench ramps the drain from 0 to
 7 V in 100 ns through 1 ohm with the switch and driver off and the cascode gates at VDD, and
@@ -173,5 +205,6 @@ divides the charge drawn by 7 V.
 ## Documents
 
 - doc/design_review.rst: the review findings, with the test or run that covers each.
-- doc/design_notes.rst: the retune, the crossed corners and the design failures met so far, with
-  cause and fix.
+- doc/datasheet.md: the datasheet, with the characteristics, the curves and the model's use.
+- doc/design_notes.rst: the retune, the crossed corners, the model and the design failures met so
+  far, with cause and fix.
