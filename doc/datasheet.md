@@ -1,0 +1,213 @@
+# 2.45 GHz class E power amplifier, SKY130: datasheet
+
+This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio. It takes 0 dBm from a
+50 ohm source and delivers 14.0 dBm into a 50 ohm load at the typical corner with 46.9 % PAE, and
+at least 11.57 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C).
+The output stage is a thin-oxide nfet_01v8 switch with a g5v0d10v5 cascode whose gate sits at the
+supply, driven hard each cycle by a cascoded common-source driver with a resonant coil load. An
+output network of a series resonator and an L-match, whose shunt arm traps the second harmonic,
+brings the drain to 50 ohm. A 10 uA reference sets the switch gate near threshold through a
+replica mirror. Every figure on this page names the run that made it and whether it comes from the
+transistors with the drawn and extracted core (the other blocks as schematics) or from the
+Verilog-A model.
+
+## Block diagram
+
+```
+ IREF ─► pa_bias ── bias (10 pF) ─────────────┬── 3 kohm ──► sw_gate
+                                              │
+ RFIN ─► pa_input_match ─► drv_gate ─► pa_core driver + cascode ─► drv_drain
+                                                                     │ pa_interstage
+                                                                     ▼
+                            pa_core switch (700 um) + cascode (2 mm) ◄── sw_gate
+                                              │ drain
+                                              ▼
+                    pa_output_network: feed coil, shunt MIM, series resonator,
+                    L-match with an H2 trap, DC return ─► RFOUT (50 ohm)
+
+ VDD ─► pa_decap (120 pF), cascode gates tied to VDD inside pa_top
+```
+
+The top level is the subcircuit `pa_top` in cells/pa_top.sp. The blocks are hand-written SPICE
+subcircuits in cells/, and pa_core is drawn in Magic by layout/pa_core.tcl. The coils are lumped
+models with a Q of 15 (cells/coil.sp) and are placed outside the drawn core.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfin | input | RF input, 2.45 GHz, matched to a 50 ohm source (0.1 pF pad assumed) |
+| rfout | output | RF output into a 50 ohm load (0.1 pF pad assumed), DC-returned to vss through 10 kohm |
+| vdd | supply | 1.62 to 1.98 V, through a bond wire of about 1 nH and 0.2 ohm |
+| vss | ground | ground and substrate |
+| iref | input | 10 uA reference current sunk from a high-impedance source at vdd (5 Mohm, 50 fF in the benches) |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Carrier frequency | | 2.45 | | GHz |
+| Available drive from 50 ohm | | 0 | | dBm |
+| Reference current | | 10 | | uA |
+| Load | | 50 | | ohm |
+
+## Electrical characteristics
+
+The table is printed by doc/datasheet_table.py from the sign-off run `signoff run signoff/pa.toml`
+(`make signoff`). Transistor figures come from the whole PA with pa_core drawn and extracted
+(capacitance only) and the other blocks as schematics. Model figures come from the compiled
+Verilog-A model fitted at the same corner. Conditions are 0 dBm available from 50 ohm at 2.45 GHz
+into 50 ohm, with 10 uA of reference current. Peak voltages are maxima over the whole run, the
+2 ns drive ramp included.
+
+| Parameter | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Output power, 0 dBm available | 11.57 | 13.98 | 15.65 | dBm | extracted core |
+| Power-added efficiency | 37.9 | 46.9 | 51.7 | % | extracted core |
+| Power gain | 14.84 | 18.33 | 21.15 | dB | extracted core |
+| Transducer gain | 11.57 | 13.98 | 15.65 | dB | extracted core |
+| Second harmonic | -44.0 | -44.0 | -36.0 | dBc | extracted core |
+| DC power | 36.7 | 52.6 | 70.5 | mW | extracted core |
+| Switch drain-source voltage, peak | 0.62 | 0.90 | 1.16 | V | extracted core |
+| Cascode drain-source voltage, peak | 2.96 | 3.73 | 4.42 | V | extracted core |
+| Cascode drain-gate voltage, peak | 2.02 | 2.79 | 3.49 | V | extracted core |
+| Switch gate-drain voltage, peak | 1.21 | 1.44 | 1.77 | V | extracted core |
+| Driver gate-drain voltage, peak | 0.94 | 1.05 | 1.27 | V | extracted core |
+| MIM capacitor voltage, peak | 2.14 | 2.85 | 3.56 | V | extracted core |
+| Stability factor mu, least from 0.1 to 10 GHz | 1.0098 | 1.0113 | 1.0134 |  | extracted core |
+| Switch idle current | 628 | 892 | 1285 | µA | extracted core |
+| Model output power, 0 dBm available | 11.57 | 14.02 | 15.68 | dBm | model |
+| Model output power error against the transistors, magnitude | 0.00 | 0.02 | 0.20 | dB | model |
+
+Min and Max span the corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and leave out the crossed corners ss_rclow_lv_hot and ff_rchigh_hv_hot.
+
+The sign-off also runs two crossed corners, where the least margins lie. At slow transistors with
+low resistors and capacitors, 1.62 V and 85 C, output power is 10.41 dBm and PAE 36.2 %. At fast
+transistors with high resistors and capacitors, 1.98 V and 85 C, the switch gate-drain voltage
+peaks at 1.918 V against its 1.98 V rating, during the first 4 ns of drive. The README's results
+table gives every row of the specification with its worst corner and margin.
+
+## Typical curves
+
+All curves are at the typical corner (tt, 1.8 V, 27 C) and come from `make sweeps`, which runs the
+transistors with the extracted core and the model fitted by the model bench at tt over the same
+grid. The numbers are in doc/sweeps/*.csv. Transistor points are settled transients measured over
+their last 10 carrier cycles. Every point of the last run settled.
+
+![Output power and transducer gain against drive](datasheet_am_am.png)
+
+The stage needs about -9 dBm of drive before the switch starts to switch, reaches 13.4 dBm at
+-4 dBm and then saturates, gaining only 0.09 dB from 0 to +5 dBm. Transducer gain peaks at 17.7 dB
+near -5 dBm. Below -9 dBm the model falls away faster than the transistors (-14.1 dBm against
+-5.1 dBm at -10 dBm), because its drive threshold cuts the output off where the transistors still
+amplify a little as a class C stage.
+
+![PAE against drive](datasheet_pae_drive.png)
+
+PAE is above 45 % from -4 to +5 dBm. The model's PAE in the sweeps takes the available power as
+its input power, since it has no input impedance, and it draws slightly more DC power. Above
+-5 dBm it therefore reads up to 4.2 points below the transistors' PAE, which uses the power that
+enters RFIN.
+
+![Output power and PAE against supply and temperature](datasheet_supply_temperature.png)
+
+Output power rises 2.54 dB from 1.62 to 1.98 V and falls 1.28 dB from -40 to 85 C. The model's
+supply and temperature slopes come from a 0.1 V step and 40 C about the corner, so it follows the
+temperature sweep within 0.08 dB, while at the supply ends it reads 0.09 dB high at 1.62 V and
+0.29 dB high at 1.98 V, with 7.8 % too much DC power there.
+
+![Drain and gate waveforms](datasheet_waveforms.png)
+
+The waveforms are the last three cycles of the sign-off tx run at tt. The drain rings down to about
+0.94 V, not to zero, when the switch takes the current, because the 2 mm cascode carries about
+three times the class E shunt capacitance. The drain peaks at 2.5 times the supply. The switch gate
+swings from about -0.55 to 1.5 V around its near-threshold bias, and the switch drain (sw_x) peaks
+at 0.90 V.
+
+## Layout
+
+![pa_core layout](pa_core_layout.png)
+
+pa_core (switch, cascodes, driver and replica) is drawn in Magic from the PDK's device generators
+by layout/pa_core.tcl and occupies 3314 um2 (pa_core sign-off run). It passes DRC and LVS, and the
+sign-off simulates its capacitance-only extraction. The coils, MIMs and poly resistors of the
+other blocks are not drawn.
+
+## Verilog-A model
+
+model/pa_env.va is a continuous equivalent-baseband model with no events. `make model` compiles it
+with OpenVAF into build/model/pa_env.osdi, which ngspice loads with `pre_osdi`. Its input pin
+carries the available input amplitude, and its output pin drives the load amplitude. Both are peak
+volts on a 50 ohm base, so 0 dBm is 0.3162 V. The supply pin draws P_DC/VDD.
+
+| Pin | Description |
+|---|---|
+| in | available input amplitude a_in (V peak), P_avail = a_in^2 / 100 ohm; draws no current |
+| out | load amplitude a_out (V peak), an ideal voltage; load it with 50 ohm |
+| vdd | supply, draws p_dc / V(vdd) |
+| vss | reference for all three |
+
+The model applies a Rapp curve to the drive above a threshold:
+
+```
+a_x   = max(a_in - a_th, 0)
+g     = gain0 * exp(gain_v (V(vdd) - vnom) + gain_t (T - tnom))
+a_sat = asat0 * exp(asat_v (V(vdd) - vnom) + asat_t (T - tnom))
+a_out = g a_x / (1 + (g a_x / a_sat)^(2p))^(1/(2p))
+p_dc  = pdc_q + (a_out^2 / 100 ohm) / (eta0 * exp(eta_v (V(vdd) - vnom) + eta_t (T - tnom)))
+```
+
+The model bench fits gain0, asat0 and a_th to four steps of a drive staircase (-9, -6, -3 and
++3 dBm) with p held at 2, pdc_q and eta0 to the same steps, and the supply and temperature slopes
+to a 0.1 V supply step and two runs 20 C either side of the corner. One run at a corner cannot
+tell the gain's slopes from the saturated amplitude's, so both get the same value. The 0 dBm step
+is held out, and the compiled model must meet it within 0.5 dB. It does so within 0.20 dB at every
+corner of the sign-off run (model_agreement). The parameters of that run are below, and
+spec/model/CORNER/fit.json in the run folder has them with the fitted points.
+
+| Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| gain0 | 20 | 17.75 | 21.45 | 10.11 | 19.35 |
+| asat0 | 1.596 | 1.201 | 1.449 | 1.721 | 1.933 |
+| p | 2 | 2 | 2 | 2 | 2 |
+| a_th | 0.09687 | 0.09501 | 0.05422 | 0.1014 | 0.0545 |
+| gain_v | 0.8773 | 1.503 | 1.147 | 0.896 | 0.6529 |
+| gain_t | -0.001185 | -0.0017 | -0.001319 | -0.001864 | -0.0005716 |
+| asat_v | 0.8773 | 1.503 | 1.147 | 0.896 | 0.6529 |
+| asat_t | -0.001185 | -0.0017 | -0.001319 | -0.001864 | -0.0005716 |
+| pdc_q | 0.009864 | 0.00828 | 0.01223 | 0.01027 | 0.01707 |
+| eta0 | 0.5756 | 0.4984 | 0.6726 | 0.5274 | 0.694 |
+| eta_v | -0.1436 | 0.1344 | -0.2612 | -0.0874 | -0.4407 |
+| eta_t | -0.001033 | -0.001372 | -0.001066 | -0.001301 | -0.0004835 |
+| vnom | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
+| tnom | 27 | 85 | -40 | 85 | -40 |
+
+A system testbench instantiates it like this, with the parameters of the corner it needs:
+
+```
+vin in 0 0.3162
+vsup vdd 0 1.8
+npa in out vdd 0 pa_tt
+.model pa_tt pa_env gain0=20 asat0=1.596 p=2 a_th=0.09687 gain_v=0.8773 ...
+rload out 0 50
+.control
+pre_osdi build/model/pa_env.osdi
+op
+.endc
+```
+
+The model is valid at 2.45 GHz only, into 50 ohm, and for drive between -9 and +5 dBm. It has no
+memory, phase (AM-PM) or harmonics.
+
+## Open items
+
+- The drawn core's charge-equivalent drain capacitance is 1.43 to 1.73 pF against the class E
+  target of 0.59 pF (row drain_charge of signoff/pa_core.toml, listed in signoff/pending). A
+  cascode narrow enough for the target misses 10 dBm at the slow hot corner, so the stage turns on
+  at about 1 V of drain instead of zero. doc/design_notes.rst has the three attempts.
+- The stretch goal of 3 dB output power spread across corners is missed: 4.08 dB over the five
+  corners and 5.24 dB with the crossed corners. It gates nothing.
+- The sign-off extracts capacitance only. A trial resistance extraction gave a 7.0 ohm stack at tt
+  against 3.1 ohm on the schematic, which the figures above do not include.
