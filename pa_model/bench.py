@@ -194,21 +194,27 @@ def run_model(parameters, p_avail_dbm, vdd, temp, workdir, osdi, name="model"):
     return dbm(a_out ** 2 / (2 * 50.0)), p_dc
 
 
-def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+def signoff_environment(names, files=()):
+    """Values of the signoff variables that a command bench needs, with its input files checked."""
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        print(f"pa_model: {', '.join(missing)} unset; run as the model bench of signoff", file=sys.stderr)
-        return 1
-    workdir = os.environ["SIGNOFF_DIR"]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        raise BenchError(f"{', '.join(missing)} unset; run it as a command bench of signoff")
+    for path in [os.environ[name] for name in files]:
+        if not os.path.isfile(path):
+            raise BenchError(f"{path}: missing file")
+    return [os.environ[name] for name in names]
+
+
+def main():
     root = os.getcwd()
     osdi = os.path.join(root, OSDI)
     try:
-        for path in (header, netlist, osdi):
-            if not os.path.isfile(path):
-                raise BenchError(f"{path}: missing file")
+        workdir, header, netlist, vdd, temp = signoff_environment(
+            ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"),
+            ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        vdd, temp = float(vdd), float(temp)
+        if not os.path.isfile(osdi):
+            raise BenchError(f"{osdi}: missing file, run make model")
         figures, record = corner_figures(workdir, header, netlist, root, osdi, vdd, temp)
     except (BenchError, FitError) as error:
         print(f"pa_model: {error}", file=sys.stderr)

@@ -8,7 +8,7 @@ import sys
 from pa_measure.tx import MeasureError, check_settled, dbm, window_figures
 
 from .bench import (DRIVE_TOL_DB, F0, RAMP_NS, BenchError, available_dbm, deck, emf, header_at,
-                    model_point, read_columns, run_ngspice, staircase_plan)
+                    model_point, read_columns, run_ngspice, signoff_environment, staircase_plan)
 
 DRIVES_DBM = tuple(float(level) for level in range(-10, 6))
 # At -10 dBm the stage sits below its switching threshold and its gate bias creeps with a time
@@ -218,17 +218,12 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in SWEEPS:
         print(f"usage: python3 -m pa_model.sweeps {{{'|'.join(SWEEPS)}}}", file=sys.stderr)
         return 2
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"pa_model.sweeps: {', '.join(missing)} unset; run as a sweep bench of signoff", file=sys.stderr)
+    try:
+        workdir, header, netlist = signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"),
+                                                       ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except BenchError as error:
+        print(f"pa_model.sweeps: {error}", file=sys.stderr)
         return 1
-    workdir = os.environ["SIGNOFF_DIR"]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    for path in (header, netlist):
-        if not os.path.isfile(path):
-            print(f"pa_model.sweeps: {path}: missing file", file=sys.stderr)
-            return 1
 
     rows = sweep_rows(argv[0], workdir, header, netlist, os.getcwd())
     with open(os.path.join(workdir, POINTS), "w", newline="") as handle:
