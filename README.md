@@ -140,8 +140,8 @@ core. `make model` compiles model/pa_env.va into build/model/pa_env.osdi. `make 
 tx bench at each corner in turn, and `make crossed` runs the tx and stability benches at the
 crossed corners.
 
-Records too long for CI are make targets whose results are committed. `make sweeps` (about 7
-minutes on four cores) runs the transistors at tt over drive, supply and temperature, and the
+Records too long for CI are make targets whose results are committed. `make sweeps` (5 min 37 s of
+wall time on four cores in its last run) runs the transistors at tt over drive, supply and temperature, and the
 model fitted at tt over the same grid and a wider drive range, and writes doc/sweeps/*.csv, failed
 points included. `make datasheet-plots` draws the datasheet's curves from those files and the last
 `make signoff` run.
