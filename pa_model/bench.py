@@ -6,8 +6,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
 from pa_measure.tx import MeasureError, check_settled, dbm, harmonic, read_wrdata, resample, window_figures
 
 from .fit import FitError, Point, amplitude, fit_model
@@ -30,6 +28,7 @@ DRIVE_TOL_DB = 0.05
 MAX_STEP_PS = 4.0
 OSDI = "build/model/pa_env.osdi"
 COLUMNS = ("v_rfin", "i_rfin", "v_rfout", "i_load", "v_vdd", "i_vdd", "v_supply", "i_iref")
+PROBES = ("v(rfin)", "i(vinmeter)", "v(rfout)", "i(vloadmeter)", "v(vdd)", "i(vpinmeter)", "v(vsrc)", "i(vrefmeter)")
 
 
 class BenchError(Exception):
@@ -39,9 +38,7 @@ class BenchError(Exception):
 def deck(title, header, netlist, root, envelope, supply, stop_ns, data):
     """A transient of the whole PA in its tx fixture, with PWL drive envelope and supply."""
     pwl = lambda points: " ".join(f"{t:.6g}n {v:.9g}" for t, v in points)
-    saves = " ".join(("v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vpinmeter) v(vsrc) "
-                      "i(vrefmeter)").split())
-    lets = "\n".join(f"let {name} = {probe}" for name, probe in zip(COLUMNS, saves.split()))
+    lets = "\n".join(f"let {name} = {probe}" for name, probe in zip(COLUMNS, PROBES))
     return f"""* {title}
 .include {header}
 .include {netlist}
@@ -56,7 +53,7 @@ bsig sig 0 v={{v(envelope)*sin(2*3.141592653589793*{F0:.6g}*time)}}
 .control
 set wr_singlescale
 set wr_vecnames
-save {saves}
+save {" ".join(PROBES)}
 tran {MAX_STEP_PS:g}p {stop_ns:.6g}n 0 {MAX_STEP_PS:g}p
 {lets}
 wrdata {data} {" ".join(COLUMNS)}
@@ -115,6 +112,8 @@ def settled_point(cols, t_end, drive_dbm, vdd, temp, label):
         check_settled(last, prev)
     except MeasureError as error:
         raise BenchError(f"{label}: {error}") from None
+    if last["p1"] <= 0:
+        raise BenchError(f"{label}: load power {last['p1']:.6g} W <= 0")
     measured = available_dbm(cols, t_end)
     if abs(measured - drive_dbm) > DRIVE_TOL_DB:
         raise BenchError(f"{label}: available drive {measured:.3f} dBm, planned {drive_dbm:.3f} dBm")
