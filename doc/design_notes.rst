@@ -203,24 +203,24 @@ Baseband model
 
 The model bench fits model/pa_env.va at each corner from four transistor runs of the whole PA
 (pa_core extracted), holds out the 0 dBm step of the drive staircase, and compares the compiled
-model with it there. Getting there took four tries, each run by ``signoff sim signoff/pa.toml
-model`` at tt, ss_cold and ff_cold unless it says otherwise.
+model with it there. Getting there took four tries.
 
-A plain Rapp curve could not follow the drive threshold. At tt the staircase gave -0.3, 11.1,
-13.7, 14.0 and 14.1 dBm at -9, -6, -3, 0 and +3 dBm of drive, 11 dB of output for the 3 dB from -9
-to -6 dBm, because the switch gate idles near threshold and the stage barely switches at -9 dBm.
+A plain Rapp curve could not follow the drive threshold. A first staircase at tt (plain ngspice with
+signoff's start-up file, extracted core, 2 ps step) gave -0.3, 11.1, 13.7, 14.0 and 14.1 dBm at -9,
+-6, -3, 0 and +3 dBm of drive, 11 dB of output for the 3 dB from -9 to -6 dBm, because the switch gate idles near threshold and the stage barely switches at -9 dBm.
 A Rapp curve rises at most 1 dB a dB, and the best one (least squares on the four fitted steps,
 grid search) missed -9 dBm by 7.3 dB and -6 dBm by 1.1 dB. The model therefore applies the Rapp
 curve to the drive above a threshold a_th, which brought every step within 0.2 dB.
 
-With gain, a_sat, p and a_th free, the four fitted steps were met exactly, so the residual was
-1e-15 and said nothing. The Rapp smoothness p is now held at 2 and the fit has one step to spare.
-The first fit of that kind worked in dB, and at ss_rclow_lv_hot (``signoff run signoff/pa.toml``)
+With gain, a_sat, p and a_th free, the four fitted steps were met exactly (``signoff sim
+signoff/pa.toml model`` at tt, ss_cold and ff_cold), so the residual was 1e-15 and said nothing.
+The Rapp smoothness p is now held at 2 and the fit has one step to spare. The first fit of that kind worked in dB, and at ss_rclow_lv_hot (``signoff run signoff/pa.toml``)
 it missed the held-out step by 1.69 dB. There the threshold lies above -9 dBm (-18.0 dBm out), and
 the dB error of that weakest step pulled the knee of the curve away from the steps that set the
 output power. The fit now minimises the error of the load amplitude as a share of the largest,
 and lets the threshold rise to the second step. On the points of that run, refitted offline, the
-held-out error is 0.20 dB or less at all seven corners.
+held-out error was 0.20 dB or less at all seven corners, and the next sign-off run gave the same,
+0.20 dB at ff_hot being the worst.
 
 The supply step first rose in 0.5 ns and rang the bond wire against pa_decap (about 460 MHz). The
 PA's own load leaves that resonance a Q of about 8, so DC power still moved 0.8 % between the two
