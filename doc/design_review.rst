@@ -64,8 +64,8 @@ Plan
      - medium
      - the model fault is aimed at model_pout at tt alone, and the model bench runs four
        transients a corner at a 4 ps step (about 3.3 minutes of one core at tt)
-     - CI run time: ``signoff run signoff/pa.toml`` took 7 min 46 s of wall time on 8 cores,
-       faults included
+     - CI run time: ``.ci/run`` on a clean clone took 9 min 12 s on 8 cores, of which about
+       8 minutes were ``signoff run signoff/pa.toml`` with its faults
    * - R8
      - a 13 dBm cap on output power read the 3 dB spread goal wrongly
      - low

@@ -156,6 +156,9 @@ signoff/pa.toml, which adds the project's own rows on thin-oxide gate-drain volt
 drv_vgd) and MIM plate voltage (mim_v). signoff/pa_core.toml judges the drawn core alone, with the
 five corners of the locked file.
 
+In the last `.ci/run` on a clean clone (9 min 12 s on 8 cores), signoff/pa.toml ended SIGNOFF PASS
+and signoff/pa_core.toml SIGNOFF OPEN, with its drain_charge row the one item open (Results).
+
 Three planted faults are patches under tests/faults/ that signoff applies to a copy. fault_h2 enters
 the trap coil in picohenry and must fail the h2 row. In the sign-off run it gives -13.9 to
 -17.2 dBc at all seven corners (extracted core). fault_model transposes two digits of the
