@@ -2,7 +2,8 @@
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio. It takes 0 dBm from a
 50 ohm source and delivers 14.0 dBm into a 50 ohm load at the typical corner with 46.9 % PAE, and
-at least 11.57 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C).
+at least 11.57 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C), by
+the sign-off run `make signoff` with the extracted core.
 The output stage is a thin-oxide nfet_01v8 switch with a g5v0d10v5 cascode whose gate sits at the
 supply, driven hard each cycle by a cascoded common-source driver with a resonant coil load. An
 output network of a series resonator and an L-match, whose shunt arm traps the second harmonic,
@@ -204,10 +205,11 @@ memory, phase (AM-PM) or harmonics.
 ## Open items
 
 - The drawn core's charge-equivalent drain capacitance is 1.43 to 1.73 pF against the class E
-  target of 0.59 pF (row drain_charge of signoff/pa_core.toml, listed in signoff/pending). A
+  target of 0.59 pF (row drain_charge of signoff/pa_core.toml, extracted core, pa_core sign-off
+  run, listed in signoff/pending). A
   cascode narrow enough for the target misses 10 dBm at the slow hot corner, so the stage turns on
   at about 1 V of drain instead of zero. doc/design_notes.rst has the three attempts.
 - The stretch goal of 3 dB output power spread across corners is missed: 4.08 dB over the five
-  corners and 5.24 dB with the crossed corners. It gates nothing.
+  corners and 5.24 dB with the crossed corners (sign-off run, extracted core). It gates nothing.
 - The sign-off extracts capacitance only. A trial resistance extraction gave a 7.0 ohm stack at tt
   against 3.1 ohm on the schematic, which the figures above do not include.
