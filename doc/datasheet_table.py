@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from results_table import netlist_label
+from results_table import RunError, core_label
 
 RUN = "build/signoff/pa"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
@@ -70,11 +70,14 @@ def tx_option(run, option):
 
 
 def netlist_labels(run):
-    """{where: netlist labels} from values.csv, relabelled as in results_table.py."""
+    """{where: netlist labels} from values.csv, with the core labelled from report.json as in results_table.py."""
     path = os.path.join(run, "spec", "values.csv")
     if not os.path.isfile(path):
         raise DatasheetError(f"{path}: missing file")
-    core = os.path.join(run, "netlists", "pa_core.spice")
+    try:
+        core = core_label(run)[1]
+    except RunError as error:
+        raise DatasheetError(str(error)) from None
     labels = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -82,7 +85,7 @@ def netlist_labels(run):
         if missing:
             raise DatasheetError(f"{path}: missing column {', '.join(missing)}")
         for record in reader:
-            labels.setdefault(record["where"], set()).add(netlist_label(record["netlist"], core))
+            labels.setdefault(record["where"], set()).add(core)
     for corner in CORNERS:
         if corner not in labels:
             raise DatasheetError(f"{path}: no row at corner {corner}")

@@ -1,52 +1,168 @@
 """Prints the README's table of results from the last `make signoff` run."""
+import argparse
 import csv
+import json
+import math
 import os
 import sys
 import tomllib
 from collections import defaultdict
 
-VALUES = "build/signoff/pa/spec/values.csv"
-EXTRACTED_CORE = "build/signoff/pa/netlists/pa_core.spice"
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RUN = "build/signoff/pa"
+RESISTANCE_RUN = "build/signoff/pa_rc"
+CORE = "pa_core"
+EXTRACTIONS = {"c": "extracted core (capacitance only)", "rc": "extracted core (with resistance)"}
 
 
-def rows():
-    specs = []
-    for path in ("signoff/pa.limits.toml", "signoff/pa.toml"):
-        with open(path, "rb") as handle:
-            specs += tomllib.load(handle).get("spec", [])
-    return specs
+class RunError(Exception):
+    """A run folder whose record or figures can't fill the table."""
 
 
-def netlist_label(label, extracted_core=EXTRACTED_CORE):
-    """signoff labels a run schematic while any block is; the core may still be extracted."""
-    if label == "schematic" and os.path.isfile(extracted_core):
-        return "extracted core"
-    return label
+def configuration(name):
+    """Rows, cells and library of signoff/NAME.toml, with what it includes."""
+    merged = {"spec": [], "cell": [], "library": {}}
+    pending = [os.path.join(ROOT, "signoff", f"{name}.toml")]
+    while pending:
+        path = pending.pop()
+        try:
+            with open(path, "rb") as handle:
+                settings = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise RunError(f"{path}: can't be read ({error})") from None
+        merged["spec"] += settings.get("spec", [])
+        merged["cell"] += settings.get("cell", [])
+        merged["library"].update(settings.get("library", {}))
+        if "include" in settings:
+            pending.append(os.path.join(ROOT, settings["include"]))
+    return merged
 
 
-def main():
+def run_record(run):
+    """report.json of a `signoff run`: the configuration's name and the files the run read."""
+    path = os.path.join(run, "report.json")
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except FileNotFoundError:
+        raise RunError(f"{path}: missing file, so the netlists of the run are unknown") from None
+    except (OSError, ValueError) as error:
+        raise RunError(f"{path}: can't be read ({error})") from None
+    inputs, name = report.get("inputs"), report.get("name")
+    if not isinstance(inputs, dict) or not inputs or not isinstance(name, str):
+        raise RunError(f"{path}: no record of the configuration and the inputs of the run")
+    return name, inputs
+
+
+def core_label(run):
+    """How the run simulated pa_core, from the layout that report.json lists as read.
+
+    report.json names the layout but not the extraction, so "c" or "rc" comes from the
+    [[cell]] entry of the configuration that the run names.
+    """
+    name, inputs = run_record(run)
+    settings = configuration(name)
+    cell = dict(settings["library"])
+    cell.update(next((entry for entry in settings["cell"] if entry.get("name") == CORE), {}))
+    layout = cell.get("layout", "").replace("{cell}", CORE)
+    if not layout or layout not in inputs:
+        return name, "schematic"
+    parasitics = cell.get("parasitics", "c")
+    if parasitics not in EXTRACTIONS:
+        raise RunError(f"signoff/{name}.toml: parasitics = {parasitics!r} for {CORE}")
+    return name, EXTRACTIONS[parasitics]
+
+
+def run_values(run):
+    """{row: [(where, value)]} from values.csv of the run."""
+    path = os.path.join(run, "spec", "values.csv")
     values = defaultdict(list)
-    with open(VALUES) as handle:
-        for record in csv.DictReader(handle):
-            values[record["row"]].append((record["where"], float(record["value"]), netlist_label(record["netlist"])))
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = {"row", "where", "value"} - set(reader.fieldnames or [])
+            if missing:
+                raise RunError(f"{path}: missing column {', '.join(sorted(missing))}")
+            for record in reader:
+                try:
+                    value = float(record["value"])
+                except (TypeError, ValueError):
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise RunError(f"{path}: {record['row']} at {record['where']} reads {record['value']!r}")
+                values[record["row"]].append((record["where"], value))
+    except OSError as error:
+        raise RunError(f"{path}: {error.strerror}") from None
+    return values
 
-    print("| Row | Limit | tt | Worst | Where | Margin | Status |")
-    print("|---|---|---|---|---|---|---|")
-    for spec in rows():
-        name, unit = spec["name"], spec.get("unit", "")
-        bound = ("min", spec["min"]) if "min" in spec else ("max", spec["max"])
-        limit = f"{'at least' if bound[0] == 'min' else 'at most'} {bound[1]:g} {unit}".strip()
-        found = values.get(name, [])
+
+def bound(spec):
+    return ("min", spec["min"]) if "min" in spec else ("max", spec["max"])
+
+
+def worst(found, spec):
+    sense = bound(spec)[0]
+    return min(found, key=lambda item: item[1] if sense == "min" else -item[1])
+
+
+def resistance_column(run):
+    """{row: "worst at where"} of the resistance-extracted run, for every row of its configuration."""
+    name, label = core_label(run)
+    if label != EXTRACTIONS["rc"]:
+        raise RunError(f"{run}: the run of signoff/{name}.toml simulated the {label}, not the core with resistance")
+    values = run_values(run)
+    column = {}
+    for spec in configuration(name)["spec"]:
+        if not values.get(spec["name"]):
+            raise RunError(f"{run}: no value of row {spec['name']}")
+        where, value = worst(values[spec["name"]], spec)
+        column[spec["name"]] = f"{value:.4g} at {where}"
+    return column
+
+
+def table(run=RUN, resistance_run=None):
+    name, label = core_label(run)
+    values = run_values(run)
+    extra = resistance_column(resistance_run) if resistance_run else None
+
+    header = "| Row | Limit | tt | Worst | Where | Margin | Status |"
+    if extra is not None:
+        header += " With resistance |"
+    lines = [header, "|---" * header.count(" |") + "|"]
+    for spec in configuration(name)["spec"]:
+        row, unit = spec["name"], spec.get("unit", "")
+        sense, limit_value = bound(spec)
+        limit = f"{'at least' if sense == 'min' else 'at most'} {limit_value:g} {unit}".strip()
+        found = values.get(row, [])
         if not found:
-            print(f"| {name} | {limit} | | | | | not measured |")
-            continue
-        worst = min(found, key=lambda item: item[1] if bound[0] == "min" else -item[1])
-        typical = next((value for where, value, _ in found if where == "tt"), None)
-        margin = worst[1] - bound[1] if bound[0] == "min" else bound[1] - worst[1]
-        status = ("met" if margin >= 0 else "missed") + (", stretch" if spec.get("stretch") else "")
-        source = f"model fitted on the {worst[2]}" if spec["figure"].startswith("model.") else worst[2]
-        typical_text = "" if typical is None else f"{typical:.4g}"
-        print(f"| {name} | {limit} | {typical_text} | {worst[1]:.4g} | {worst[0]} | {margin:.3g} | {status}, {source} |")
+            cells = [row, limit, "", "", "", "", "not measured"]
+        else:
+            where, value = worst(found, spec)
+            typical = next((number for place, number in found if place == "tt"), None)
+            margin = value - limit_value if sense == "min" else limit_value - value
+            status = ("met" if margin >= 0 else "missed") + (", stretch" if spec.get("stretch") else "")
+            source = f"model fitted on the {label}" if spec["figure"].startswith("model.") else label
+            typical_text = "" if typical is None else f"{typical:.4g}"
+            cells = [row, limit, typical_text, f"{value:.4g}", where, f"{margin:.3g}", f"{status}, {source}"]
+        if extra is not None:
+            cells.append(extra.get(row, ""))
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the README's table of results.")
+    parser.add_argument("--run", default=RUN, help=f"sign-off run folder (default {RUN})")
+    parser.add_argument("--with-resistance", nargs="?", const=RESISTANCE_RUN, metavar="RUN",
+                        help=f"add the worst of the resistance-extracted run (default {RESISTANCE_RUN})")
+    args = parser.parse_args(argv)
+    try:
+        lines = table(args.run, args.with_resistance)
+    except RunError as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 
@@ -24,6 +25,7 @@ def make_run(root, step):
     write(root / "spec" / "values.csv",
           "row,where,value,unit,netlist\n" + "".join(f"pout,{corner},1,dBm,schematic\n" for corner in OFFSETS))
     write(root / "spec" / "tx" / "tt" / "post.log.cmd", "python3 -m pa_measure tx --f0 2.45e9 --available-dbm 0\n")
+    write(root / "report.json", json.dumps({"name": "pa", "inputs": {"cells/pa_core.sp": "0" * 64}}))
     for corner, offset in OFFSETS.items():
         for bench in ("tx", "stability", "model"):
             names = [key.split(".")[1] for _, key, _, _ in datasheet_table.PARAMETERS if key.startswith(bench + ".")]
@@ -47,10 +49,18 @@ def test_min_and_max_in_either_order(tmp_path, step):
     assert CROSSED in lines[-1]
 
 
-def test_extracted_core_relabelled(tmp_path):
+def test_extracted_core_labelled_from_report(tmp_path):
     run = make_run(tmp_path, 1.0)
-    write(run / "netlists" / "pa_core.spice", "* core\n")
-    assert row(datasheet_table.table(str(run)), "DC power")[5] == "extracted core"
+    inputs = {"cells/pa_core.sp": "0" * 64, "build/layout/pa_core.gds": "1" * 64}
+    write(run / "report.json", json.dumps({"name": "pa", "inputs": inputs}))
+    assert row(datasheet_table.table(str(run)), "DC power")[5] == "extracted core (capacitance only)"
+
+
+def test_missing_report_fails(tmp_path):
+    run = make_run(tmp_path, 1.0)
+    os.remove(run / "report.json")
+    with pytest.raises(datasheet_table.DatasheetError, match="report.json: missing file"):
+        datasheet_table.table(str(run))
 
 
 def test_missing_figure_fails(tmp_path, capsys):
