@@ -71,13 +71,14 @@ extracted coupling to the drain (92 fF in the netlist of the pa_core sign-off ru
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pa.toml` (`make signoff`), with pa_core drawn
-and extracted (capacitance only) and every other block simulated as its schematic. The table is
-printed by doc/results_table.py from that run's build/signoff/pa/spec/values.csv. Rows are judged
-at the five corners of the specification and at two crossed corners kept from the crossed-corner
-runs: ss_rclow_lv_hot (slow transistors, low resistors and capacitors, 1.62 V, 85 C) and
-ff_rchigh_hv_hot (fast transistors, high resistors and capacitors, 1.98 V, 85 C). Mismatch rows are
-8 fixed-seed samples at tt. The worst corner is the one with the least margin.
+Every figure below comes from `signoff run signoff/pa.toml` (`make signoff`), with pa_core drawn and
+extracted (capacitance only) and every other block simulated as its schematic. The table is printed
+by doc/results_table.py from that run's build/signoff/pa/spec/values.csv, and the core's label comes
+from the run's own report.json. Rows are judged at the five corners of the specification and at two
+crossed corners kept from the crossed-corner runs: ss_rclow_lv_hot (slow transistors, low resistors
+and capacitors, 1.62 V, 85 C) and ff_rchigh_hv_hot (fast transistors, high resistors and capacitors,
+1.98 V, 85 C). Mismatch rows are 8 fixed-seed samples at tt. The worst corner is the one with the
+least margin.
 
 | Row | Limit | tt | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -153,8 +154,20 @@ corners and the mismatch samples. Only a last line of `SIGNOFF PASS` is signed o
 means that everything that failed is listed in signoff/pending, which holds every unmet row and
 every part not yet built. The locked limits are copied into signoff/pa.limits.toml and included by
 signoff/pa.toml, which adds the project's own rows on thin-oxide gate-drain voltage (sw_vgd,
-drv_vgd) and MIM plate voltage (mim_v). signoff/pa_core.toml judges the drawn core alone, with the
-five corners of the locked file.
+drv_vgd) and MIM plate voltage (mim_v). signoff/pa_core.toml judges the drawn core alone, extracted
+with resistance, with the five corners of the locked file.
+
+signoff/pa_rc.toml runs the tx bench on the whole PA with pa_core extracted with resistance, at tt
+and at the two kept crossings, and holds pout, pae, sw_vgd and cascode_vdg to the specification's
+limits there. One tx run takes about 13 minutes of one core against 36 s on the capacitance-only
+core, which is why it runs at three corners only. The two extractions must agree within 0.3 dB of
+output power at tt. signoff shares no results between configurations, so two scripts compare the
+last runs of both, and each fails on a missing run, row or value:
+
+```
+python3 scripts/extraction_delta.py                 # tt output power of both runs, fails over 0.3 dB
+python3 doc/results_table.py --with-resistance      # adds the worst of the pa_rc run to each row it holds
+```
 
 In the last `.ci/run` on a clean clone (9 min 12 s on 8 cores), signoff/pa.toml ended SIGNOFF PASS
 and signoff/pa_core.toml SIGNOFF OPEN, with its drain_charge row the one item open (Results).
@@ -176,7 +189,7 @@ a failed test or a run that does not end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
 |---|---|---|---|
 | tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio | 36 s of one core for ngspice with the extracted core, about 2 s more for pa_measure (deck of the sign-off run at tt) |
 | stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier | under 1 s of one core (deck of the sign-off run at tt) |
-| core | benches/core.sp, pa_core alone | drain_charge_pf | 2 s of one core (deck of the pa_core sign-off run at tt) |
+| core | benches/core.sp, pa_core alone, extracted with resistance | drain_charge_pf sw_gate_r_ohm drv_gate_r_ohm vcasc_r_ohm stack_ron_ohm | 46 s of one core for `signoff sim` at tt, resistance extraction included |
 | model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | about 3.3 minutes of one core (`signoff sim` of the bench at tt) |
 
 The tx and stability benches use the same fixture. RFIN is driven by a 2.45 GHz sine of 0 dBm
@@ -203,7 +216,14 @@ its run folder.
 The stability bench takes gm/Id from a second operating point with the reference 2 % higher, since
 the extracted core's devices cannot be probed by name. The core bench ramps the drain from 0 to
 7 V in 100 ns through 1 ohm with the switch and driver off and the cascode gates at VDD, and
-divides the charge drawn by 7 V.
+divides the charge drawn by 7 V. It then idles the core: both drains and the cascode gates at VDD,
+the 10 uA reference into bias through its Norton source, and the switch and driver gates held at
+the bias node's level. Each of sw_gate, drv_gate and vcasc gets 1 V of AC on its own source in
+turn, with the other ports AC-grounded by theirs, and the real part of V / I at 2.45 GHz is its
+figure. stack_ron_ohm is 50 mV on the drain over the drain current, with the switch gate at
+its drive peak and the cascode gates at VDD. The drive peak is the corner's sw_peak in
+signoff/pa_core.toml, the settled peak of the switch gate in the tx bench of signoff/pa.toml, and
+it must be measured again whenever the layout changes.
 
 ## Documents
 
