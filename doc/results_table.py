@@ -20,21 +20,21 @@ class RunError(Exception):
 
 
 def configuration(name):
-    """Rows, cells and library of signoff/NAME.toml, with what it includes."""
+    """Rows, cells and library of signoff/NAME.toml, those of the file it includes first."""
     merged = {"spec": [], "cell": [], "library": {}}
-    pending = [os.path.join(ROOT, "signoff", f"{name}.toml")]
-    while pending:
-        path = pending.pop()
+    chain, path = [], os.path.join(ROOT, "signoff", f"{name}.toml")
+    while path:
         try:
             with open(path, "rb") as handle:
                 settings = tomllib.load(handle)
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise RunError(f"{path}: can't be read ({error})") from None
+        chain.insert(0, settings)
+        path = os.path.join(ROOT, settings["include"]) if "include" in settings else None
+    for settings in chain:
         merged["spec"] += settings.get("spec", [])
         merged["cell"] += settings.get("cell", [])
         merged["library"].update(settings.get("library", {}))
-        if "include" in settings:
-            pending.append(os.path.join(ROOT, settings["include"]))
     return merged
 
 

@@ -22,6 +22,8 @@ def row(lines, name):
 
 def test_mixed_run_labelled_from_report():
     lines = results_table.table(case("mixed"))
+    assert lines[2].startswith("| function_tt |")
+    assert lines[-1].startswith("| model_pout |")
     assert row(lines, "pout")[2:7] == ["13.98", "10.41", "ss_rclow_lv_hot", "0.408",
                                        "met, extracted core (capacitance only)"]
     assert row(lines, "model_agreement")[6] == "met, model fitted on the extracted core (capacitance only)"
