@@ -3,7 +3,7 @@
 
 .subckt pa_output_network drain rfout vdd vss
 * feed coil, tuned with the extracted drain
-xlfeed vdd drain coil l=2.6n
+xlfeed vdd drain coil l=2.3n
 
 * 0.05 pF of C1 on top of the extracted cascode drains
 * two MIMs in series so that neither sees more than 5 V

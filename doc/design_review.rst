@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand.
 The first cut was then reviewed from its netlists and waveforms (C1 to C6), and the plan for the
-retune and the drawn core was reviewed before that work started (D1 to D5). The tables keep each
-finding, what was done about it, and the run or test that now covers it.
+retune and the drawn core was reviewed before that work started (D1 to D5). The landed table was
+then run with the core's resistance extracted, and the plan for the resistance, the power steps and
+the controller was reviewed (G1 to G4, H2 for the resistance). The tables keep each finding, what
+was done about it, and the run or test that now covers it.
 
 Figures in the R and M rows come from ``signoff run signoff/pa.toml`` on the first cut's schematic
 with estimated wire loads. Figures in the C and D rows come from the same command on the retuned
@@ -190,3 +192,63 @@ Retune and drawn core
        step settled (design notes, model fault), so the MIM is drawn 41.08 by 32.11 um, the same
        area. A third of the capacitance is left, and every staircase step settles
      - fault fault_model (model_pout 4.45 dBm at tt, the bench exits cleanly)
+
+Resistance of the drawn core
+----------------------------
+
+Figures in these rows come from the redrawn core (switch fingers of 2.5 um, 1:140 mirror) and runs
+of one bench at one corner, ``signoff sim`` of signoff/pa_core.toml, signoff/pa_rc.toml and
+signoff/pa.toml, unless the row names another run. Each figure says which extraction it comes from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - switch fingers contacted at one end put about 26 ohm in series with the switch gate, and
+       the whole PA gives -8.7 dBm at tt with resistance extracted
+     - high
+     - every thin gate is contacted at both ends and strapped, the switch in 280 fingers of
+       2.5 um. The switch gate now reads 0.50 to 0.61 ohm above the capacitance-only figure at
+       every corner, within its 0.6 ohm budget, and the whole PA gives 13.03 dBm at tt with
+       resistance extracted
+     - row sw_gate_r of signoff/pa_core.toml at every corner, and its fault fault_gate_contacts
+       (7.62 ohm at tt against 6.94 ohm); rows pout and pae of signoff/pa_rc.toml
+   * - G2
+     - stripes without full-length metal cost 2.1 dB and 10 points of PAE at tt
+     - high
+     - source and drain stripes strapped in metal, the cascode sources in metal pads with the
+       drain-to-sw_x coupling kept down. Not yet within budget: the stack reads 1.07 ohm above
+       its capacitance-only figure against 0.25 ohm, and output power at ss_rclow_lv_hot is
+       9.57 dBm with resistance extracted. Both are listed in signoff/pending
+     - rows stack_ron of signoff/pa_core.toml and pout, pae, sw_vgd, cascode_vdg of
+       signoff/pa_rc.toml; ``scripts/extraction_delta.py`` in CI (0.71 dB at tt against 0.3 dB,
+       listed in signoff/pending)
+   * - G3
+     - the drain_charge row is out of reach by the class E equations
+     - medium
+     - the row keeps its 0.59 pF limit and carries out_of_reach with the three recorded
+       attempts. The redrawn core reads 1.80 pF at tt
+     - row drain_charge of signoff/pa_core.toml, printed at every corner
+   * - G4
+     - signoff's table calls the extracted core a schematic, and the relabelling trusted a
+       leftover file
+     - low
+     - doc/results_table.py labels a run from the inputs in its report.json and the cell's
+       parasitics key in the run's configuration, and fails without them. signoff still prints
+       "schematic" for a run with any schematic block, and the README says so
+     - tests ``tests/test_results_table.py``
+   * - H2
+     - the resistance budget does not close at ss_rclow_lv_hot, and six one-end 12.5 um driver
+       fingers put about 375 ohm at the driver gate
+     - high
+     - margin bought first with the mirror (1:140, 10.64 dBm at ss_rclow_lv_hot on the
+       capacitance-only core against 10.41 before the redraw); the four budgets cost 0.30 dB
+       together at that corner by the sweep; the driver is 30 fingers of 2.5 um contacted at
+       both ends, about 5 ohm above its capacitance-only figure
+     - row drv_gate_r of signoff/pa_core.toml; budget sweep in the design notes

@@ -1,18 +1,29 @@
 # pa_core drawn from the kit's device generators, written to build/layout/pa_core.gds
 
-# finger counts and widths (um)
-set switch_fingers 70
-set switch_finger_width 10
-set cascode_fingers 40
-set cascode_finger_width 25
-set driver_fingers 6
-set driver_finger_width 12.5
-set driver_cascode_fingers 2
-set driver_cascode_finger_width 25
+# fingers and finger widths (um)
+# Thin fingers at L 0.15 stay clear of the 3 to 5 um model bin and of every bin edge.
+set switch_fingers 280
+set switch_finger_width 2.5
+set replica_fingers 2
+set driver_fingers 30
+set driver_finger_width 2.5
+# the output cascode is two devices of half the fingers each, 1.01 mm at most apiece
+set cascode_fingers 192
+set cascode_finger_width 10.4
+set driver_cascode_fingers 5
+set driver_cascode_finger_width 10.4
 
 set thin_length 0.15
 set thick_length 0.5
 set gds_file build/layout/pa_core.gds
+
+# floorplan (um)
+set vss_height 3.0
+set drain_height 3.0
+set stack_gap 4.5
+set island_gap 0.3
+set device_gap 0.6
+set column_gap 2.5
 
 # helpers, in um
 proc um {value} {
@@ -22,12 +33,6 @@ proc um {value} {
 proc rect {layer x0 y0 x1 y1} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
-}
-
-# the kit's contact procs: mcon, via1, subconn (psd tap), mvsubconn (mvpsd tap)
-proc cut {kind x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    sky130::${kind}_draw
 }
 
 proc tag {name layer x0 y0 x1 y1} {
@@ -49,33 +54,44 @@ proc range {first last} {
     return $numbers
 }
 
-# Generate a device cell and read back its strip contacts and gate contacts, in the cell's own um.
-proc generate {model contact args} {
-    set cell [magic::gencell_makecell sky130::$model {*}$args]
+# substrate tap strip with li and mcon, horizontal or vertical
+proc tap {x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    sky130::subconn_draw
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    sky130::mcon_draw
+}
+
+# Generate a device cell and read back its diffusion and strip contacts, in the cell's own um.
+proc generate {model args} {
+    set thick [string match *g5v0d10v5 $model]
+    set cell [magic::gencell_makecell sky130::$model {*}$args guard 0 viasrc 100 viadrn 100 viagate 0]
     load $cell
     select top cell
     box values {*}[select bbox]
-    select area $contact
-    lassign [select bbox] x0 y0 x1 y1
-    select area pc
-    lassign [select bbox] px0 py0 px1 py1
+    select area [expr {$thick ? "mvndiff" : "ndiff"}]
+    set diffusion [lmap v [select bbox] {magic::i2u $v}]
+    select top cell
+    box values {*}[select bbox]
+    select area [expr {$thick ? "mvndc" : "ndc"}]
+    set contacts [lmap v [select bbox] {magic::i2u $v}]
     select clear
-    load pa_core
+    load devices
     set nf [dict get $args nf]
-    set x0 [magic::i2u $x0]
-    set x1 [magic::i2u $x1]
-    dict create cell $cell nf $nf pitch [expr {($x1 - $x0 - 0.17) / $nf}] \
-        first [expr {$x0 + 0.085}] width [expr {$x1 - $x0 + 0.12}] \
-        bottom [magic::i2u $y0] top [magic::i2u $y1] \
-        pad_bottom [expr {[magic::i2u $py0] + 0.085}] pad_top [expr {[magic::i2u $py1] - 0.085}] \
-        half_pad [expr {max(0.17, [dict get $args l] - 0.16) / 2 + 0.06}]
+    set l [dict get $args l]
+    dict create cell $cell nf $nf l $l \
+        pitch [expr {([lindex $contacts 2] - [lindex $contacts 0] - 0.17) / $nf}] \
+        first [expr {[lindex $contacts 0] + 0.085}] \
+        diffusion $diffusion \
+        pad_half [expr {max($l, 0.33) / 2}]
 }
 
-# Place a generated device with its diffusion's left edge at x and its strip contacts starting at
-# y. Returns strip and gate centres, contact span and pad rows in the top cell's um.
+# Place a generated device with its diffusion's lower left corner at x y. Returns strip and gate
+# centres and the diffusion's edges in the top cell's um.
 proc place {name device x y} {
-    set ox [expr {$x + 0.145 - [dict get $device first]}]
-    set oy [expr {$y - [dict get $device bottom]}]
+    lassign [dict get $device diffusion] dx0 dy0 dx1 dy1
+    set ox [expr {$x - $dx0}]
+    set oy [expr {$y - $dy0}]
     getcell [dict get $device cell] child 0 0 parent [um $ox] [um $oy]
     identify $name
     set pitch [dict get $device pitch]
@@ -87,11 +103,8 @@ proc place {name device x y} {
     foreach strip [lrange $strips 0 end-1] {
         lappend gates [expr {$strip + $pitch / 2}]
     }
-    dict create strips $strips gates $gates half_pad [dict get $device half_pad] \
-        left $x right [expr {$x + [dict get $device width]}] \
-        bottom $y top [expr {$oy + [dict get $device top]}] \
-        pad_bottom [expr {$oy + [dict get $device pad_bottom]}] \
-        pad_top [expr {$oy + [dict get $device pad_top]}]
+    dict merge $device [dict create strips $strips gates $gates \
+        left $x right [expr {$x + $dx1 - $dx0}] bottom $y top [expr {$y + $dy1 - $dy0}]]
 }
 
 proc strip {placed k} {
@@ -102,284 +115,395 @@ proc gate {placed k} {
     lindex [dict get $placed gates] $k
 }
 
-# via1 column from y0 to y1 on a vertical m1 line at x
-# The m1 gets its wider via enclosure at the column's ends rather than at its sides, which keeps
-# neighbouring columns 0.22 um apart on the 0.48 um strip pitch.
-proc via_column {x y0 y1} {
-    rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.03}] [expr {$x + 0.13}] [expr {$y1 + 0.03}]
-    rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+proc last_strip {placed} {
+    dict get $placed nf
 }
 
-proc strip_via {placed k y0 y1} {
-    via_column [strip $placed $k] $y0 $y1
-}
-
-# m1 bar over the pads of the listed gates on one side, stretched to x0 or x1 where given
-proc gate_bar {placed side gates {x0 ""} {x1 ""}} {
-    set half [dict get $placed half_pad]
-    if {$x0 eq ""} {set x0 [expr {[gate $placed [lindex $gates 0]] - $half}]}
-    if {$x1 eq ""} {set x1 [expr {[gate $placed [lindex $gates end]] + $half}]}
+# y span from d0 to d1 um out from the diffusion's top or bottom edge
+proc band {placed side d0 d1} {
     if {$side eq "top"} {
-        set y [dict get $placed pad_top]
-        rect m1 $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.615}]
+        set edge [dict get $placed top]
+        list [expr {$edge + $d0}] [expr {$edge + $d1}]
     } else {
-        set y [dict get $placed pad_bottom]
-        rect m1 $x0 [expr {$y - 0.615}] $x1 [expr {$y + 0.115}]
+        set edge [dict get $placed bottom]
+        list [expr {$edge - $d1}] [expr {$edge - $d0}]
     }
 }
 
-proc side {k} {
-    expr {$k % 2 ? "top" : "bottom"}
+# Gate zone, measured out from the diffusion edge: poly and two licon rows, m1 pads with mcon and
+# via1, m2 bar, via2, then the m3 and m4 plane's edge. Sheets beyond start at sheet_m1, sheet_m2
+# and sheet_m3.
+set poly_row {0.11 0.78}
+set licon_row {0.19 0.70}
+set pad_row {0.16 1.14}
+set via1_row {0.79 1.09}
+set bar_row {0.64 1.60}
+set via2_row {1.22 1.52}
+set via3_row {0.40 0.80}
+set plane_edge 1.60
+set sheet_m1 1.28
+set sheet_m2 1.74
+set sheet_m3 2.00
+
+# li row over the finger ends on one side, fingers first to last. With contacts "one" the gates
+# keep the generator's own poly pads, which contact a thin gate at one end only. With "both" each
+# finger end gets a licon pair of its own, and thin fingers share a poly bar, because their pads
+# can't stand apart at the finger pitch. Extraction treats a contact area as one node, so the
+# licon pairs are drawn apart rather than as one long row.
+proc gate_row {placed first last side {contacts one}} {
+    global poly_row licon_row
+    set half [dict get $placed pad_half]
+    set x0 [expr {[gate $placed $first] - $half}]
+    set x1 [expr {[gate $placed $last] + $half}]
+    lassign [band $placed $side {*}$licon_row] y0 y1
+    rect li $x0 $y0 $x1 $y1
+    if {$contacts eq "both"} {
+        lassign [band $placed $side {*}$poly_row] py0 py1
+        if {[dict get $placed l] < 0.26} {
+            rect poly $x0 $py0 $x1 $py1
+        }
+        for {set k $first} {$k <= $last} {incr k} {
+            set g [gate $placed $k]
+            rect poly [expr {$g - $half}] $py0 [expr {$g + $half}] $py1
+            rect pc [expr {$g - $half + 0.08}] $y0 [expr {$g + $half - 0.08}] $y1
+        }
+    }
+    list $x0 $x1
 }
 
-# m1 from the pad of gate k to the end of the strip beside it
-proc pad_to_strip {placed k strip_k} {
-    set g [gate $placed $k]
-    set s [strip $placed $strip_k]
-    set direction [expr {$s > $g ? 1 : -1}]
-    set x0 [expr {min($g + 0.02 * $direction, $s + 0.115 * $direction)}]
-    set x1 [expr {max($g + 0.02 * $direction, $s + 0.115 * $direction)}]
-    if {[side $k] eq "top"} {
-        rect m1 $x0 [expr {[dict get $placed top] - 0.1}] $x1 [expr {[dict get $placed pad_top] + 0.115}]
-    } else {
-        rect m1 $x0 [expr {[dict get $placed pad_bottom] - 0.115}] $x1 [expr {[dict get $placed bottom] + 0.1}]
+# m1 pads with mcon down to the li row between the strips that pass through this side, each
+# with via1 up to the m2 bar
+proc gate_pads {placed side passing x0 x1} {
+    global pad_row licon_row via1_row
+    set edges [list $x0]
+    foreach k $passing {
+        set s [strip $placed $k]
+        lappend edges [expr {$s - 0.255}] [expr {$s + 0.255}]
+    }
+    lappend edges $x1
+    lassign [band $placed $side {*}$pad_row] py0 py1
+    lassign [band $placed $side {*}$licon_row] cy0 cy1
+    lassign [band $placed $side {*}$via1_row] vy0 vy1
+    foreach {a b} $edges {
+        if {$b - $a < 0.29} continue
+        rect m1 $a $py0 $b $py1
+        rect mcon [expr {$a + 0.06}] $cy0 [expr {$b - 0.06}] $cy1
+        rect via1 $a $vy0 $b $vy1
     }
 }
 
-# li extensions of the listed source strips below the fingers, joined by an li bar with mcon and
-# via1 up to m2
-proc source_bar {placed sources} {
-    set y [dict get $placed bottom]
-    set x0 [expr {[strip $placed [lindex $sources 0]] - 0.085}]
-    set x1 [expr {[strip $placed [lindex $sources end]] + 0.085}]
-    foreach k $sources {
-        set x [strip $placed $k]
-        rect li [expr {$x - 0.085}] [expr {$y - 0.5}] [expr {$x + 0.085}] [expr {$y + 0.2}]
+# m1 of the listed strips carried out through the gate zone into the sheet
+proc pass_strips {placed side strips} {
+    global sheet_m1
+    lassign [band $placed $side 0 [expr {$sheet_m1 + 0.3}]] y0 y1
+    foreach k $strips {
+        set s [strip $placed $k]
+        rect m1 [expr {$s - 0.115}] $y0 [expr {$s + 0.115}] $y1
     }
-    rect li $x0 [expr {$y - 0.86}] $x1 [expr {$y - 0.3}]
-    cut mcon [expr {$x0 + 0.1}] [expr {$y - 0.78}] [expr {$x1 - 0.1}] [expr {$y - 0.38}]
-    cut via1 [expr {$x0 + 0.15}] [expr {$y - 0.78}] [expr {$x1 - 0.15}] [expr {$y - 0.38}]
-    list $x0 [expr {$y - 0.83}] $x1 [expr {$y - 0.33}]
 }
 
-# substrate tap column with mcon: LV (subconn) or thick-oxide (mvsubconn)
-proc tap_column {kind x y0 y1} {
-    cut $kind [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-    cut mcon [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+# via squares in a row, apart, so that each joins its two layers at its own place
+proc via_row {via x0 y0 x1 y1 {pitch 1.0}} {
+    set size [expr {$y1 - $y0}]
+    for {set x $x0} {$x + $size <= $x1} {set x [expr {$x + $pitch}]} {
+        rect $via $x $y0 [expr {$x + $size}] $y1
+    }
+}
+
+# m2 bar over one side's pads and via2 up to the plane
+proc gate_bar {placed side x0 x1} {
+    global bar_row via2_row
+    lassign [band $placed $side {*}$bar_row] y0 y1
+    rect m2 $x0 $y0 $x1 $y1
+    lassign [band $placed $side {*}$via2_row] y0 y1
+    via_row via2 [expr {$x0 + 0.1}] $y0 [expr {$x1 - 0.1}] $y1
+}
+
+# m3 and m4 plane over a device and its two gate zones, joined by via3 over both zones
+proc gate_plane {placed x0 x1} {
+    global plane_edge via3_row
+    set y0 [expr {[dict get $placed bottom] - $plane_edge}]
+    set y1 [expr {[dict get $placed top] + $plane_edge}]
+    rect m3 $x0 $y0 $x1 $y1
+    rect m4 $x0 $y0 $x1 $y1
+    foreach side {top bottom} {
+        lassign [band $placed $side {*}$via3_row] vy0 vy1
+        via_row via3 [expr {$x0 + 0.1}] $vy0 [expr {$x1 - 0.1}] $vy1 1.2
+    }
+    list $x0 $y0 $x1 $y1
+}
+
+# Gates of a whole device: both rows, pads, bars and plane. Returns the plane.
+proc gates {placed top_passing bottom_passing {contacts one}} {
+    set last [expr {[dict get $placed nf] - 1}]
+    foreach side {top bottom} passing [list $top_passing $bottom_passing] {
+        lassign [gate_row $placed 0 $last $side $contacts] x0 x1
+        gate_pads $placed $side $passing $x0 $x1
+        pass_strips $placed $side $passing
+        gate_bar $placed $side $x0 $x1
+    }
+    gate_plane $placed [expr {[dict get $placed left] - 0.1}] [expr {[dict get $placed right] + 0.1}]
+}
+
+# metal sheet from m1 up to the listed layer, with the gate zone's clearances on the side facing
+# the device, and a grid of vias between its layers
+proc sheet {layers x0 x1 y0 y1 {ends {}}} {
+    global sheet_m1 sheet_m2 sheet_m3
+    set clear [dict create m1 $sheet_m1 m2 $sheet_m2 m3 $sheet_m3 m4 $sheet_m3]
+    set spans {}
+    foreach layer $layers {
+        set a $y0
+        set b $y1
+        if {"below" in $ends} {set a [expr {$y0 + [dict get $clear $layer] - $sheet_m1}]}
+        if {"above" in $ends} {set b [expr {$y1 - [dict get $clear $layer] + $sheet_m1}]}
+        rect $layer $x0 $a $x1 $b
+        dict set spans $layer [list $a $b]
+    }
+    set a [expr {[tcl::mathfunc::max {*}[lmap span [dict values $spans] {lindex $span 0}]] + 0.2}]
+    set b [expr {[tcl::mathfunc::min {*}[lmap span [dict values $spans] {lindex $span 1}]] - 0.2}]
+    via_grid $layers [expr {$x0 + 0.2}] $a [expr {$x1 - 0.2}] $b
+}
+
+# Via squares on a grid. Via2 shares m2 with via1 and m3 with via3, so its columns sit halfway
+# between theirs.
+proc via_grid {layers x0 y0 x1 y1 {pitch 1.2}} {
+    set size 0.36
+    foreach lower [lrange $layers 0 end-1] {
+        set via [dict get {m1 via1 m2 via2 m3 via3} $lower]
+        set shift [expr {$via eq "via2" ? $pitch / 2 : 0}]
+        for {set y $y0} {$y + $size <= $y1} {set y [expr {$y + $pitch}]} {
+            via_row $via [expr {$x0 + $shift}] $y $x1 [expr {$y + $size}] $pitch
+        }
+    }
 }
 
 units internal
 snap internal
-load pa_core
+load devices
 
 # devices
-# No guard rings: the tap columns and rows below serve every device.
-# The switch is split around the replica. Island a holds half the switch, a dummy and the replica
-# in one diffusion, so the replica sees the switch's surroundings. The diffusion breaks after the
-# replica drain, so the second dummy (island b's first finger) sits wholly on vss and LVS drops
-# both dummies.
-set left_fingers [expr {$switch_fingers / 2}]
-set right_fingers [expr {$switch_fingers - $left_fingers}]
-set thin {w %s l %s nf %d guard 0 viasrc 100 viadrn 100 viagate 100}
-set island_a [generate sky130_fd_pr__nfet_01v8 ndiffc \
-    {*}[format $thin $switch_finger_width $thin_length [expr {$left_fingers + 2}]]]
-set island_b [generate sky130_fd_pr__nfet_01v8 ndiffc \
-    {*}[format $thin $switch_finger_width $thin_length [expr {$right_fingers + 1}]]]
-set driver [generate sky130_fd_pr__nfet_01v8 ndiffc \
+set thin {w %s l %s nf %d}
+set switch_half [expr {$switch_fingers / 2}]
+set switch_device [generate sky130_fd_pr__nfet_01v8 \
+    {*}[format $thin $switch_finger_width $thin_length $switch_half]]
+set replica_device [generate sky130_fd_pr__nfet_01v8 \
+    {*}[format $thin $switch_finger_width $thin_length $replica_fingers]]
+set dummy_device [generate sky130_fd_pr__nfet_01v8 \
+    {*}[format $thin $switch_finger_width $thin_length 1] topc 1 botc 1]
+set driver_device [generate sky130_fd_pr__nfet_01v8 \
     {*}[format $thin $driver_finger_width $thin_length $driver_fingers]]
-
-# The generator puts its drain on the even strips, and our drains are the odd (inner) ones. The
-# sources get no metal over the fingers, to keep drain to source coupling down.
-set thick {w %s l %s nf %d guard 0 viasrc 100 viadrn 0 viagate 100 botc 0}
-set cascode [generate sky130_fd_pr__nfet_g5v0d10v5 mvndiffc \
-    {*}[format $thick $cascode_finger_width $thick_length $cascode_fingers]]
-set driver_cascode [generate sky130_fd_pr__nfet_g5v0d10v5 mvndiffc \
+set thick {w %s l %s nf %d topc 1 botc 1}
+set cascode_device [generate sky130_fd_pr__nfet_g5v0d10v5 \
+    {*}[format $thick $cascode_finger_width $thick_length [expr {$cascode_fingers / 2}]]]
+set driver_cascode_device [generate sky130_fd_pr__nfet_g5v0d10v5 \
     {*}[format $thick $driver_cascode_finger_width $thick_length $driver_cascode_fingers]]
 
-# floorplan: top of the thin row's contacts, bottom of the thick row's (um)
-set thin_top 9.94
-set thick_bottom 14.0
-set device_gap 0.6
-set island_gap 0.3
-
-set dcas [place driver_cascode $driver_cascode 1.6 $thick_bottom]
-set cas_a [place cascode_a $cascode [expr {[dict get $dcas right] + $device_gap}] $thick_bottom]
-set cas_b [place cascode_b $cascode [expr {[dict get $cas_a right] + $device_gap}] $thick_bottom]
-
-set switch_width [expr {[dict get $island_a width] + $island_gap + [dict get $island_b width]}]
-set switch_x [expr {([dict get $cas_a left] + [dict get $cas_b right] - $switch_width) / 2}]
-set switch_y [expr {$thin_top - [dict get $island_a top] + [dict get $island_a bottom]}]
-set sw_a [place switch_a $island_a $switch_x $switch_y]
-set sw_b [place switch_b $island_b [expr {[dict get $sw_a right] + $island_gap}] $switch_y]
-set driver_x [expr {([dict get $dcas left] + [dict get $dcas right] - [dict get $driver width]) / 2}]
-set driver_y [expr {$thin_top - [dict get $driver top] + [dict get $driver bottom]}]
-set drv [place driver $driver $driver_x $driver_y]
-
-# vertical bands: vss vias low on the thin devices, drain vias high
-set switch_y0 [dict get $sw_a bottom]
-set band_split [expr {($switch_y0 + $thin_top) / 2}]
-set vss_y0 [expr {$switch_y0 + 0.4}]
-set vss_y1 [expr {$band_split - 0.4}]
-set high_y0 [expr {$band_split + 0.4}]
-set high_y1 [expr {$thin_top - 0.4}]
-
-# switch strips
-# Island a's strip left_fingers and the two after it are vss, vss and bias. Switch strips
-# alternate from there, so island a's outer strip may be a drain.
-set a_last [expr {$left_fingers + 2}]
-set switch_vss {}
-set switch_drains {}
-foreach k [range 0 $left_fingers] {
-    if {($left_fingers - $k) % 2} {lappend switch_drains [list $sw_a $k]} {lappend switch_vss [list $sw_a $k]}
-}
-lappend switch_vss [list $sw_a [expr {$left_fingers + 1}]] [list $sw_b 0]
-foreach k [range 1 [expr {$right_fingers + 1}]] {
-    if {($k - 1) % 2} {lappend switch_drains [list $sw_b $k]} {lappend switch_vss [list $sw_b $k]}
-}
-foreach item $switch_vss {
-    strip_via [lindex $item 0] [lindex $item 1] $vss_y0 $vss_y1
-}
-foreach item $switch_drains {
-    strip_via [lindex $item 0] [lindex $item 1] $high_y0 $high_y1
+proc width {device} {
+    lassign [dict get $device diffusion] x0 y0 x1 y1
+    expr {$x1 - $x0}
 }
 
-# switch gates, joined top to bottom beside each island and across the middle in m2
-set a_switch_gates [range 0 [expr {$left_fingers - 1}]]
-set b_switch_gates [range 1 $right_fingers]
-set a_strap [expr {[dict get $sw_a left] - 0.85}]
-set b_strap [expr {[dict get $sw_b right] + 0.85}]
-gate_bar $sw_a top [odd $a_switch_gates] $a_strap
-gate_bar $sw_a bottom [even $a_switch_gates] $a_strap
-gate_bar $sw_b top [odd $b_switch_gates] "" $b_strap
-gate_bar $sw_b bottom [even $b_switch_gates] "" $b_strap
-rect m1 $a_strap [expr {[dict get $sw_a pad_bottom] - 0.615}] [expr {$a_strap + 0.6}] [expr {[dict get $sw_a pad_top] + 0.615}]
-rect m1 [expr {$b_strap - 0.6}] [expr {[dict get $sw_b pad_bottom] - 0.615}] $b_strap [expr {[dict get $sw_b pad_top] + 0.615}]
-
-set bridge_y [expr {[dict get $sw_a pad_bottom] - 0.5}]
-set bridge_x0 [expr {[gate $sw_a [lindex [even $a_switch_gates] end]] - 0.35}]
-set bridge_x1 [expr {[gate $sw_b [lindex [even $b_switch_gates] 0]] + 0.35}]
-cut via1 $bridge_x0 [expr {$bridge_y - 0.05}] [expr {$bridge_x0 + 0.3}] [expr {$bridge_y + 0.3}]
-cut via1 [expr {$bridge_x1 - 0.3}] [expr {$bridge_y - 0.05}] $bridge_x1 [expr {$bridge_y + 0.3}]
-rect m2 $bridge_x0 [expr {$bridge_y - 0.1}] $bridge_x1 [expr {$bridge_y + 0.35}]
-tag sw_gate m2 $bridge_x0 [expr {$bridge_y - 0.1}] $bridge_x1 [expr {$bridge_y + 0.35}]
-
-# dummies and replica
-# Dummy gates tie to the vss strip beside them. The replica is diode-connected, and bias leaves
-# downward on its drain strip.
-pad_to_strip $sw_a $left_fingers [expr {$left_fingers + 1}]
-pad_to_strip $sw_b 0 1
-pad_to_strip $sw_a [expr {$left_fingers + 1}] $a_last
-set bias_x [strip $sw_a $a_last]
-set cell_bottom [expr {[dict get $drv pad_bottom] - 1.5}]
-rect m1 [expr {$bias_x - 0.115}] $cell_bottom [expr {$bias_x + 0.115}] [expr {$switch_y0 + 0.3}]
-tag bias m1 [expr {$bias_x - 0.115}] $cell_bottom [expr {$bias_x + 0.115}] [expr {$cell_bottom + 0.5}]
-
-# driver
-set driver_gates [range 0 [expr {$driver_fingers - 1}]]
-set driver_strips [range 0 $driver_fingers]
-set drv_strap [expr {[dict get $drv left] - 0.85}]
-foreach k [even $driver_strips] {
-    strip_via $drv $k [expr {[dict get $drv bottom] + 0.24}] $vss_y1
+proc height {device} {
+    lassign [dict get $device diffusion] x0 y0 x1 y1
+    expr {$y1 - $y0}
 }
-foreach k [odd $driver_strips] {
-    strip_via $drv $k $high_y0 $high_y1
-}
-gate_bar $drv top [odd $driver_gates] $drv_strap
-gate_bar $drv bottom [even $driver_gates] $drv_strap
-rect m1 $drv_strap [expr {[dict get $drv pad_bottom] - 0.615}] [expr {$drv_strap + 0.6}] [expr {[dict get $drv pad_top] + 0.615}]
-tag drv_gate m1 $drv_strap [expr {[dict get $drv pad_bottom] - 0.615}] [expr {$drv_strap + 0.6}] [dict get $drv pad_bottom]
 
-# cascodes
-# Sources (even strips) join in li below the fingers and drains (odd strips) in m2 across their top.
-# The drain strap's capacitance is part of the class E shunt capacitor, so it stays short and wide
-# and covers only the top of the fingers.
-set cascode_strips [range 0 $cascode_fingers]
-set cascode_drains [odd $cascode_strips]
-set cascode_sources [list [source_bar $cas_a [even $cascode_strips]] [source_bar $cas_b [even $cascode_strips]]]
-set drain_y0 [expr {[dict get $cas_a top] - 3.5}]
-set drain_y1 [expr {[dict get $cas_a top] - 0.24}]
-foreach device [list $cas_a $cas_b] {
-    foreach k $cascode_drains {
-        strip_via $device $k $drain_y0 $drain_y1
+# floorplan
+# Thin devices sit on one row above the vss sheet and thick ones on a row above the sw_x sheet.
+# The switch is split around the replica and its dummies, and the driver stands to its left.
+set thin_bottom [expr {$vss_height + $sheet_m1}]
+set thin_top [expr {$thin_bottom + max([height $switch_device], [height $driver_device])}]
+set thick_bottom [expr {$thin_top + $stack_gap}]
+set left_column 0.0
+set driver_x 2.0
+set drv [place driver $driver_device $driver_x $thin_bottom]
+set dcas_x [expr {$driver_x + ([width $driver_device] - [width $driver_cascode_device]) / 2}]
+set dcas [place driver_cascode $driver_cascode_device $dcas_x $thick_bottom]
+
+set switch_width [expr {2 * [width $switch_device] + 2 * [width $dummy_device] \
+    + [width $replica_device] + 4 * $island_gap}]
+set cascode_width [expr {2 * [width $cascode_device] + $device_gap}]
+set main_left [expr {max([dict get $drv right], [dict get $dcas right]) + $column_gap}]
+set main_centre [expr {$main_left + max($switch_width, $cascode_width) / 2}]
+
+set x [expr {$main_centre - $switch_width / 2}]
+set sw_a [place switch_a $switch_device $x $thin_bottom]
+set dummy_a [place dummy_a $dummy_device [expr {[dict get $sw_a right] + $island_gap}] $thin_bottom]
+set rep [place replica $replica_device [expr {[dict get $dummy_a right] + $island_gap}] $thin_bottom]
+set dummy_b [place dummy_b $dummy_device [expr {[dict get $rep right] + $island_gap}] $thin_bottom]
+set sw_b [place switch_b $switch_device [expr {[dict get $dummy_b right] + $island_gap}] $thin_bottom]
+
+set x [expr {$main_centre - $cascode_width / 2}]
+set cas_a [place cascode_a $cascode_device $x $thick_bottom]
+set cas_b [place cascode_b $cascode_device [expr {[dict get $cas_a right] + $device_gap}] $thick_bottom]
+
+set main_right [expr {max([dict get $sw_b right], [dict get $cas_b right])}]
+set right_column [expr {$main_right + 2.0}]
+set cell_top [expr {max([dict get $cas_a top], [dict get $dcas top]) + $sheet_m1 + $drain_height + 1.0}]
+
+# The devices are flattened into pa_core, so that the gate rows drawn below merge with the
+# generator's own poly contacts into one licon array.
+flatten pa_core
+load pa_core
+
+# switch: drains (odd strips) out at the top, vss (even strips) at the bottom
+set switch_strips [range 0 $switch_half]
+set sw_gate_planes {}
+foreach device [list $sw_a $sw_b] {
+    lappend sw_gate_planes [gates $device [odd $switch_strips] [even $switch_strips] both]
+}
+
+# dummies: both strips and both gate pads on vss
+foreach device [list $dummy_a $dummy_b] {
+    set s0 [expr {[strip $device 0] - 0.115}]
+    set s1 [expr {[strip $device 1] + 0.115}]
+    set g [gate $device 0]
+    foreach side {top bottom} {
+        lassign [band $device $side 0 [lindex $pad_row 1]] y0 y1
+        rect m1 $s0 $y0 $s1 $y1
+        lassign [band $device $side 0.19 0.36] y0 y1
+        rect mcon [expr {$g - 0.085}] $y0 [expr {$g + 0.085}] $y1
+    }
+    pass_strips $device bottom {0 1}
+}
+
+# replica: diode-connected, bias on the odd strips and the gate, vss on the even strips
+# Its vss strips reach the vss sheet through via1 and m2, because the bias line leaves in m1
+# below it.
+set replica_strips [range 0 $replica_fingers]
+set replica_last [expr {$replica_fingers - 1}]
+foreach side {top bottom} {
+    lassign [gate_row $rep 0 $replica_last $side both] x0 x1
+    set x0 [expr {min($x0, [strip $rep 0] - 0.115)}]
+    set x1 [expr {max($x1, [strip $rep $replica_fingers] + 0.115)}]
+    lassign [band $rep $side {*}$pad_row] y0 y1
+    rect m1 $x0 $y0 $x1 $y1
+    lassign [band $rep $side {*}$licon_row] y0 y1
+    rect mcon [expr {$x0 + 0.06}] $y0 [expr {$x1 - 0.06}] $y1
+    lassign [band $rep $side 0 0.3] y0 y1
+    foreach k [odd $replica_strips] {
+        set s [strip $rep $k]
+        rect m1 [expr {$s - 0.115}] $y0 [expr {$s + 0.115}] $y1
     }
 }
-set drain_x0 [expr {[strip $cas_a [lindex $cascode_drains 0]] - 0.3}]
-set drain_x1 [expr {[strip $cas_b [lindex $cascode_drains end]] + 0.3}]
-set strap_top [expr {[dict get $cas_a pad_top] + 2.5}]
-rect m2 $drain_x0 [expr {$drain_y0 - 0.05}] $drain_x1 $strap_top
-tag drain m2 $drain_x0 [expr {$strap_top - 1.0}] $drain_x1 $strap_top
+set replica_y0 [expr {[dict get $rep bottom] + 0.2}]
+set replica_y1 [expr {[dict get $rep top] - 0.2}]
+foreach k [even $replica_strips] {
+    set s [strip $rep $k]
+    rect m1 [expr {$s - 0.13}] [expr {$replica_y0 - 0.03}] [expr {$s + 0.13}] [expr {$replica_y1 + 0.03}]
+    rect via1 [expr {$s - 0.13}] $replica_y0 [expr {$s + 0.13}] $replica_y1
+    rect m2 [expr {$s - 0.13}] [expr {$vss_height - 0.5}] [expr {$s + 0.13}] [expr {$replica_y1 + 0.05}]
+}
+set bias_x [strip $rep 1]
+rect m1 [expr {$bias_x - 0.15}] 0 [expr {$bias_x + 0.15}] [dict get $rep bottom]
+tag bias m1 [expr {$bias_x - 0.15}] 0 [expr {$bias_x + 0.15}] 0.5
 
-lassign [lindex $cascode_sources 1] x0 y0 x1 y1
-rect m1 [expr {$x1 - 0.2}] $y0 [expr {$x1 + 0.25}] $y1
-tag sw_x m1 $x1 $y0 [expr {$x1 + 0.25}] $y1
+# switch gate bars across the replica island
+# The top bar runs on over the replica's bias bar. The bottom one breaks for the replica's vss
+# stubs, and the plane joins the two halves there.
+set bar_x0 [expr {[dict get $sw_a right] - 0.5}]
+set bar_x1 [expr {[dict get $sw_b left] + 0.5}]
+lassign [band $sw_a top {*}$bar_row] y0 y1
+rect m2 $bar_x0 $y0 $bar_x1 $y1
+set gap_x0 [expr {[strip $rep 0] - 0.13 - 0.3}]
+set gap_x1 [expr {[strip $rep $replica_fingers] + 0.13 + 0.3}]
+lassign [band $sw_a bottom {*}$bar_row] y0 y1
+rect m2 $bar_x0 $y0 $gap_x0 $y1
+rect m2 $gap_x1 $y0 $bar_x1 $y1
+lassign [lindex $sw_gate_planes 0] x0 y0
+lassign [lindex $sw_gate_planes 1] - - x1 y1
+rect m3 $x0 $y0 $x1 $y1
+rect m4 $x0 $y0 $x1 $y1
+tag sw_gate m4 [expr {$bias_x - 0.5}] [expr {($y0 + $y1) / 2 - 0.5}] [expr {$bias_x + 0.5}] [expr {($y0 + $y1) / 2 + 0.5}]
 
-# driver cascode, drawn like the output cascode
+# driver: drv_x (odd strips) out at the top, vss (even strips) at the bottom
+set driver_strips [range 0 $driver_fingers]
+lassign [gates $drv [odd $driver_strips] [even $driver_strips] both] x0 y0 x1 y1
+tag drv_gate m4 $x0 [expr {($y0 + $y1) / 2 - 0.5}] [expr {$x0 + 1.0}] [expr {($y0 + $y1) / 2 + 0.5}]
+
+# cascodes: drains (odd strips) out at the top, sources (even strips) at the bottom
+set cascode_strips [range 0 [expr {$cascode_fingers / 2}]]
+foreach device [list $cas_a $cas_b] {
+    gates $device [odd $cascode_strips] [even $cascode_strips] both
+}
 set dcas_strips [range 0 $driver_cascode_fingers]
-set dcas_drains [odd $dcas_strips]
-set dcas_source [source_bar $dcas [even $dcas_strips]]
-foreach k $dcas_drains {
-    strip_via $dcas $k $drain_y0 $drain_y1
+gates $dcas [odd $dcas_strips] [even $dcas_strips] both
+
+# The cascode planes and bars join into one vcasc net across the gaps between the devices.
+foreach {left right} [list $dcas $cas_a $cas_a $cas_b] {
+    set x0 [expr {[dict get $left right] - 0.5}]
+    set x1 [expr {[dict get $right left] + 0.5}]
+    lassign [band $cas_a bottom {*}$bar_row] y0 y1
+    rect m2 $x0 $y0 $x1 $y1
+    set y0 [expr {$thick_bottom - $plane_edge}]
+    set y1 [expr {min([dict get $left top], [dict get $right top]) + $plane_edge}]
+    rect m3 $x0 $y0 $x1 $y1
+    rect m4 $x0 $y0 $x1 $y1
 }
-set drv_drain_x0 [expr {[strip $dcas [lindex $dcas_drains 0]] - 0.4}]
-set drv_drain_x1 [expr {[strip $dcas [lindex $dcas_drains end]] + 0.4}]
-rect m2 $drv_drain_x0 [expr {$drain_y0 - 0.05}] $drv_drain_x1 $strap_top
-tag drv_drain m2 $drv_drain_x0 [expr {$strap_top - 1.0}] $drv_drain_x1 $strap_top
+set vcasc_x [expr {([dict get $cas_a right] + [dict get $cas_b left]) / 2}]
+set vcasc_y [expr {($thick_bottom + [dict get $cas_a top]) / 2}]
+tag vcasc m4 [expr {$vcasc_x - 0.5}] [expr {$vcasc_y - 0.5}] [expr {$vcasc_x + 0.5}] [expr {$vcasc_y + 0.5}]
 
-# cascode gates
-# One m1 bar runs over the pads of all three cascodes, so the driver cascode's fingers must keep
-# the output cascode's width and pad row.
-set vcasc_x0 [expr {[gate $dcas 0] - [dict get $dcas half_pad]}]
-set vcasc_x1 [expr {[gate $cas_b end] + [dict get $cas_b half_pad]}]
-set vcasc_y [dict get $cas_a pad_top]
-gate_bar $cas_a top {0} $vcasc_x0 $vcasc_x1
-tag vcasc m1 $vcasc_x0 [expr {$vcasc_y - 0.115}] [expr {$vcasc_x0 + 1.0}] [expr {$vcasc_y + 0.615}]
+# sheets
+# vss below the thin row, with a slot in its m1 for the bias line
+set sheet_x0 [expr {$left_column + 0.1}]
+set sheet_x1 [expr {$right_column - 0.1}]
+set slot_x0 [expr {$bias_x - 0.15 - 0.3}]
+set slot_x1 [expr {$bias_x + 0.15 + 0.3}]
+sheet {m1 m2 m3 m4} $sheet_x0 $slot_x0 0 $vss_height above
+sheet {m1 m2 m3 m4} $slot_x1 $sheet_x1 0 $vss_height above
+rect m2 $slot_x0 0 $slot_x1 [expr {$vss_height + $sheet_m1 - $sheet_m2}]
+rect m3 $slot_x0 0 $slot_x1 [expr {$vss_height + $sheet_m1 - $sheet_m3}]
+rect m4 $slot_x0 0 $slot_x1 [expr {$vss_height + $sheet_m1 - $sheet_m3}]
+tag vss m4 [expr {$slot_x1 + 0.5}] 1.0 [expr {$slot_x1 + 1.5}] 2.0
 
-# drv_x: driver drains to driver cascode sources
-set drv_x_x0 [expr {min([strip $drv 1], [lindex $dcas_source 0]) - 0.25}]
-set drv_x_x1 [expr {max([strip $drv [lindex [odd $driver_strips] end]], [lindex $dcas_source 2]) + 0.25}]
-rect m2 $drv_x_x0 [expr {$high_y0 - 0.05}] $drv_x_x1 [lindex $dcas_source 3]
-tag drv_x m2 $drv_x_x0 [expr {$high_y0 - 0.05}] $drv_x_x1 [expr {$high_y0 + 1.0}]
+# sw_x and drv_x between the rows
+# Their labels sit on a cascode source strip just above the sheet.
+set gap_y0 [expr {$thin_top + $sheet_m1}]
+set gap_y1 [expr {$thick_bottom - $sheet_m1}]
+set label_y0 [expr {$gap_y1 + 0.05}]
+set label_y1 [expr {$gap_y1 + 0.25}]
+set s [strip $cas_b 0]
+tag sw_x m1 [expr {$s - 0.1}] $label_y0 [expr {$s + 0.1}] $label_y1
+set s [strip $dcas 0]
+tag drv_x m1 [expr {$s - 0.1}] $label_y0 [expr {$s + 0.1}] $label_y1
 
-# sw_x strap: switch drains to cascode sources
+# sw_x sheet: switch drains to cascode sources
 # tests/faults/fault_layout.patch deletes this block, so remake the patch when it changes.
-rect m2 [expr {[dict get $sw_a left] - 0.1}] [expr {$high_y0 - 0.05}] [expr {[dict get $sw_b right] + 0.1}] [expr {$thick_bottom - 2.0}]
-rect m2 [lindex $cascode_sources 0 0] [expr {$thick_bottom - 2.5}] [lindex $cascode_sources 1 2] [lindex $cascode_sources 0 3]
+set x0 [expr {min([dict get $sw_a left], [dict get $cas_a left]) - 0.3}]
+set x1 [expr {max([dict get $sw_b right], [dict get $cas_b right]) + 0.3}]
+sheet {m1 m2} $x0 $x1 $gap_y0 $gap_y1 {below above}
 
-# substrate taps and vss
-# Outer columns carry LV taps beside the thin devices and thick-oxide taps beside the cascodes. The
-# thick-oxide ones run on into the row above the gate bar, so their HVI stays one piece.
-set left_tap [expr {$drv_strap - 0.8}]
-# The right column stays 1.4 um out so that its HVI clears the cascode's by the 0.7 um spacing.
-# Nearer, the two are bridged across the cell boundary and Magic writes a disputed HVI.
-set right_tap [expr {[dict get $cas_b right] + 1.4}]
-set tap_row [expr {[dict get $cas_a pad_top] + 1.1}]
-set middle_row [expr {($thin_top + $thick_bottom) / 2 - 0.3}]
-foreach x [list $left_tap $right_tap] {
-    tap_column subconn $x [expr {[dict get $drv bottom] + 0.2}] $thin_top
-    tap_column mvsubconn $x $thick_bottom $tap_row
-    rect m1 [expr {$x - 0.115}] [dict get $drv bottom] [expr {$x + 0.115}] $tap_row
-    via_column $x $vss_y0 $vss_y1
+# drv_x sheet
+set x0 [expr {min([dict get $drv left], [dict get $dcas left]) - 0.3}]
+set x1 [expr {max([dict get $drv right], [dict get $dcas right]) + 0.3}]
+sheet {m1 m2} $x0 $x1 $gap_y0 $gap_y1 {below above}
+
+# drain and drv_drain above the thick row
+set y0 [expr {[dict get $cas_a top] + $sheet_m1}]
+set y1 [expr {$y0 + $drain_height}]
+set x0 [expr {[dict get $cas_a left] - 0.3}]
+set x1 [expr {[dict get $cas_b right] + 0.3}]
+sheet {m1 m2 m3 m4} $x0 $x1 $y0 $y1 below
+tag drain m4 [expr {$vcasc_x - 0.5}] [expr {$y1 - 1.0}] [expr {$vcasc_x + 0.5}] $y1
+set y0 [expr {[dict get $dcas top] + $sheet_m1}]
+set x0 [expr {min([dict get $drv left], [dict get $dcas left]) - 0.3}]
+set x1 [expr {max([dict get $drv right], [dict get $dcas right]) + 0.3}]
+sheet {m1 m2} $x0 $x1 $y0 [expr {$y0 + $drain_height}] below
+tag drv_drain m2 $x0 [expr {$y0 + $drain_height - 1.0}] [expr {$x0 + 1.0}] [expr {$y0 + $drain_height}]
+
+# substrate taps: a row under the vss sheet, a row above the drain sheets and a column at each
+# side, all on vss in m1
+tap $left_column 0.2 $slot_x0 0.37
+tap $slot_x1 0.2 $right_column 0.37
+rect li [expr {$slot_x0 - 0.1}] 0.2 [expr {$slot_x1 + 0.1}] 0.37
+set top_row [expr {$cell_top - 0.5}]
+tap $left_column $top_row $right_column [expr {$top_row + 0.17}]
+rect m1 [expr {$left_column - 0.1}] [expr {$top_row - 0.1}] [expr {$right_column + 0.1}] [expr {$top_row + 0.27}]
+foreach x [list $left_column $right_column] {
+    tap [expr {$x - 0.085}] 0.2 [expr {$x + 0.085}] [expr {$top_row + 0.17}]
+    rect m1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] [expr {$top_row + 0.27}]
 }
-
-# thick-oxide tap row above the gate bar
-set tap_row_x0 [expr {$left_tap - 0.085}]
-set tap_row_x1 [expr {$right_tap + 0.085}]
-cut mvsubconn $tap_row_x0 $tap_row $tap_row_x1 [expr {$tap_row + 0.26}]
-cut mcon $tap_row_x0 $tap_row $tap_row_x1 [expr {$tap_row + 0.26}]
-
-# LV tap row between the thin and thick rows, which keeps the cascode fingers within the 15 um
-# latch-up distance of a tap
-cut subconn $left_tap $middle_row $right_tap [expr {$middle_row + 0.17}]
-cut mcon $left_tap $middle_row $right_tap [expr {$middle_row + 0.17}]
-
-# inner LV columns and the vss band
-foreach x [list [expr {[dict get $drv right] + 0.6}] [expr {$a_strap - 0.8}] [expr {$b_strap + 0.8}]] {
-    tap_column subconn $x $switch_y0 $thin_top
-    via_column $x $vss_y0 $vss_y1
-}
-rect m2 [expr {$left_tap - 0.2}] [expr {$vss_y0 - 0.05}] [expr {$right_tap + 0.2}] [expr {$vss_y1 + 0.05}]
-rect m2 [expr {$left_tap - 0.2}] [expr {[dict get $drv bottom] + 0.19}] [expr {[dict get $drv right] + 0.8}] [expr {$vss_y1 + 0.05}]
-tag vss m2 [expr {$left_tap - 0.2}] [expr {$vss_y0 - 0.05}] [expr {$left_tap + 0.8}] [expr {$vss_y1 + 0.05}]
 
 file mkdir [file dirname $gds_file]
 gds write $gds_file
