@@ -26,12 +26,12 @@ characteristics, the curves and how to use the model.
                                               │
  RFIN ─► pa_input_match ─► drv_gate ─► pa_core driver + cascode ─► drv_drain
            0.32 pF series,                                           │ pa_interstage
-           6.6 nH to bias, 600 ohm                 5.93 nH to VDD, 2.66 pF coupling
+           6.6 nH to bias, 600 ohm                 5.0 nH to VDD, 2.66 pF coupling
                                                                      ▼
                             pa_core switch (700 um) + cascode (2 mm) ◄── sw_gate
                                               │ drain
                                               ▼
-          pa_output_network: 2.6 nH feed, 0.05 pF split shunt MIM, 7.2 nH + 0.58 pF series resonator,
+          pa_output_network: 2.3 nH feed, 0.05 pF split shunt MIM, 7.2 nH + 0.58 pF series resonator,
           L-match with a 2.57 nH + 0.43 pF H2 trap as its shunt arm, 2.2 nH series coil,
           10 kohm DC return ─► RFOUT (50 ohm)
 
