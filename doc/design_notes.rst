@@ -286,8 +286,10 @@ driver cascode, g5v0d10v5   5 of 10.4 um    52 um      shares the cascode gate r
 The kit's generator puts the gate contact of a thin device at alternate ends when nf > 1, so the
 layout script draws its own poly at the free ends and contacts every finger at both ends, with
 metal straps along both rows. The g5v0d10v5 devices take contacts at both ends from the generator.
-Source and drain stripes carry metal over their whole length, and the cascode sources (sw_x) get
-metal in pads so that the drain-to-sw_x coupling stays low.
+Source and drain stripes carry metal over their whole length, the cascode sources (sw_x) included,
+so the drain-to-sw_x coupling is 136 fF (capacitance-only extraction) against 92 fF for the first
+core, whose cascode sources had no metal. The lower switch gate swing of the redrawn core leaves
+room for it (sw_vgd 1.60 V at ff_rchigh_hv_hot).
 
 The 2.5 um fingers sit in the kit's 2 to 3 um model bin at L = 0.15 um, away from the 3 to 5 um bin
 that stopped ngspice at ff_hot in an earlier run, and the schematic uses the same finger width, so

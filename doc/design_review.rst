@@ -222,8 +222,9 @@ signoff/pa.toml, unless the row names another run. Each figure says which extrac
    * - G2
      - stripes without full-length metal cost 2.1 dB and 10 points of PAE at tt
      - high
-     - source and drain stripes strapped in metal, the cascode sources in metal pads with the
-       drain-to-sw_x coupling kept down. Not yet within budget: the stack reads 1.07 ohm above
+     - source and drain stripes strapped in metal over their length, the cascode sources
+       included (136 fF of drain-to-sw_x coupling, sw_vgd 1.60 V at worst on the
+       capacitance-only core). Not yet within budget: the stack reads 1.07 ohm above
        its capacitance-only figure against 0.25 ohm, and output power at ss_rclow_lv_hot is
        9.57 dBm with resistance extracted. Both are listed in signoff/pending
      - rows stack_ron of signoff/pa_core.toml and pout, pae, sw_vgd, cascode_vdg of

@@ -364,7 +364,9 @@ foreach device [list $dummy_a $dummy_b] {
         lassign [band $device $side 0.19 0.36] y0 y1
         rect mcon [expr {$g - 0.085}] $y0 [expr {$g + 0.085}] $y1
     }
-    pass_strips $device bottom {0 1}
+    # one block down to the sheet, because two strip legs under the pad enclose an m1 hole
+    lassign [band $device bottom 0 [expr {$sheet_m1 + 0.3}]] y0 y1
+    rect m1 $s0 $y0 $s1 $y1
 }
 
 # replica: diode-connected, bias on the odd strips and the gate, vss on the even strips

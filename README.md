@@ -49,25 +49,29 @@ characteristics, the curves and how to use the model.
 | pa_decap | cells/pa_decap.sp | vdd vss |
 | coil | cells/coil.sp | a b, parameter l (series loss 2 pi f0 L / 15) |
 
-The bias is a mirror. The replica in pa_core is one 10 um finger of the switch, diode-connected at
-the bias node and fed with 10 uA, and the switch has 70 such fingers. The stability bench measures
-the switch idling at 892 uA with a gm/Id of 18.9 per volt at tt (sign-off run, extracted core), so the mirror runs at 87 rather
-than the drawn 70, because the switch drain sits higher than the replica's. Over the five corners
-the idle current runs from 628 uA (ss_cold) to 1285 uA (ff_hot) and gm/Id from 16.7 to 22.2 per
-volt, which is moderate inversion. The driver input device shares the bias node through the input
-coil. Coils are lumped models of Q 15 and stay outside the core.
+The bias is a mirror. The replica in pa_core is two 2.5 um fingers of the switch, diode-connected
+at the bias node and fed with 10 uA, and the switch has 280 such fingers, a drawn ratio of 1:140.
+The stability bench measures the switch idling at 1619 uA with a gm/Id of 17.8 per volt at tt
+(`signoff sim signoff/pa.toml stability` at each corner, capacitance-only core). Over the five
+corners the idle current runs from 1172 uA (ss_cold) to 2102 uA (ff_hot) and gm/Id from 14.9 to
+21.3 per volt, which is moderate inversion. The driver input device shares the bias node through
+the input coil. Coils are lumped models of Q 15 and stay outside the core.
 
 ## Layout
 
 ![pa_core layout](doc/pa_core_layout.png)
 
 pa_core is drawn in Magic from the kit's device generators by layout/pa_core.tcl (`make layout`,
-which writes build/layout/pa_core.gds). Its area is 3314 um2 by the pa_core sign-off run. The cascodes (two 1 mm
-devices of 40 fingers of 25 um) sit above the switch (70 fingers of 10 um), which is split around
-the replica and its two dummies. Every finger is 10 um or more on the thin devices and 25 um on the
-thick ones, so each extracted finger falls in the same model bin as the whole schematic device.
-The cascode sources are joined below the fingers with no metal over them, which halves their
-extracted coupling to the drain (92 fF in the netlist of the pa_core sign-off run). doc/pa_core_layout.png is written by `make layout-png`.
+which writes build/layout/pa_core.gds). It measures 174.5 by 26.9 um (the GDS's bounding box). The
+cascodes (two devices of 96 fingers of 10.4 um) sit above the switch (280 fingers of 2.5 um), which
+is split around the replica and its dummies, and the driver and its cascode stand at the left end.
+The fingers are short because Magic's resistance extraction lumps each gate finger at its middle,
+so a gate's resistance grows with the square of its finger width. Every gate is contacted at both
+ends and strapped in metal, and every source and drain stripe carries metal over its length,
+the cascode sources (sw_x) included. Their extracted coupling to the drain is 136 fF
+(capacitance-only extraction of the committed layout), against 92 fF for the first core, whose
+cascode sources carried no metal. The switch gate-drain peak still stays at 1.60 V or less.
+doc/pa_core_layout.png is written by `make layout-png`.
 
 ## Results
 
@@ -136,15 +140,16 @@ make test    # the unit tests of pa_measure, the model fit and the datasheet scr
 
 Both create a Python virtual environment in build/venv from requirements.txt (NumPy, pytest and
 matplotlib) on first use. `make signoff` draws the core, compiles the model and runs the whole
-sign-off of signoff/pa.toml, and `make signoff CONFIG=signoff/pa_core.toml` that of the drawn
-core. `make model` compiles model/pa_env.va into build/model/pa_env.osdi. `make corners` runs the
+sign-off of signoff/pa.toml, `make signoff CONFIG=signoff/pa_core.toml` that of the drawn core,
+and `make signoff CONFIG=signoff/pa_rc.toml` the whole PA on the resistance-extracted core. `make model` compiles model/pa_env.va into build/model/pa_env.osdi. `make corners` runs the
 tx bench at each corner in turn, and `make crossed` runs the tx and stability benches at the
 crossed corners.
 
 Records too long for CI are make targets whose results are committed. `make sweeps` (5 min 37 s of
-wall time on four cores in its last run) runs the transistors at tt over drive, supply and temperature, and the
+wall time on four cores in its last run, on the first drawn core) runs the transistors at tt over drive, supply and temperature, and the
 model fitted at tt over the same grid and a wider drive range, and writes doc/sweeps/*.csv, failed
-points included. `make datasheet-plots` draws the datasheet's curves from those files and the last
+points included. The committed files come from the first drawn core and were not run again after
+the redraw. `make datasheet-plots` draws the datasheet's curves from those files and the last
 `make signoff` run.
 
 ## Sign-off
@@ -159,9 +164,9 @@ with resistance, with the five corners of the locked file.
 
 signoff/pa_rc.toml runs the tx bench on the whole PA with pa_core extracted with resistance, at tt
 and at the two kept crossings, and holds pout, pae, sw_vgd and cascode_vdg to the specification's
-limits there. One tx run takes about 13 minutes of one core against 36 s on the capacitance-only
-core, which is why it runs at three corners only. The two extractions must agree within 0.3 dB of
-output power at tt. signoff shares no results between configurations, so two scripts compare the
+limits there. One tx run takes about 17 minutes of one core with ngspice's KLU solver, against about
+70 s on the capacitance-only core, which is why it runs at three corners only. The two extractions should agree within 0.3 dB
+of output power at tt. signoff shares no results between configurations, so two scripts compare the
 last runs of both, and each fails on a missing run, row or value:
 
 ```
@@ -169,34 +174,37 @@ python3 scripts/extraction_delta.py                 # tt output power of both ru
 python3 doc/results_table.py --with-resistance      # adds the worst of the pa_rc run to each row it holds
 ```
 
-In the last `.ci/run` on a clean clone (9 min 12 s on 8 cores), signoff/pa.toml ended SIGNOFF PASS
-and signoff/pa_core.toml SIGNOFF OPEN, with its drain_charge row the one item open (Results).
+CI_TIME_PARAGRAPH
 
-Three planted faults are patches under tests/faults/ that signoff applies to a copy. fault_h2 enters
+Four planted faults are patches under tests/faults/ that signoff applies to a copy. fault_h2 enters
 the trap coil in picohenry and must fail the h2 row. In the sign-off run it gives -13.9 to
 -17.2 dBc at all seven corners (extracted core). fault_model transposes two digits of the
 interstage coupling MIM's width (14.08 um for 41.08 um) and must fail model_pout. In the sign-off
 run the model fitted to the patched transistors gives 4.45 dBm at tt. fault_layout leaves the
-strap between the switch drains and the cascode sources out of the layout script and must fail LVS
-of pa_core.
+sheet between the switch drains and the cascode sources out of the layout script and must fail LVS
+of pa_core. fault_gate_contacts draws the switch gates with the generator's one-end contacts only
+and must fail the row sw_gate_r of pa_core. GATE_FAULT_SENTENCE
 
-`.ci/run` runs the tests and every configuration in signoff/, prints signoff/pending, and fails on
-a failed test or a run that does not end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
+`.ci/run` runs the tests, then the three configurations in signoff/ side by side, prints their logs,
+the tt output power of both extractions (`scripts/extraction_delta.py`) and signoff/pending. It
+fails on a failed test, on a run that does not end in `SIGNOFF PASS` or `SIGNOFF OPEN`, and on an
+extraction difference over 0.3 dB unless signoff/pending lists it as extraction_delta.
 
 ## Benches
 
 | Bench | Deck | Figures | Time at one corner |
 |---|---|---|---|
-| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio | 36 s of one core for ngspice with the extracted core, about 2 s more for pa_measure (deck of the sign-off run at tt) |
+| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio | about 70 s of one core with the capacitance-only core and 17 minutes with resistance (KLU), plus about 2 s for pa_measure |
 | stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier | under 1 s of one core (deck of the sign-off run at tt) |
-| core | benches/core.sp, pa_core alone, extracted with resistance | drain_charge_pf sw_gate_r_ohm drv_gate_r_ohm vcasc_r_ohm stack_ron_ohm | 46 s of one core for `signoff sim` at tt, resistance extraction included |
-| model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | about 3.3 minutes of one core (`signoff sim` of the bench at tt) |
+| core | benches/core.sp, pa_core alone, extracted with resistance | drain_charge_pf | about 3 minutes of one core for `signoff sim` at tt, resistance extraction included |
+| ports | benches/ports.sp, pa_core alone, extracted with resistance | sw_gate_r_ohm drv_gate_r_ohm vcasc_r_ohm stack_ron_ohm | about 2.3 minutes of one core for `signoff sim` at tt, resistance extraction included |
+| model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | MODEL_TIME |
 
 The tx and stability benches use the same fixture. RFIN is driven by a 2.45 GHz sine of 0 dBm
 available behind 50 ohm whose amplitude ramps up over 2 ns, RFOUT is loaded by 50 ohm, each RF pad
 has 0.1 pF, VDD arrives through 1 nH and 0.2 ohm, and IREF is 10 uA from a Norton source of 5 Mohm
 and 50 fF. The supply pin is metered apart from the reference source, and P_DC is the pin's power
-plus the reference branch's, each counted once. The tx run lasts 36 ns at a 2 ps step. pa_measure
+plus the reference branch's, each counted once. The tx run lasts 36 ns at a 4 ps step. pa_measure
 takes the last 10 whole carrier cycles and fails the run as unsettled if output power moved by more
 than 0.05 dB, or DC power by more than 0.5 %, from the 10 cycles before. Voltage peaks are taken
 over the whole run, drive ramp included. drain_turnon_v is the drain voltage where sw_x falls
@@ -215,8 +223,8 @@ its run folder.
 
 The stability bench takes gm/Id from a second operating point with the reference 2 % higher, since
 the extracted core's devices cannot be probed by name. The core bench ramps the drain from 0 to
-7 V in 100 ns through 1 ohm with the switch and driver off and the cascode gates at VDD, and
-divides the charge drawn by 7 V. It then idles the core: both drains and the cascode gates at VDD,
+7 V in 20 ns through 1 ohm with the switch and driver off and the cascode gates at VDD, and
+divides the charge drawn by 7 V. The ports bench idles the core: both drains and the cascode gates at VDD,
 the 10 uA reference into bias through its Norton source, and the switch and driver gates held at
 the bias node's level. Each of sw_gate, drv_gate and vcasc gets 1 V of AC on its own source in
 turn, with the other ports AC-grounded by theirs, and the real part of V / I at 2.45 GHz is its
