@@ -283,12 +283,30 @@ output cascode, g5v0d10v5   2 x 96 of 10.4  1997 um    vcasc, two devices under 
 driver cascode, g5v0d10v5   5 of 10.4 um    52 um      shares the cascode gate row
 ==========================  ==============  =========  ================================
 
+We first measured on one drawn finger what Magic's resistance extraction gives (``signoff
+extract`` of a scratch cell, resistance in series with the gate):
+
+=====================  ====================  ==============  ================  ===========================
+Finger                 Channel poly,         Magic, one end  Magic, both ends  Distributed, one / both
+                       end to end
+=====================  ====================  ==============  ================  ===========================
+nfet_01v8, 10 um       3213 ohm              1828 ohm        915 ohm           1292 / 378 ohm
+nfet_01v8, 2.5 um      803 ohm               623 ohm         312 ohm           489 / 177 ohm
+g5v0d10v5, 10.5 um     1012 ohm              694 ohm         348 ohm           525 / 179 ohm
+=====================  ====================  ==============  ================  ===========================
+
+Magic puts half the channel poly in series for a gate contacted at one end and a quarter for one
+contacted at both ends, plus about 220 ohm (thin) or 190 ohm (thick) of contact path. Against a
+distributed gate with the same contacts, the extracted figure reads about 1.5 times high at one end
+and 2 to 3 times high at both ends, so the gate rows below err on the safe side by that much.
+
 The kit's generator puts the gate contact of a thin device at alternate ends when nf > 1, so the
 layout script draws its own poly at the free ends and contacts every finger at both ends, with
 metal straps along both rows. The g5v0d10v5 devices take contacts at both ends from the generator.
 Source and drain stripes carry metal over their whole length, the cascode sources (sw_x) included,
 so the drain-to-sw_x coupling is 136 fF (capacitance-only extraction) against 92 fF for the first
-core, whose cascode sources had no metal. The lower switch gate swing of the redrawn core leaves
+core, whose cascode sources had no metal. The straps and gate planes also raise the drain-to-vcasc
+coupling from 102 to 230 fF and the wiring on the drain from 205 to 410 fF. The lower switch gate swing of the redrawn core leaves
 room for it (sw_vgd 1.60 V at ff_rchigh_hv_hot).
 
 The 2.5 um fingers sit in the kit's 2 to 3 um model bin at L = 0.15 um, away from the 3 to 5 um bin
@@ -380,6 +398,18 @@ about 15,000 of them above 1 Mohm. Three changes keep the runs within the time a
   transient at the end of the ramp with "timestep too small" at a vss node, while the default
   solver ran it cleanly. The port figures went to a bench of their own (ports), so the gate-contact
   fault reruns only operating points and AC points.
+
+Redraw slips
+------------
+
+Two slips of the redraw were caught by the first clean-clone run of ``.ci/run``:
+
+- KLayout's DRC found two m1 holes of 0.03 um2 under the dummies beside the replica (rule m1.7,
+  0.14 um2 at least). Each dummy's two strips ran down to the vss sheet as separate legs below
+  its gate pad and enclosed the hole. The legs are now one m1 block, all on vss, and the cell
+  passes DRC and LVS again.
+- The drain_charge row's out_of_reach first held the three attempts as sentences, and signoff read
+  each entry as the path of a record. The records are now three files under doc/out_of_reach.
 
 Baseband model
 --------------

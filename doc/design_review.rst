@@ -218,7 +218,7 @@ signoff/pa.toml, unless the row names another run. Each figure says which extrac
        every corner, within its 0.6 ohm budget, and the whole PA gives 13.03 dBm at tt with
        resistance extracted
      - row sw_gate_r of signoff/pa_core.toml at every corner, and its fault fault_gate_contacts
-       (7.62 ohm at tt against 6.94 ohm); rows pout and pae of signoff/pa_rc.toml
+       (6.97 to 7.75 ohm over the five corners against 6.94 ohm in the pa_core sign-off run); rows pout and pae of signoff/pa_rc.toml
    * - G2
      - stripes without full-length metal cost 2.1 dB and 10 points of PAE at tt
      - high
@@ -234,7 +234,8 @@ signoff/pa.toml, unless the row names another run. Each figure says which extrac
      - the drain_charge row is out of reach by the class E equations
      - medium
      - the row keeps its 0.59 pF limit and carries out_of_reach with the three recorded
-       attempts. The redrawn core reads 1.80 pF at tt
+       attempts. The redrawn core reads 1.64 to 1.94 pF over the five corners (pa_core sign-off
+       run)
      - row drain_charge of signoff/pa_core.toml, printed at every corner
    * - G4
      - signoff's table calls the extracted core a schematic, and the relabelling trusted a

@@ -123,10 +123,23 @@ the magnitude of the model's output power minus that of the held-out 0 dBm step 
 staircase, and model_pout is the model's own output power at tt, which the model fault must pull
 under 10 dBm.
 
-The core's own configuration, `signoff run signoff/pa_core.toml`, passes DRC, LVS and extraction
-and catches its layout fault. Its one row is unmet and listed in signoff/pending: the drawn core
-draws 1.43 to 1.73 pF of charge-equivalent drain capacitance over a 0 to 7 V swing (core bench,
-extracted), against a class E target of 0.59 pF.
+The core's own configuration, `signoff run signoff/pa_core.toml`, extracts the core with
+resistance, passes DRC, LVS and extraction and catches both of its layout faults. Its rows, from the
+pa_core sign-off run in CI:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| sw_gate_r | at most 6.94 ohm | 6.886 | ff_hot | met |
+| drv_gate_r | at most 84.7 ohm | 83.84 | ss_hot | met |
+| vcasc_r | at most -2.11 ohm | -1.540 | ss_hot | missed, pending |
+| stack_ron | at most 6.03 ohm | 6.853 | ss_hot | missed, pending |
+| drain_charge | at most 0.59 pF | 1.941 | ff_hot | missed, out of reach, pending |
+
+Each resistance row's limit is the highest figure of the capacitance-only extraction over the five
+corners (the devices' own part) plus the budget from the sweep in doc/design_notes.rst: 0.6 ohm at
+sw_gate, 6 ohm at drv_gate, 1 ohm at vcasc and 0.25 ohm in the stack, which together cost 0.30 dB of
+output power at ss_rclow_lv_hot. The vcasc and stack rows are missed, and the drain charge row is
+out of reach with its three records in doc/out_of_reach.
 
 ## Getting started
 
@@ -183,7 +196,8 @@ interstage coupling MIM's width (14.08 um for 41.08 um) and must fail model_pout
 run the model fitted to the patched transistors gives 4.45 dBm at tt. fault_layout leaves the
 sheet between the switch drains and the cascode sources out of the layout script and must fail LVS
 of pa_core. fault_gate_contacts draws the switch gates with the generator's one-end contacts only
-and must fail the row sw_gate_r of pa_core. GATE_FAULT_SENTENCE
+and must fail the row sw_gate_r of pa_core. In the pa_core sign-off run it gives 6.97 to 7.75 ohm
+over the five corners against the 6.94 ohm row, and fault_layout fails LVS.
 
 `.ci/run` runs the tests, then the three configurations in signoff/ side by side, prints their logs,
 the tt output power of both extractions (`scripts/extraction_delta.py`) and signoff/pending. It
