@@ -11,7 +11,8 @@ was done about it, and the run or test that now covers it.
 Figures in the R and M rows come from ``signoff run signoff/pa.toml`` on the first cut's schematic
 with estimated wire loads. Figures in the C and D rows come from the same command on the retuned
 circuit with pa_core drawn and extracted (capacitance only) and every other block as its schematic,
-unless the row names another run.
+unless the row names another run. The R to D rows keep the figures of those runs, made before the core
+was redrawn for its resistance, and were not updated after it.
 
 Plan
 ----

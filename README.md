@@ -1,22 +1,24 @@
 # 2.45 GHz class E power amplifier, SKY130
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio in SKY130. It takes 0 dBm
-from a 50 ohm source and delivers at least 10.41 dBm into 50 ohm from a 1.62 to 1.98 V supply over
--40 to 85 C, with 46.9 % PAE at the typical corner (`make signoff`, pa_core drawn and extracted, the
-other blocks as schematics). The output stage is a switch-mode stage of the class E family: a
+from a 50 ohm source and delivers at least 10.64 dBm into 50 ohm from a 1.62 to 1.98 V supply over
+-40 to 85 C, with 13.7 dBm and 46.1 % PAE at the typical corner (`make signoff`, pa_core drawn and
+extracted with capacitance only, the other blocks as schematics). With the core's resistance
+extracted too, the typical corner gives 13.0 dBm and the slow hot crossing 9.57 dBm, under the
+10 dBm row, which is listed open in signoff/pending (`signoff run signoff/pa_rc.toml`). The output stage is a switch-mode stage of the class E family: a
 thin-oxide nfet_01v8 whose gate idles near threshold, with a g5v0d10v5 cascode above it whose gate
 sits at the supply. A cascoded common-source driver with a resonant coil load switches it each
 cycle. The cascode drain capacitance is most of the drain shunt capacitor, and a small split MIM
 tops it up.
 
 The stage is not a textbook class E. The 2 mm cascode puts about three times the class E shunt
-capacitance on the drain, so the drain has rung down to 0.85 to 1.04 V, not to zero, when the
-switch takes the current. A cascode narrow enough for class E loses too much output power at the
+capacitance on the drain, so the drain has rung down to 0.74 to 1.10 V, not to zero, when the
+switch takes the current (sign-off run, five corners). A cascode narrow enough for class E loses too much output power at the
 slow hot corner. doc/design_notes.rst has the attempts and the numbers.
 
 A Verilog-A baseband model (model/pa_env.va) comes with the IP. Its parameters are fitted at each
 corner from transistor runs of the whole PA, and it meets the transistors' output power at 0 dBm
-within 0.20 dB at every corner of the sign-off run (`make signoff`). The [datasheet](doc/datasheet.md) has the
+within 0.16 dB at every corner of the sign-off run (`make signoff`). The [datasheet](doc/datasheet.md) has the
 characteristics, the curves and how to use the model.
 
 ## Block diagram
@@ -82,41 +84,54 @@ from the run's own report.json. Rows are judged at the five corners of the speci
 crossed corners kept from the crossed-corner runs: ss_rclow_lv_hot (slow transistors, low resistors
 and capacitors, 1.62 V, 85 C) and ff_rchigh_hv_hot (fast transistors, high resistors and capacitors,
 1.98 V, 85 C). Mismatch rows are 8 fixed-seed samples at tt. The worst corner is the one with the
-least margin.
+least margin. The last column, printed by `doc/results_table.py --with-resistance`, is the worst
+figure of `signoff run signoff/pa_rc.toml` in the same CI run, with the core extracted with
+resistance, at tt and the two crossed corners only, for the rows that configuration holds.
 
-| Row | Limit | tt | Worst | Where | Margin | Status |
-|---|---|---|---|---|---|---|
-| function_tt | at least 10 dBm | 13.98 | 13.98 | tt | 3.98 | met, extracted core |
-| pout | at least 10 dBm | 13.98 | 10.41 | ss_rclow_lv_hot | 0.408 | met, extracted core |
-| pae | at least 25 % | 46.85 | 36.22 | ss_rclow_lv_hot | 11.2 | met, extracted core |
-| gain | at least 10 dB | 18.33 | 14.84 | ss_hot | 4.84 | met, extracted core |
-| h2 | at most -30 dBc | -43.98 | -36.05 | ss_cold | 6.05 | met, extracted core |
-| switch_vds | at most 1.98 V | 0.9049 | 1.187 | ff_rchigh_hv_hot | 0.793 | met, extracted core |
-| cascode_vds | at most 10.5 V | 3.729 | 4.425 | ff_cold | 6.08 | met, extracted core |
-| cascode_vdg | at most 5.5 V | 2.788 | 3.487 | ff_cold | 2.01 | met, extracted core |
-| mu | at least 1.001 | 1.011 | 1.01 | ff_rchigh_hv_hot | 0.00859 | met, extracted core |
-| pdc | at most 100 mW | 52.59 | 52.59 | tt | 47.4 | met, extracted core |
-| pout_mismatch | at least 10 dBm |  | 13.98 | tt sample 2 | 3.98 | met, extracted core |
-| pae_mismatch | at least 25 % |  | 46.85 | tt sample 2 | 21.8 | met, extracted core |
-| mu_mismatch | at least 1.001 |  | 1.011 | tt sample 4 | 0.0102 | met, extracted core |
-| model_agreement | at most 0.5 dB | 0.02277 | 0.2004 | ff_hot | 0.3 | met, model fitted on the extracted core |
-| pae_typ | at least 35 % | 46.85 | 46.85 | tt | 11.9 | met, stretch, extracted core |
-| pout_max | at most 20 dBm | 13.98 | 15.65 | ff_cold | 4.35 | met, stretch, extracted core |
-| sw_vgd | at most 1.98 V | 1.442 | 1.918 | ff_rchigh_hv_hot | 0.0616 | met, extracted core |
-| drv_vgd | at most 1.98 V | 1.052 | 1.273 | ss_cold | 0.707 | met, extracted core |
-| mim_v | at most 5 V | 2.855 | 3.56 | ff_cold | 1.44 | met, extracted core |
-| model_pout | at least 10 dBm | 14.02 | 14.02 | tt | 4.02 | met, model fitted on the extracted core |
+| Row | Limit | tt | Worst | Where | Margin | Status | With resistance |
+|---|---|---|---|---|---|---|---|
+| function_tt | at least 10 dBm | 13.74 | 13.74 | tt | 3.74 | met, extracted core (capacitance only) |  |
+| pout | at least 10 dBm | 13.74 | 10.64 | ss_rclow_lv_hot | 0.636 | met, extracted core (capacitance only) | 9.571 at ss_rclow_lv_hot |
+| pae | at least 25 % | 46.11 | 34.82 | ss_hot | 9.82 | met, extracted core (capacitance only) | 32.11 at ss_rclow_lv_hot |
+| gain | at least 10 dB | 17.39 | 13.33 | ss_hot | 3.33 | met, extracted core (capacitance only) |  |
+| h2 | at most -30 dBc | -45.3 | -37.36 | ss_hot | 7.36 | met, extracted core (capacitance only) |  |
+| switch_vds | at most 1.98 V | 0.902 | 1.183 | ff_rchigh_hv_hot | 0.797 | met, extracted core (capacitance only) |  |
+| cascode_vds | at most 10.5 V | 3.463 | 4.029 | ff_cold | 6.47 | met, extracted core (capacitance only) |  |
+| cascode_vdg | at most 5.5 V | 2.551 | 3.138 | ff_cold | 2.36 | met, extracted core (capacitance only) | 2.541 at ff_rchigh_hv_hot |
+| mu | at least 1.001 | 1.011 | 1.01 | ff_rchigh_hv_hot | 0.00858 | met, extracted core (capacitance only) |  |
+| pdc | at most 100 mW | 50.31 | 50.31 | tt | 49.7 | met, extracted core (capacitance only) |  |
+| pout_mismatch | at least 10 dBm |  | 13.68 | tt sample 8 | 3.68 | met, extracted core (capacitance only) |  |
+| pae_mismatch | at least 25 % |  | 46.01 | tt sample 8 | 21 | met, extracted core (capacitance only) |  |
+| mu_mismatch | at least 1.001 |  | 1.011 | tt sample 4 | 0.0102 | met, extracted core (capacitance only) |  |
+| model_agreement | at most 0.5 dB | 0.02299 | 0.1544 | ss_rclow_lv_hot | 0.346 | met, model fitted on the extracted core (capacitance only) |  |
+| pae_typ | at least 35 % | 46.11 | 46.11 | tt | 11.1 | met, stretch, extracted core (capacitance only) |  |
+| pout_max | at most 20 dBm | 13.74 | 15.33 | ff_cold | 4.67 | met, stretch, extracted core (capacitance only) |  |
+| sw_vgd | at most 1.98 V | 1.33 | 1.603 | ff_rchigh_hv_hot | 0.377 | met, extracted core (capacitance only) | 1.541 at ff_rchigh_hv_hot |
+| drv_vgd | at most 1.98 V | 1.136 | 1.355 | ss_cold | 0.625 | met, extracted core (capacitance only) |  |
+| mim_v | at most 5 V | 2.739 | 3.338 | ff_cold | 1.66 | met, extracted core (capacitance only) |  |
+| model_pout | at least 10 dBm | 13.78 | 13.78 | tt | 3.78 | met, model fitted on the extracted core (capacitance only) |  |
 
-The two crossed corners hold the least margins: 0.41 dB on output power at ss_rclow_lv_hot and
-0.06 V on the switch gate-drain voltage at ff_rchigh_hv_hot, where the peak comes in the first 4 ns
-of the drive while the gate bias settles (1.86 V once settled, from the same deck run by plain
-ngspice). Over the five corners of the
-specification alone the least output power is 11.57 dBm (ss_hot) and the highest switch gate-drain
-voltage 1.77 V (ff_cold).
+The least output power margin is 0.64 dB at the slow crossing ss_rclow_lv_hot (0.69 dB at ss_hot
+over the five corners of the specification), and the switch gate-drain voltage peaks at 1.60 V at
+ff_rchigh_hv_hot, within the 1.9 V aimed at. The redrawn core's mirror (1:140) bought the output
+power margin, and its smaller gate swing the sw_vgd margin.
 
 The stretch goal of 3 dB output power spread across corners is missed: the same run gives
-pout_spread_db = 5.24 dB (15.65 dBm at ff_cold against 10.41 dBm at ss_rclow_lv_hot), and 4.08 dB
+pout_spread_db = 4.70 dB (15.33 dBm at ff_cold against 10.64 dBm at ss_rclow_lv_hot), and 4.64 dB
 over the five corners of the specification alone. It gates nothing.
+
+With the core's resistance extracted too, `signoff run signoff/pa_rc.toml` (the same CI run)
+gives the figures below. Output power misses 10 dBm at ss_rclow_lv_hot by 0.43 dB, and at tt it lies
+0.71 dB under the capacitance-only run (`scripts/extraction_delta.py`), against the 0.3 dB aimed at.
+Both are listed in signoff/pending. signoff's own table (spec/table.md) labels both runs "schematic",
+because the other blocks are schematics, while doc/results_table.py labels them from each run's
+report.json and configuration.
+
+| Corner | Pout, c only / with R | PAE, c only / with R | sw_vgd with R | cascode_vdg with R | drain_turnon_v with R |
+|---|---|---|---|---|---|
+| tt | 13.74 / 13.03 dBm | 46.1 / 41.6 % | 1.23 V | 2.31 V | 1.02 V |
+| ss_rclow_lv_hot | 10.64 / 9.57 dBm | 37.2 / 32.1 % | 0.94 V | 1.50 V | 1.07 V |
+| ff_rchigh_hv_hot | 14.46 / 13.69 dBm | 43.7 / 39.0 % | 1.54 V | 2.54 V | 0.97 V |
 
 The model rows compare the compiled model with the transistors at each corner. model_agreement is
 the magnitude of the model's output power minus that of the held-out 0 dBm step of the transistor
@@ -187,13 +202,17 @@ python3 scripts/extraction_delta.py                 # tt output power of both ru
 python3 doc/results_table.py --with-resistance      # adds the worst of the pa_rc run to each row it holds
 ```
 
-CI_TIME_PARAGRAPH
+In the last `.ci/run` on a clean clone (49 min on 8 cores, the three configurations side by side),
+signoff/pa.toml ended SIGNOFF PASS, and signoff/pa_core.toml and signoff/pa_rc.toml SIGNOFF OPEN
+with only items of signoff/pending open. That is over the 30 minutes that CI aims at. The model
+bench takes about 27 minutes a corner on the redrawn core's 512 devices there, and the model fault
+runs one more after the main run.
 
 Four planted faults are patches under tests/faults/ that signoff applies to a copy. fault_h2 enters
-the trap coil in picohenry and must fail the h2 row. In the sign-off run it gives -13.9 to
--17.2 dBc at all seven corners (extracted core). fault_model transposes two digits of the
+the trap coil in picohenry and must fail the h2 row. In the sign-off run it gives -18.4 to
+-15.1 dBc at all seven corners (extracted core). fault_model transposes two digits of the
 interstage coupling MIM's width (14.08 um for 41.08 um) and must fail model_pout. In the sign-off
-run the model fitted to the patched transistors gives 4.45 dBm at tt. fault_layout leaves the
+run the model fitted to the patched transistors gives 4.22 dBm at tt. fault_layout leaves the
 sheet between the switch drains and the cascode sources out of the layout script and must fail LVS
 of pa_core. fault_gate_contacts draws the switch gates with the generator's one-end contacts only
 and must fail the row sw_gate_r of pa_core. In the pa_core sign-off run it gives 6.97 to 7.75 ohm
@@ -212,7 +231,7 @@ extraction difference over 0.3 dB unless signoff/pending lists it as extraction_
 | stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier | under 1 s of one core (deck of the sign-off run at tt) |
 | core | benches/core.sp, pa_core alone, extracted with resistance | drain_charge_pf | about 3 minutes of one core for `signoff sim` at tt, resistance extraction included |
 | ports | benches/ports.sp, pa_core alone, extracted with resistance | sw_gate_r_ohm drv_gate_r_ohm vcasc_r_ohm stack_ron_ohm | about 2.3 minutes of one core for `signoff sim` at tt, resistance extraction included |
-| model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | MODEL_TIME |
+| model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | about 27 minutes a corner in CI, where three configurations share the cores (tt, staircase to model) |
 
 The tx and stability benches use the same fixture. RFIN is driven by a 2.45 GHz sine of 0 dBm
 available behind 50 ohm whose amplitude ramps up over 2 ns, RFOUT is loaded by 50 ohm, each RF pad

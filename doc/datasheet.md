@@ -1,9 +1,10 @@
 # 2.45 GHz class E power amplifier, SKY130: datasheet
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio. It takes 0 dBm from a
-50 ohm source and delivers 14.0 dBm into a 50 ohm load at the typical corner with 46.9 % PAE, and
-at least 11.57 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C), by
-the sign-off run `make signoff` with the extracted core.
+50 ohm source and delivers 13.7 dBm into a 50 ohm load at the typical corner with 46.1 % PAE, and
+at least 10.69 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C), by
+the sign-off run `make signoff` with the core extracted with capacitance only. With the core's
+resistance extracted too, the typical corner gives 13.0 dBm (Open items).
 The output stage is a thin-oxide nfet_01v8 switch with a g5v0d10v5 cascode whose gate sits at the
 supply, driven hard each cycle by a cascoded common-source driver with a resonant coil load. An
 output network of a series resonator and an L-match, whose shunt arm traps the second harmonic,
@@ -65,36 +66,38 @@ into 50 ohm, with 10 uA of reference current. Peak voltages are maxima over the 
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Output power, 0 dBm available | 11.57 | 13.98 | 15.65 | dBm | extracted core |
-| Power-added efficiency | 37.9 | 46.9 | 51.7 | % | extracted core |
-| Power gain | 14.84 | 18.33 | 21.15 | dB | extracted core |
-| Transducer gain | 11.57 | 13.98 | 15.65 | dB | extracted core |
-| Second harmonic | -44.0 | -44.0 | -36.0 | dBc | extracted core |
-| DC power | 36.7 | 52.6 | 70.5 | mW | extracted core |
-| Switch drain-source voltage, peak | 0.62 | 0.90 | 1.16 | V | extracted core |
-| Cascode drain-source voltage, peak | 2.96 | 3.73 | 4.42 | V | extracted core |
-| Cascode drain-gate voltage, peak | 2.02 | 2.79 | 3.49 | V | extracted core |
-| Switch gate-drain voltage, peak | 1.21 | 1.44 | 1.77 | V | extracted core |
-| Driver gate-drain voltage, peak | 0.94 | 1.05 | 1.27 | V | extracted core |
-| MIM capacitor voltage, peak | 2.14 | 2.85 | 3.56 | V | extracted core |
-| Stability factor mu, least from 0.1 to 10 GHz | 1.0098 | 1.0113 | 1.0134 |  | extracted core |
-| Switch idle current | 628 | 892 | 1285 | µA | extracted core |
-| Model output power, 0 dBm available | 11.57 | 14.02 | 15.68 | dBm | model |
-| Model output power error against the transistors, magnitude | 0.00 | 0.02 | 0.20 | dB | model |
+| Output power, 0 dBm available | 10.69 | 13.74 | 15.33 | dBm | extracted core (capacitance only) |
+| Power-added efficiency | 34.8 | 46.1 | 50.0 | % | extracted core (capacitance only) |
+| Power gain | 13.33 | 17.39 | 20.11 | dB | extracted core (capacitance only) |
+| Transducer gain | 10.69 | 13.74 | 15.33 | dB | extracted core (capacitance only) |
+| Second harmonic | -45.3 | -45.3 | -37.4 | dBc | extracted core (capacitance only) |
+| DC power | 32.1 | 50.3 | 67.6 | mW | extracted core (capacitance only) |
+| Switch drain-source voltage, peak | 0.62 | 0.90 | 1.17 | V | extracted core (capacitance only) |
+| Cascode drain-source voltage, peak | 2.70 | 3.46 | 4.03 | V | extracted core (capacitance only) |
+| Cascode drain-gate voltage, peak | 1.77 | 2.55 | 3.14 | V | extracted core (capacitance only) |
+| Switch gate-drain voltage, peak | 1.03 | 1.33 | 1.59 | V | extracted core (capacitance only) |
+| Driver gate-drain voltage, peak | 0.91 | 1.14 | 1.35 | V | extracted core (capacitance only) |
+| MIM capacitor voltage, peak | 1.94 | 2.74 | 3.34 | V | extracted core (capacitance only) |
+| Stability factor mu, least from 0.1 to 10 GHz | 1.0098 | 1.0113 | 1.0134 |  | extracted core (capacitance only) |
+| Switch idle current | 1172 | 1619 | 2102 | µA | extracted core (capacitance only) |
+| Model output power, 0 dBm available | 10.74 | 13.78 | 15.35 | dBm | model |
+| Model output power error against the transistors, magnitude | 0.00 | 0.02 | 0.05 | dB | model |
 
 Min and Max span the corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and leave out the crossed corners ss_rclow_lv_hot and ff_rchigh_hv_hot.
 
-The sign-off also runs two crossed corners, where the least margins lie. At slow transistors with
-low resistors and capacitors, 1.62 V and 85 C, output power is 10.41 dBm and PAE 36.2 %. At fast
-transistors with high resistors and capacitors, 1.98 V and 85 C, the switch gate-drain voltage
-peaks at 1.918 V against its 1.98 V rating, during the first 4 ns of drive. The README's results
+The sign-off also runs two crossed corners. At slow transistors with low resistors and capacitors,
+1.62 V and 85 C, output power is 10.64 dBm and PAE 37.2 %, the least output power of the run. At
+fast transistors with high resistors and capacitors, 1.98 V and 85 C, the switch gate-drain voltage
+peaks at 1.60 V against its 1.98 V rating. The README's results
 table gives every row of the specification with its worst corner and margin.
 
 ## Typical curves
 
 All curves are at the typical corner (tt, 1.8 V, 27 C) and come from `make sweeps`, which runs the
 transistors with the extracted core and the model fitted by the model bench at tt over the same
-grid. The numbers are in doc/sweeps/*.csv. Transistor points are settled transients measured over
+grid. The committed sweep was run on the first drawn core, before the core was redrawn for its
+resistance, and has not been run again; its levels sit about 0.2 dB above the redrawn core's at 0 dBm
+and tt, and its shapes are those of the first core. The numbers are in doc/sweeps/*.csv. Transistor points are settled transients measured over
 their last 10 carrier cycles. Every point of the last run settled.
 
 ![Output power and transducer gain against drive](datasheet_am_am.png)
@@ -122,18 +125,19 @@ temperature sweep within 0.08 dB, while at the supply ends it reads 0.09 dB high
 ![Drain and gate waveforms](datasheet_waveforms.png)
 
 The waveforms are the last three cycles of the sign-off tx run at tt. The drain rings down to about
-0.94 V, not to zero, when the switch takes the current, because the 2 mm cascode carries about
-three times the class E shunt capacitance. The drain peaks at 2.5 times the supply. The switch gate
-swings from about -0.55 to 1.5 V around its near-threshold bias, and the switch drain (sw_x) peaks
-at 0.90 V.
+0.86 V, not to zero, when the switch takes the current, because the 2 mm cascode carries about
+three times the class E shunt capacitance. The drain peaks at 2.4 times the supply. The switch gate
+swings from about -0.28 to 1.39 V around its near-threshold bias, and the switch drain (sw_x) peaks
+at 0.89 V.
 
 ## Layout
 
 ![pa_core layout](pa_core_layout.png)
 
 pa_core (switch, cascodes, driver and replica) is drawn in Magic from the PDK's device generators
-by layout/pa_core.tcl and occupies 3314 um2 (pa_core sign-off run). It passes DRC and LVS, and the
-sign-off simulates its capacitance-only extraction. The coils, MIMs and poly resistors of the
+by layout/pa_core.tcl and occupies 4699 um2 (pa_core sign-off run). Every gate is contacted at both
+ends and every stripe is strapped in metal. It passes DRC and LVS. The main sign-off simulates its
+capacitance-only extraction, and signoff/pa_rc.toml the whole PA with its resistance extracted too. The coils, MIMs and poly resistors of the
 other blocks are not drawn.
 
 ## Verilog-A model
@@ -164,24 +168,24 @@ The model bench fits gain0, asat0 and a_th to four steps of a drive staircase (-
 +3 dBm) with p held at 2, pdc_q and eta0 to the same steps, and the supply and temperature slopes
 to a 0.1 V supply step and two runs 20 C either side of the corner. One run at a corner cannot
 tell the gain's slopes from the saturated amplitude's, so both get the same value. The 0 dBm step
-is held out, and the compiled model must meet it within 0.5 dB. It does so within 0.20 dB at every
+is held out, and the compiled model must meet it within 0.5 dB. It does so within 0.16 dB at every
 corner of the sign-off run (model_agreement). The parameters of that run are below, and
 spec/model/CORNER/fit.json in the run folder has them with the fitted points.
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain0 | 20 | 17.75 | 21.45 | 10.11 | 19.35 |
-| asat0 | 1.596 | 1.201 | 1.449 | 1.721 | 1.933 |
+| gain0 | 14.57 | 10.91 | 14.49 | 10.55 | 12.55 |
+| asat0 | 1.556 | 1.097 | 1.388 | 1.685 | 1.881 |
 | p | 2 | 2 | 2 | 2 | 2 |
-| a_th | 0.09687 | 0.09501 | 0.05422 | 0.1014 | 0.0545 |
-| gain_v | 0.8773 | 1.503 | 1.147 | 0.896 | 0.6529 |
-| gain_t | -0.001185 | -0.0017 | -0.001319 | -0.001864 | -0.0005716 |
-| asat_v | 0.8773 | 1.503 | 1.147 | 0.896 | 0.6529 |
-| asat_t | -0.001185 | -0.0017 | -0.001319 | -0.001864 | -0.0005716 |
-| pdc_q | 0.009864 | 0.00828 | 0.01223 | 0.01027 | 0.01707 |
-| eta0 | 0.5756 | 0.4984 | 0.6726 | 0.5274 | 0.694 |
-| eta_v | -0.1436 | 0.1344 | -0.2612 | -0.0874 | -0.4407 |
-| eta_t | -0.001033 | -0.001372 | -0.001066 | -0.001301 | -0.0004835 |
+| a_th | 0.062 | 0.07557 | 0.03437 | 0.0711 | 0.01872 |
+| gain_v | 0.8755 | 1.71 | 1.234 | 0.8051 | 0.6591 |
+| gain_t | -0.001258 | -0.002413 | -0.001582 | -0.001416 | -0.000788 |
+| asat_v | 0.8755 | 1.71 | 1.234 | 0.8051 | 0.6591 |
+| asat_t | -0.001258 | -0.002413 | -0.001582 | -0.001416 | -0.000788 |
+| pdc_q | 0.01433 | 0.01011 | 0.01306 | 0.01408 | 0.01594 |
+| eta0 | 0.6554 | 0.5239 | 0.7039 | 0.5761 | 0.6668 |
+| eta_v | -0.438 | -0.07426 | -0.4324 | -0.323 | -0.477 |
+| eta_t | -0.0008255 | -0.001624 | -0.001033 | -0.0008367 | -0.0004018 |
 | vnom | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
 | tnom | 27 | 85 | -40 | 85 | -40 |
 
@@ -191,7 +195,7 @@ A system testbench instantiates it like this, with the parameters of the corner 
 vin in 0 0.3162
 vsup vdd 0 1.8
 npa in out vdd 0 pa_tt
-.model pa_tt pa_env gain0=20 asat0=1.596 p=2 a_th=0.09687 gain_v=0.8773 ...
+.model pa_tt pa_env gain0=14.57 asat0=1.556 p=2 a_th=0.062 gain_v=0.8755 ...
 rload out 0 50
 .control
 pre_osdi build/model/pa_env.osdi
@@ -204,12 +208,15 @@ memory, phase (AM-PM) or harmonics.
 
 ## Open items
 
-- The drawn core's charge-equivalent drain capacitance is 1.43 to 1.73 pF against the class E
-  target of 0.59 pF (row drain_charge of signoff/pa_core.toml, extracted core, pa_core sign-off
-  run, listed in signoff/pending). A
-  cascode narrow enough for the target misses 10 dBm at the slow hot corner, so the stage turns on
-  at about 1 V of drain instead of zero. doc/design_notes.rst has the three attempts.
-- The stretch goal of 3 dB output power spread across corners is missed: 4.08 dB over the five
-  corners and 5.24 dB with the crossed corners (sign-off run, extracted core). It gates nothing.
-- The sign-off extracts capacitance only. A trial resistance extraction gave a 7.0 ohm stack at tt
-  against 3.1 ohm on the schematic, which the figures above do not include.
+- The drawn core's charge-equivalent drain capacitance is 1.64 to 1.94 pF against the class E
+  target of 0.59 pF (row drain_charge of signoff/pa_core.toml, core extracted with resistance,
+  pa_core sign-off run, out of reach and listed in signoff/pending). A cascode narrow enough for the
+  target misses 10 dBm at the slow hot corner, so the stage turns on at about 1 V of drain instead
+  of zero. doc/out_of_reach has the three attempts.
+- With the core's resistance extracted (signoff/pa_rc.toml), output power is 13.03 dBm at tt, 0.71 dB
+  under the capacitance-only figure, and 9.57 dBm at the slow crossing ss_rclow_lv_hot, under the
+  10 dBm row. The cascode gate and the stack carry more wiring resistance than their budgets
+  (rows vcasc_r and stack_ron of signoff/pa_core.toml). All are listed in signoff/pending.
+- The stretch goal of 3 dB output power spread across corners is missed: 4.64 dB over the five
+  corners and 4.70 dB with the crossed corners (sign-off run, extracted core). It gates nothing.
+- The curves above come from the first drawn core and were not run again after the redraw.
