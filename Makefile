@@ -14,24 +14,24 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # main job: the tx bench at the typical corner
-tx: $(VENV)/done layout
+tx: $(VENV)/done merged
 	$(ACTIVATE) signoff sim signoff/pa.toml tx --corner tt --samples 0
 
-stability: $(VENV)/done layout
+stability: $(VENV)/done merged
 	$(ACTIVATE) signoff sim signoff/pa.toml stability --corner tt --samples 0
 
 # tx at every corner, one at a time
-corners: $(VENV)/done layout
+corners: $(VENV)/done merged
 	for corner in tt ss_hot ss_cold ff_hot ff_cold; do \
 	  $(ACTIVATE) signoff sim signoff/pa.toml tx --corner $$corner --samples 0 || exit 1; \
 	done
 
 # tx and stability at the crossed corners, outside the sign-off
-crossed: $(VENV)/done layout
+crossed: $(VENV)/done merged
 	$(ACTIVATE) python3 scripts/crossed_corners.py
 
 # drive, supply and temperature sweeps at the typical corner, too long for CI
-sweeps: $(VENV)/done layout model
+sweeps: $(VENV)/done merged model
 	$(ACTIVATE) python3 scripts/sweeps.py
 
 # the datasheet's curves, from doc/sweeps and the last make signoff run
@@ -50,7 +50,7 @@ test: $(VENV)/done
 
 CONFIG ?= signoff/pa.toml
 
-signoff: $(VENV)/done layout model
+signoff: $(VENV)/done merged model
 	$(ACTIVATE) signoff run $(CONFIG)
 
 clean:

@@ -2,6 +2,7 @@
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+PYTHON ?= python3
 
 .PHONY: layout layout-png
 
@@ -14,3 +15,11 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py --gds build/layout/pa_core.gds --out doc/pa_core_layout.png
+
+# Capacitance-only netlist of the core with its identical parallel fingers merged, for signoff/pa.toml.
+# An empty core_netlist leaves signoff its own extraction, which is the source of the merge.
+.PHONY: merged
+merged: layout
+	signoff extract -D core_netlist= signoff/pa.toml pa_core --out build/extract-c --to build/extract-c
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py build/extract-c/pa_core.spice build/merged/pa_core.spice
