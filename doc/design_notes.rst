@@ -399,6 +399,63 @@ about 15,000 of them above 1 Mohm. Three changes keep the runs within the time a
   solver ran it cleanly. The port figures went to a bench of their own (ports), so the gate-contact
   fault reruns only operating points and AC points.
 
+Merged capacitance-only netlist
+-------------------------------
+
+Magic's capacitance-only extraction gives one device a finger: 314 nfet_01v8 and 197 g5v0d10v5
+instances on nine nets, with 27 capacitors. One tx run of that netlist took about 125 s of one
+core, and the model bench about 27 minutes a corner in CI. The fingers are identical and parallel,
+so ``make merged`` runs scripts/merge_fingers.py on Magic's own netlist (``signoff extract`` of
+signoff/pa.toml with an empty ``core_netlist``) and writes build/merged/pa_core.spice, which
+signoff/pa.toml gives pa_core as ``extracted``. Fingers with the same four nets, model and every
+geometry parameter become one instance with ``m`` and ``mult`` set to their count. A finger whose
+drain and source are swapped joins its group with its junctions swapped too. The dummies and the
+end fingers, whose outer junction is larger, stay apart, so the core reaches ngspice as 12
+instances and the same 27 capacitors. ``mult`` is there for the mismatch draw, which the kit
+scales as 1/sqrt(l w mult), while ``m`` alone multiplies the device.
+
+The two netlists were run side by side with ``signoff sim signoff/pa.toml tx --corner
+tt,ss_rclow_lv_hot,ff_rchigh_hv_hot --samples 8``, once as configured and once with ``-D
+core_netlist=``, which gives signoff's own one-device-a-finger netlist. Every tx figure (pout, PAE,
+gain, H2, P_DC, every voltage peak, drain_turnon_v and drain_peak_ratio) agrees to all five printed
+digits at the three corners:
+
+================  ==========  ========  =========  =============
+Corner            Pout        PAE       sw_vgd     cascode_vdg
+================  ==========  ========  =========  =============
+tt                13.735 dBm  46.115 %  1.3304 V   2.5508 V
+ss_rclow_lv_hot   10.636 dBm  37.230 %  1.0223 V   1.7172 V
+ff_rchigh_hv_hot  14.459 dBm  43.684 %  1.6027 V   2.8183 V
+================  ==========  ========  =========  =============
+
+Over the 8 mismatch samples the means agree within 0.0001 dB and 0.006 points. The spreads read
+about 0.7 times lower on the merged netlist at each corner, which is within what 8 samples can
+tell (about 25 % on a standard deviation). Each group draws once for its whole area, where the
+fingers drew once each, so the draws of the two runs differ sample by sample.
+
+================  ===================  ===================  =================  =================
+Corner            Pout mean, sd (dB)   Pout mean, sd (dB)   PAE mean, sd (%)   PAE mean, sd (%)
+                  one a finger         merged               one a finger       merged
+================  ===================  ===================  =================  =================
+tt                13.7380, 0.0337      13.7379, 0.0239      46.114, 0.059      46.118, 0.043
+ss_rclow_lv_hot   10.6443, 0.1224      10.6442, 0.0845      37.250, 0.389      37.256, 0.264
+ff_rchigh_hv_hot  14.4622, 0.0323      14.4622, 0.0216      43.687, 0.067      43.690, 0.046
+================  ===================  ===================  =================  =================
+
+The run with one device a finger took 9 minutes on 6 cores for its 27 runs, and the merged one
+49 s on 2 cores. ``signoff run signoff/pa.toml`` now takes about a minute on 8 cores, the model
+bench about 20 s a corner and its two faults 28 s.
+
+The schematic now writes each device the same way, one finger's w with ``m`` and ``mult``, and the
+junction areas and perimeters of the drawn fingers averaged over the count, so that the end
+fingers' outer diffusion is kept in the total. The old form (w=700 nf=280 for the switch) made the
+kit's wrapper take its width terms at 700 um. LVS accepts the new form (``signoff run
+signoff/pa_core.toml --only lvs``). The schematic with the 27 capacitors of the extraction added
+gives 13.735 dBm, 46.115 % and 1.3304 V at tt, the merged run's figures, so schematic and
+extraction differ by the wiring alone. The schematic by itself gives 12.37 dBm and 33.6 % at tt
+(12.08 dBm and 31.8 % in the old form), because the output network is tuned with the extracted
+drain.
+
 Redraw slips
 ------------
 
@@ -506,8 +563,9 @@ Devices wider than the model bins
 ---------------------------------
 
 A 1.4 mm g5v0d10v5 made ngspice stop with "could not find a valid modelname": the kit's bins end at
-a total width of 1.01 mm per device, whatever nf is. The cascode is therefore two 1 mm devices in
-parallel, now of 40 fingers of 25 um each.
+a total width of 1.01 mm per device, whatever nf is. The cascode was therefore two 1 mm devices in
+parallel, of 40 fingers of 25 um each. Since the schematic writes one finger's w with ``m``, the
+bin is chosen by the finger, and the cascode is one instance of 192 fingers of 10.4 um.
 
 Replica finger width
 --------------------

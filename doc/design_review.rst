@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 The first cut was then reviewed from its netlists and waveforms (C1 to C6), and the plan for the
 retune and the drawn core was reviewed before that work started (D1 to D5). The landed table was
 then run with the core's resistance extracted, and the plan for the resistance, the power steps and
-the controller was reviewed (G1 to G4, H2 for the resistance). The tables keep each finding, what
+the controller was reviewed (G1 to G4, H2 for the resistance). The core drawn for resistance was
+reviewed from its sign-off runs (I1 and I2 for the netlists). The tables keep each finding, what
 was done about it, and the run or test that now covers it.
 
 Figures in the R and M rows come from ``signoff run signoff/pa.toml`` on the first cut's schematic
@@ -255,3 +256,38 @@ signoff/pa.toml, unless the row names another run. Each figure says which extrac
        together at that corner by the sweep; the driver is 30 fingers of 2.5 um contacted at
        both ends, about 5 ohm above its capacitance-only figure
      - row drv_gate_r of signoff/pa_core.toml; budget sweep in the design notes
+
+Netlists of the drawn core
+--------------------------
+
+Figures in these rows come from ``signoff sim signoff/pa.toml tx`` at tt, ss_rclow_lv_hot and
+ff_rchigh_hv_hot with 8 mismatch samples, run once on the merged netlist and once on Magic's own
+(``-D core_netlist=``), both capacitance-only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - I1
+     - every capacitance-only run: Magic's one device a finger (511 devices) made one tx run about
+       125 s of one core, the model bench about 27 minutes a corner in CI and ``.ci/run``
+       47 minutes
+     - medium
+     - signoff/pa.toml gives pa_core the merged netlist of ``make merged`` as ``extracted``, 12
+       instances with ``m`` and ``mult`` and Magic's 27 capacitors. Every tx figure agrees with the
+       unmerged netlist to five digits at the three corners, and a tx run takes about 1.5 s
+     - every row of signoff/pa.toml; ``tests/test_merge_fingers.py``; the side-by-side runs in
+       the design notes (Merged capacitance-only netlist); CI's time in the README
+   * - I2
+     - the schematic wrote the switch as w=700 nf=280, so the kit's width terms read 700 um
+       (13.63 dBm against 13.74 dBm at tt)
+     - low
+     - every device of cells/pa_core.sp is one finger's w with ``m`` and ``mult``. With the
+       extraction's 27 capacitors added, the schematic gives the merged run's 13.735 dBm,
+       46.115 % and 1.3304 V at tt
+     - LVS of signoff/pa_core.toml; the schematic run in the design notes
