@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 ACTIVATE := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all tx stability model test signoff corners crossed sweeps datasheet-plots clean
+.PHONY: all tx stability model test signoff corners crossed sweeps rc-fast datasheet-plots clean
 
 all: test signoff
 
@@ -33,6 +33,10 @@ crossed: $(VENV)/done merged
 # drive, supply and temperature sweeps at the typical corner, too long for CI
 sweeps: $(VENV)/done merged model
 	$(ACTIVATE) python3 scripts/sweeps.py
+
+# ff_hot and ff_cold on the resistance-extracted core, a record too long for CI
+rc-fast: $(VENV)/done merged
+	$(ACTIVATE) signoff run signoff/rc/fast_corners.toml
 
 # the datasheet's curves, from doc/sweeps and the last make signoff run
 datasheet-plots: $(VENV)/done

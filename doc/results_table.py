@@ -1,6 +1,7 @@
 """Prints the README's table of results from the last `make signoff` run."""
 import argparse
 import csv
+import glob
 import json
 import math
 import os
@@ -19,10 +20,21 @@ class RunError(Exception):
     """A run folder whose record or figures can't fill the table."""
 
 
+def configuration_path(name):
+    """signoff/NAME.toml, or the one NAME.toml in a folder below signoff/ (the records)."""
+    path = os.path.join(ROOT, "signoff", f"{name}.toml")
+    if os.path.isfile(path):
+        return path
+    found = sorted(glob.glob(os.path.join(ROOT, "signoff", "*", f"{name}.toml")))
+    if len(found) != 1:
+        raise RunError(f"{len(found)} configurations named {name} under signoff/, and one is needed")
+    return found[0]
+
+
 def configuration(name):
-    """Rows, cells and library of signoff/NAME.toml, those of the file it includes first."""
+    """Rows, cells and library of the configuration NAME, those of the files it includes first."""
     merged = {"spec": [], "cell": [], "library": {}}
-    chain, path = [], os.path.join(ROOT, "signoff", f"{name}.toml")
+    chain, path = [], configuration_path(name)
     while path:
         try:
             with open(path, "rb") as handle:
@@ -150,14 +162,60 @@ def table(run=RUN, resistance_run=None):
     return lines
 
 
+def corner_table(run=RUN, resistance_runs=(RESISTANCE_RUN,)):
+    """Both extractions side by side at every corner of the capacitance-only run.
+
+    A corner that no resistance-extracted run holds gets an empty cell, never a guess.
+    """
+    name, label = core_label(run)
+    if label != EXTRACTIONS["c"]:
+        raise RunError(f"{run}: the run of signoff/{name}.toml simulated the {label}, not the core with capacitance only")
+    capacitance = run_values(run)
+    resistance = defaultdict(dict)
+    sources = {}
+    for resistance_run in resistance_runs:
+        rc_name, rc_label = core_label(resistance_run)
+        if rc_label != EXTRACTIONS["rc"]:
+            raise RunError(f"{resistance_run}: the run of {rc_name} simulated the {rc_label}, not the core with resistance")
+        for row, found in run_values(resistance_run).items():
+            for where, value in found:
+                if where in resistance[row]:
+                    raise RunError(f"{row} at {where} is in more than one resistance-extracted run")
+                resistance[row][where] = value
+                sources[where] = rc_name
+
+    def value(values, row, corner, digits):
+        found = values.get(row, {})
+        return "" if corner not in found else f"{found[corner]:.{digits}f}"
+
+    corners = [where for where, _ in capacitance.get("pout", []) if "sample" not in where]
+    if not corners:
+        raise RunError(f"{run}: no pout at any corner")
+    capacitance = {row: dict(found) for row, found in capacitance.items()}
+    lines = ["| Corner | Pout (dBm), c / rc | PAE (%), c / rc | sw_vgd (V), c / rc | cascode_vdg (V), c / rc | rc run |",
+             "|---|---|---|---|---|---|"]
+    for corner in corners:
+        cells = [corner]
+        for row, digits in (("pout", 2), ("pae", 1), ("sw_vgd", 3), ("cascode_vdg", 3)):
+            cells.append(f"{value(capacitance, row, corner, digits)} / {value(resistance, row, corner, digits)}")
+        cells.append(sources.get(corner, "not run"))
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the README's table of results.")
     parser.add_argument("--run", default=RUN, help=f"sign-off run folder (default {RUN})")
     parser.add_argument("--with-resistance", nargs="?", const=RESISTANCE_RUN, metavar="RUN",
                         help=f"add the worst of the resistance-extracted run (default {RESISTANCE_RUN})")
+    parser.add_argument("--corners", nargs="+", metavar="RUN",
+                        help="print both extractions at every corner instead, from these resistance-extracted runs")
     args = parser.parse_args(argv)
     try:
-        lines = table(args.run, args.with_resistance)
+        if args.corners:
+            lines = corner_table(args.run, args.corners)
+        else:
+            lines = table(args.run, args.with_resistance)
     except RunError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -65,3 +65,27 @@ def test_leftover_netlist_keeps_label():
 def test_report_without_inputs_fails():
     with pytest.raises(results_table.RunError, match="no record"):
         results_table.core_label(case("lock_only"))
+
+
+def test_corner_table_sets_both_extractions_side_by_side():
+    lines = results_table.corner_table(case("mixed"), [case("rc")])
+    assert lines[0].startswith("| Corner | Pout (dBm), c / rc |")
+    assert row(lines, "tt") == ["tt", "13.98 / 13.81", "46.9 / 45.1", "1.442 / 1.451", "2.788 / 2.801", "pa_rc"]
+    assert row(lines, "ss_rclow_lv_hot")[1] == "10.41 / 10.15"
+    assert row(lines, "ss_hot") == ["ss_hot", "11.57 /", "/", "/", "/", "not run"]
+
+
+def test_corner_table_refuses_a_corner_in_two_runs():
+    with pytest.raises(results_table.RunError, match="more than one"):
+        results_table.corner_table(case("mixed"), [case("rc"), case("rc")])
+
+
+def test_corner_table_refuses_capacitance_run_as_resistance():
+    with pytest.raises(results_table.RunError, match="capacitance only"):
+        results_table.corner_table(case("mixed"), [case("mixed")])
+
+
+def test_record_configuration_found_below_signoff():
+    assert results_table.configuration_path("fast_corners").endswith(os.path.join("signoff", "rc", "fast_corners.toml"))
+    with pytest.raises(results_table.RunError, match="0 configurations"):
+        results_table.configuration_path("nokit")
