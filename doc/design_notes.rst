@@ -456,6 +456,45 @@ extraction differ by the wiring alone. The schematic by itself gives 12.37 dBm a
 (12.08 dBm and 31.8 % in the old form), because the output network is tuned with the extracted
 drain.
 
+Drive at the slow corners
+-------------------------
+
+The slow corners are short of drive, not of load line. We tried the driver's widths, the coupling
+MIM and the interstage coil on the merged capacitance-only decks of ``signoff sim signoff/pa.toml
+tx`` at every corner, run again by a scratch script with one change each. The tables give the
+lower of ss_hot and ss_rclow_lv_hot and the highest sw_vgd of ff_rchigh_hv_hot and ff_cold:
+
+===============================================  ===============  ===============
+Change                                           Pout, slow min   sw_vgd, fast max
+===============================================  ===============  ===============
+none                                             10.64 dBm        1.603 V
+driver and its cascode 1.5 times (45 and 8)      11.63 dBm        1.850 V
+driver alone 1.5 times (45 fingers)              10.95 dBm        1.651 V
+driver cascode 8 fingers                         11.35 dBm        1.785 V
+driver cascode 12 fingers                        11.53 dBm        1.853 V
+driver cascode 6 fingers                         11.01 dBm        1.688 V
+driver cascode 10 and driver 45 fingers          11.76 dBm        1.899 V
+===============================================  ===============  ===============
+
+The driver's cascode was the bottleneck: 52 um of g5v0d10v5 at L 0.5 um left the driver's stack
+too resistive once the input device saturated, and widening the input device alone bought a
+third of what the cascode did. Every point of a grid over the driver cascode (6 to 10 fingers),
+the driver (30 to 45 fingers), the coupling MIM (0.7 to 1 times its area) and the interstage
+coil (4.6 to 5.8 nH), 129 points in all, traded 0.3 to 0.4 dB at the slow corners for each 0.1 V
+of sw_vgd at the fast ones, so no point gave drive at the slow corners without stress at the fast
+ones. A smaller coupling MIM with a retuned coil held sw_vgd about 0.05 V lower for the same
+power, but then the model fault's third of the MIM stopped the switch altogether, which would
+void the model bench rather than fail a row. We kept the MIM and the coil and took the driver
+cascode to 8 fingers. The sw_vgd margin paid for it: 1.785 V against 1.603 V at
+ff_rchigh_hv_hot, within the 1.9 V aimed at. The slow corners gained 0.71 to 0.86 dB and 2.2 to 2.7
+points of PAE, and tt 0.21 dB (13.94 dBm).
+
+On the resistance-extracted core of the previous floorplan the same change gave 10.50 dBm at
+ss_rclow_lv_hot against 9.57 dBm (``signoff sim signoff/pa_rc.toml tx --corner
+ss_rclow_lv_hot``), 0.92 dB, so the resistance loss there fell from 1.07 to 0.86 dB. The stronger
+drive raises the switch gate's settled peak by 0.05 to 0.15 V, so sw_peak and the core's
+resistance limits were derived again (signoff/pa_core.toml).
+
 Redraw slips
 ------------
 
