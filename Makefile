@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 ACTIVATE := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all tx stability model test signoff corners crossed sweeps datasheet-plots clean
+.PHONY: all tx stability model test signoff corners crossed sweeps rc-breakdown datasheet-plots clean
 
 all: test signoff
 
@@ -33,6 +33,12 @@ crossed: $(VENV)/done merged
 # drive, supply and temperature sweeps at the typical corner, too long for CI
 sweeps: $(VENV)/done merged model
 	$(ACTIVATE) python3 scripts/sweeps.py
+
+# output power lost to each net group's extracted resistance at one corner, too long for CI
+CORNER ?= ss_rclow_lv_hot
+rc-breakdown: $(VENV)/done merged
+	$(ACTIVATE) python3 scripts/rc_breakdown.py --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS)) \
+	  $(if $(NET_GROUPS),--groups $(NET_GROUPS))
 
 # the datasheet's curves, from doc/sweeps and the last make signoff run
 datasheet-plots: $(VENV)/done

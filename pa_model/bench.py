@@ -79,10 +79,15 @@ def staircase_plan(drives=DRIVES_DBM, first_ns=FIRST_STEP_NS):
     return envelope, ends
 
 
-def run_ngspice(path):
+def run_ngspice(path, cwd=None, env=None, minutes=None):
     log = path[:-3] + ".log"
-    result = subprocess.run(["ngspice", "-b", "-o", log, path], stdout=subprocess.DEVNULL,
-                            stderr=subprocess.STDOUT)
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", log, path], stdout=subprocess.DEVNULL,
+                                stderr=subprocess.STDOUT, cwd=cwd, env=env,
+                                timeout=None if minutes is None else minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice had not finished {os.path.basename(path)} after {minutes:g} minutes "
+                         f"(see {log})") from None
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {os.path.basename(path)} (exit {result.returncode}, see {log})")
     with open(log, errors="replace") as handle:

@@ -16,32 +16,37 @@ class MissingFigure(Exception):
     pass
 
 
-def typical_power(path):
-    """The pout row at tt in one run's values.csv; anything missing or unreadable raises MissingFigure."""
+def row_value(path, row, where, unit):
+    """One row's value at one corner in a run's values.csv; anything missing or unreadable raises MissingFigure."""
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
             absent = {"row", "where", "value", "unit"} - set(reader.fieldnames or [])
             if absent:
                 raise MissingFigure(f"{path}: no column {', '.join(sorted(absent))}")
-            found = [record for record in reader if record["row"] == ROW and record["where"] == CORNER]
+            found = [record for record in reader if record["row"] == row and record["where"] == where]
     except OSError as error:
         raise MissingFigure(f"{path}: {error.strerror}") from None
     except csv.Error as error:
         raise MissingFigure(f"{path}: {error}") from None
 
     if len(found) != 1:
-        raise MissingFigure(f"{path}: {len(found)} rows of {ROW} at {CORNER}, and one is needed")
+        raise MissingFigure(f"{path}: {len(found)} rows of {row} at {where}, and one is needed")
     record = found[0]
-    if record["unit"] != UNIT:
-        raise MissingFigure(f"{path}: {ROW} at {CORNER} is in {record['unit']!r}, not {UNIT}")
+    if record["unit"] != unit:
+        raise MissingFigure(f"{path}: {row} at {where} is in {record['unit']!r}, not {unit}")
     try:
         value = float(record["value"])
     except (TypeError, ValueError):
         value = math.nan
     if not math.isfinite(value):
-        raise MissingFigure(f"{path}: {ROW} at {CORNER} reads {record['value']!r}")
+        raise MissingFigure(f"{path}: {row} at {where} reads {record['value']!r}")
     return value
+
+
+def typical_power(path):
+    """The pout row at tt in one run's values.csv."""
+    return row_value(path, ROW, CORNER, UNIT)
 
 
 def main(argv=None):

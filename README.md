@@ -180,6 +180,15 @@ points included. The committed files come from the first drawn core and were not
 the redraw. `make datasheet-plots` draws the datasheet's curves from those files and the last
 `make signoff` run.
 
+`make rc-breakdown` (`CORNER ?= ss_rclow_lv_hot`, with `JOBS` and `NET_GROUPS` to narrow it) shows
+where the resistance-extracted core loses its output power. It takes the tx deck that
+`signoff sim signoff/pa_rc.toml tx` writes at the corner, reruns it once unchanged and once for each
+group of nets with that group's extracted resistors set to 1 milliohm, and writes the table to
+doc/rc_breakdown/CORNER.md. A net is its label and every NET__* piece of it. The groups are sw_gate,
+vss, the driver (drv_gate, drv_x and drv_drain), drain, sw_x, vcasc and bias, and a net in no group
+is named in the table. Each run is a full resistance-extracted tx run of about 17 minutes of one
+core, so eight runs on six cores take two rounds.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of signoff/pa.toml over the five
