@@ -187,7 +187,8 @@ group of nets with that group's extracted resistors set to 1 milliohm, and write
 doc/rc_breakdown/CORNER.md. A net is its label and every NET__* piece of it. The groups are sw_gate,
 vss, the driver (drv_gate, drv_x and drv_drain), drain, sw_x, vcasc and bias, and a net in no group
 is named in the table. Each run is a full resistance-extracted tx run of about 17 minutes of one
-core, so eight runs on six cores take two rounds.
+core, so eight runs on six cores take two rounds (43 minutes of wall time for the committed record
+at ss_rclow_lv_hot).
 
 ## Sign-off
 
