@@ -185,8 +185,9 @@ def measure(path, f0, stop, available_dbm):
     }
     figures.update(peaks(cols))
 
-    # drain at turn-on, and drain peak over the window
+    # drain at turn-on, drain peak and switch gate peak over the window
     figures["drain_turnon_v"] = turn_on_drain(cols, f0)
     window = t >= t[-1] - WINDOW_PERIODS / f0
     figures["drain_peak_ratio"] = float(np.max(cols["v_drain"][window])) / last["vdd"]
+    figures["sw_gate_peak"] = float(np.max(cols["v_sw_gate"][window]))
     return figures

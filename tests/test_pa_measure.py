@@ -21,7 +21,7 @@ T = 1.0 / F0
 GOOD = os.path.join(CASES, "tx_good.dat")
 NAMES = ["pout_dbm", "pae_pct", "gain_db", "transducer_gain_db", "h2_dbc", "pdc_mw",
          "switch_vds_peak", "cascode_vds_peak", "cascode_vdg_peak", "sw_vgd_peak",
-         "drv_vgd_peak", "mim_v_peak", "drain_turnon_v", "drain_peak_ratio"]
+         "drv_vgd_peak", "mim_v_peak", "drain_turnon_v", "drain_peak_ratio", "sw_gate_peak"]
 
 
 def run_cli(*args, env=None):
@@ -298,6 +298,13 @@ def test_drain_peak_ratio_in_window(tmp_path, vdd):
     cols["v_drain"][RAMP_INDEX] = 9.0
     cols["v_drain"][WINDOW_INDEX] = 6.3
     assert measure(write(tmp_path, cols))["drain_peak_ratio"] == pytest.approx(6.3 / vdd, rel=1e-4)
+
+
+def test_switch_gate_peak_in_window_only(tmp_path):
+    cols = mc.synth(30 * T)
+    cols["v_sw_gate"][RAMP_INDEX] = 2.5
+    cols["v_sw_gate"][WINDOW_INDEX] = 1.9
+    assert measure(write(tmp_path, cols))["sw_gate_peak"] == pytest.approx(1.9, abs=1e-9)
 
 
 # CLI end to end
