@@ -495,6 +495,123 @@ ss_rclow_lv_hot``), 0.92 dB, so the resistance loss there fell from 1.07 to 0.86
 drive raises the switch gate's settled peak by 0.05 to 0.15 V, so sw_peak and the core's
 resistance limits were derived again (signoff/pa_core.toml).
 
+Folded core, tried and not taken
+--------------------------------
+
+Extracted with resistance, the strip core lost 1.07 dB of output power at ss_rclow_lv_hot and
+0.71 dB at tt against the capacitance-only run. Shorting one group of nets at a time (Resistance
+loss by net group at ss_rclow_lv_hot) gave back 0.36 dB on sw_gate, 0.31 dB on vss, 0.22 dB on the
+driver's nets, 0.13 dB on the drain and 0.11 dB on sw_x. The strip was fed at single points, so
+the vss and drain sheets carried the stack's current along 87 um each way, and the driver's vss
+current crossed the whole vss sheet to its label.
+
+We folded the core into two mirrored halves around a shared drain sheet (121.7 by 53.9 um), each
+half a vss sheet, a switch row of 140 fingers, a sw_x sheet and a cascode row of 96 fingers. The
+drain sheet was 6 um tall and left on an m5 strap from its middle to the top edge. The vss sheets
+were joined by a column at the left, beside the driver, with the vss label at its foot. The two
+switch gate planes were joined by a column at the left with m5 over it and along both planes, and
+the two cascode gate planes by a column at the right. Device sizes and finger counts were those of
+the strip core. The folded script was not kept in the project.
+
+We compared layouts on the resistance-extracted netlist with a scratch script (not part of the
+project). It injects each path's current evenly at the device terminals and takes the dissipated
+power over the current squared, so a figure is the series resistance that the path adds:
+
+==================================  ==============  =============
+Path, ohm                           Strip core      Folded core
+==================================  ==============  =============
+sw_gate, label to switch gates      1.082           1.100
+vss, switch sources to label        0.427           0.446
+vss, driver sources to label        2.96            2.37
+drain, label to cascode drains      0.295           0.205
+sw_x, switch to cascode             0.353           0.350
+==================================  ==============  =============
+
+Most of each figure is in the devices and cannot be moved by the floorplan. Magic lumps each thin
+gate finger at its middle, so the 280 switch fingers alone give about 0.72 ohm of the 1.08 ohm on
+sw_gate, and each diffusion licon counts 185 ohm, which puts about 0.19 ohm in the switch's
+source contacts and 0.25 ohm in sw_x. Shorting the resistors under 2 ohm leaves 0.98 ohm on
+sw_gate, 0.24 ohm on vss and 0.10 ohm on the drain. The fold therefore moved the driver's vss and
+the drain most, and a per-group loss under 0.1 dB is out of reach for sw_gate without shorter
+fingers or a distributed gate model.
+
+The interstage is tuned to the switch gate's capacitance, and the output network to the drain's.
+On the capacitance-only core the tx bench at ss_rclow_lv_hot lost 0.23 dB for 47 fF more on sw_gate
+(a capacitor added to the strip core's merged netlist) and 0.03 dB for 14 fF more on the drain.
+A coupling of 11.7 fF from the drain to sw_gate cost 0.32 dB, because it feeds the drain swing
+back into the switch gate. The folded core therefore held sw_gate to 344 fF of wiring (333 fF on
+the strip core) and the drain to 450 fF (445 fF). The vss sheets' m1 and m2 stand 0.6 um and their
+m3 and m4 1.0 um further from the switch rows than the other sheets, which takes off the sidewall
+capacitance that the switch gate column adds. The drain strap narrows to 10 um where it crosses
+the upper switch row, and an m4 vss shield there leaves the gate plane m3 alone, so the drain's
+coupling to sw_gate is 0.8 fF.
+
+Figures of the folded core with the driver cascode of 5 fingers (``signoff sim`` of each bench,
+switch gate peaks measured again):
+
+==================================  ==============  =============
+Figure                              Strip core      Folded core
+==================================  ==============  =============
+tx pout, c only, tt                 13.74 dBm       13.67 dBm
+tx pout, c only, ss_rclow_lv_hot    10.64 dBm       10.55 dBm
+tx pout, c only, ff_rchigh_hv_hot   14.46 dBm       14.36 dBm
+sw_vgd, c only, ff_rchigh_hv_hot    1.603 V         1.569 V
+tx pout, with R, tt                 13.03 dBm       13.00 dBm
+tx pout, with R, ss_rclow_lv_hot    9.57 dBm        9.67 dBm
+tx PAE, with R, ss_rclow_lv_hot     32.1 %          32.2 %
+drain_charge, tt                    1.80 pF         1.81 pF
+sw_gate_r, tt / ff_hot              6.77 / 6.886    6.78 / 6.893
+drv_gate_r, ss_hot                  83.84           83.65
+vcasc_r, ss_hot                     -1.54           -1.05
+stack_ron, tt / ss_hot              4.59 / 6.85     4.57 / 6.90
+==================================  ==============  =============
+
+With resistance the folded core lost 0.88 dB at ss_rclow_lv_hot and 0.67 dB at tt against its own
+capacitance-only runs (1.07 and 0.71 dB on the strip core), so the fold gained 0.10 dB at the slow
+crossing and nothing at tt. The remaining loss sits mostly in the fingers' poly and contacts
+(above), and neither goal, 0.1 dB a net group and 0.3 dB at tt, was met.
+
+With the driver cascode of 8 fingers on both floorplans, the folded core gave 10.50 dBm and
+34.7 % at ss_rclow_lv_hot and 13.26 dBm and 41.3 % at tt with resistance (11.29 and 13.90 dBm
+capacitance-only), against 10.50 dBm at ss_rclow_lv_hot for the strip core (11.35 dBm
+capacitance-only). Each of those two resistance-extracted runs took about 43 minutes of one core,
+against about 19 minutes for the strip core beside it, so the fold would have doubled the
+resistance-extracted sign-off's time for no output power. We kept the strip core. The fold counts
+as the second attempt at the stack_ron and vcasc_r rows (6.90 and -1.05 ohm at ss_hot against
+6.85 and -1.54 ohm on the strip core), after the redraw for resistance.
+
+The switch gate peaks fell by 0.02 to 0.03 V with the extra 11 fF on sw_gate. The cascode gate
+read about 0.5 ohm less negative, because its planes were fed from the right end.
+
+Fold slips
+----------
+
+These were met while drawing the fold, each fixed in the folded script before it was set aside.
+
+- A 6 um drain sheet failed KLayout's wide-metal spacing (m1.3ab and m2.3ab, 0.28 um beside metal
+  wider than 3 um) against gate pads and bars 0.14 um away. Its m1 and m2 are now two bands under
+  3 um, each beside its own row, with m3 and m4 across both.
+- With the cascode rows in the middle of the fold, most of their diffusion stood more than 15 um
+  from a tap (LU.2). A tap row now runs along the middle of each sw_x band in li, with no mcon
+  under the sw_x sheet, to the side columns. With a licon every 0.34 um those rows gave the
+  resistance extraction about 17,000 more resistors, so their licons stand 5 um apart.
+- An m5 vss plane over the whole first fold, with four licons per gate end, put 213 fF more on
+  sw_gate and took tt output power on the capacitance-only core from 13.74 to 11.44 dBm. The
+  planes' m5 now avoids the gate planes, and the gate ends keep two licons (four cut sw_gate by
+  0.1 ohm but added 90 fF).
+- A 1.2 um via4 under an m5 label pad put 0.38 ohm in series with all of sw_gate (1.12 to
+  1.51 ohm). The label sits on the column's m4.
+- A via4 drawn by the grid helper into a box of exactly its size was left out by rounding, which
+  left the vcasc label on an island and failed LVS. Single vias are drawn as rectangles.
+- Erasing m4 under m5 straps after drawing left slivers, m3 holes and cut via3 squares (m3.1,
+  m3.7, m4.1). The gate plane is now drawn with its gap from the start.
+- Leading the drain out at the right end over the gate columns fed the sheet from one end: 0.33 ohm
+  against 0.20 ohm for the strap from the middle.
+- The resistance-extracted tx run of the folds with 62,000 to 65,000 resistors had not finished
+  after 36 to 44 minutes of one core, against about 17 minutes for the strip core's 47,000. The
+  final fold had 49,000 and still took about 47 minutes of one core at tt and at ss_rclow_lv_hot,
+  two runs side by side with other jobs on the machine.
+
 Redraw slips
 ------------
 
