@@ -152,9 +152,14 @@ def free_cores():
 
 
 def bench_settings(config=CONFIG, bench=BENCH):
-    """The bench's post command and its time limit in minutes, from the configuration."""
-    with open(os.path.join(ROOT, config), "rb") as handle:
-        benches = [entry for entry in tomllib.load(handle).get("bench", []) if entry.get("name") == bench]
+    """The bench's post command and its time limit in minutes, from the configuration and the
+    files it includes."""
+    benches, path = [], config
+    while path:
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            settings = tomllib.load(handle)
+        benches += [entry for entry in settings.get("bench", []) if entry.get("name") == bench]
+        path = settings.get("include")
     if len(benches) != 1 or "post" not in benches[0]:
         raise BreakdownError(f"{config}: no bench {bench} with a post command")
     return shlex.split(benches[0]["post"]), benches[0].get("minutes", 60)

@@ -185,3 +185,9 @@ def test_report(netlist):
     assert "add up to 0.579 dB" in text
     assert "whole loss to resistance is 1.069 dB" in text
     assert "The 3 runs took 35 minutes of wall time, 3 at once." in text
+
+
+def test_bench_settings_follow_the_include():
+    post, minutes = rc_breakdown.bench_settings()
+    assert post[:3] == ["python3", "-m", "pa_measure"]
+    assert minutes == 90
