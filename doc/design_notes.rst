@@ -656,7 +656,8 @@ four periods of that resonance, which then hardly rings, and is held for 40 ns.
 Near its threshold the stage settles slowly, because the switch gate's mean voltage follows the
 drive through the 3 kohm feed and the bias node's 10 pF with a time constant of 30 to 60 ns. At
 -9 dBm and tt, output power still moved 0.049 dB between windows after 64 ns, so the first step is
-84 ns. The -10 dBm start of ``make sweeps`` needs 160 ns. Under the model fault (below) the stage
+84 ns. With the 8-finger driver cascode the same step at ss_rclow_lv_hot still moved 0.053 dB
+after 84 ns, so the first step is now 120 ns. The -10 dBm start of ``make sweeps`` needs 160 ns. Under the model fault (below) the stage
 sits near threshold at 0 dBm, and its supply step needed the 40 ns hold.
 
 The model bench runs ngspice with a 4 ps step, against 2 ps in the tx bench, which brings one

@@ -12,7 +12,7 @@ from .bench import (DRIVE_TOL_DB, F0, RAMP_NS, BenchError, available_dbm, deck, 
 
 DRIVES_DBM = tuple(float(level) for level in range(-10, 6))
 # At -10 dBm the stage sits below its switching threshold and its gate bias creeps with a time
-# constant of about 57 ns, so the first step is twice the model bench's.
+# constant of about 57 ns, so the first step is longer than the model bench's.
 DRIVE_FIRST_NS = 160.0
 AM_AM_DBM = tuple(float(level) for level in range(-25, 11))
 SUPPLIES_V = (1.62, 1.71, 1.80, 1.89, 1.98)

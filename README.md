@@ -255,7 +255,7 @@ through half its off level in the last cycle, which is when the switch takes the
 drain_peak_ratio is the drain peak over the mean supply in the settled window.
 
 The model bench runs the PA in the tx fixture (benches/pa_fixture.sp) four times at the corner. A
-drive staircase steps through -9, -6, -3, 0 and +3 dBm available (84 ns for the first step, 28 ns
+drive staircase steps through -9, -6, -3, 0 and +3 dBm available (120 ns for the first step, 28 ns
 for each other), the supply ramps from 0.05 V below the corner's supply to 0.05 V above it, and two
 runs at 0 dBm sit 20 C either side of the corner's temperature. Each step is measured by pa_measure
 over its last 10 whole cycles and must pass the same settling check as the tx run, and its
