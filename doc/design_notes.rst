@@ -495,6 +495,34 @@ ss_rclow_lv_hot``), 0.92 dB, so the resistance loss there fell from 1.07 to 0.86
 drive raises the switch gate's settled peak by 0.05 to 0.15 V, so sw_peak and the core's
 resistance limits were derived again (signoff/pa_core.toml).
 
+Resistance loss by net group
+----------------------------
+
+``make rc-breakdown`` reruns the resistance-extracted tx deck of signoff/pa_rc.toml at one corner,
+unchanged and once for each group of nets with that group's extracted resistors set to 1 milliohm,
+and writes doc/rc_breakdown/CORNER.md. Its two records at ss_rclow_lv_hot, before and after the
+driver cascode went to 8 fingers (Drive at the slow corners), give the recovered output power:
+
+==========================  =================  =================
+Nets shorted                5-finger cascode   8-finger cascode
+==========================  =================  =================
+none (the sign-off's pout)  9.571 dBm          10.495 dBm
+sw_gate                     0.362 dB           0.177 dB
+vss                         0.307 dB           0.289 dB
+drv_gate, drv_x, drv_drain  0.217 dB           0.104 dB
+drain                       0.126 dB           0.114 dB
+sw_x                        0.111 dB           0.123 dB
+vcasc                       -0.043 dB          0.073 dB
+bias                        -0.001 dB          0.000 dB
+==========================  =================  =================
+
+The recoveries add up to 1.079 and 0.880 dB, against whole losses of 1.064 and 0.855 dB from the
+capacitance-only runs. The stronger drive halved the loss on the switch gate and the driver's
+nets. vss is now
+the largest group, and five groups are still over the 0.1 dB aimed at. The folded core below
+shows that most of what remains sits in the fingers' gate poly and diffusion contacts rather than
+in the sheets.
+
 Folded core, tried and not taken
 --------------------------------
 
