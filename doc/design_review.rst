@@ -336,7 +336,7 @@ another run.
        slow corners on the capacitance-only core and 0.92 dB at ss_rclow_lv_hot with resistance.
        129 grid points of driver, driver cascode, coupling MIM and interstage coil all traded
        0.3 to 0.4 dB at the slow corners for 0.1 V of sw_vgd at the fast ones, and this one
-       costs 0.18 V: sw_vgd is 1.785 V at ff_rchigh_hv_hot on the capacitance-only core and
+       costs 0.18 V: sw_vgd is 1.783 V at ff_rchigh_hv_hot on the capacitance-only core and
        1.711 V with resistance, within the 1.9 V aimed at. The resistance-extracted PA gives
        10.495 dBm at ss_rclow_lv_hot, 0.005 dB under the 10.5 dBm aimed at
      - rows pout and sw_vgd of signoff/pa.toml and signoff/pa_rc.toml; design notes, Drive at the

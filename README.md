@@ -1,18 +1,19 @@
 # 2.45 GHz class E power amplifier, SKY130
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio in SKY130. It takes 0 dBm
-from a 50 ohm source and delivers at least 10.64 dBm into 50 ohm from a 1.62 to 1.98 V supply over
--40 to 85 C, with 13.7 dBm and 46.1 % PAE at the typical corner (`make signoff`, pa_core drawn and
+from a 50 ohm source and delivers at least 11.35 dBm into 50 ohm from a 1.62 to 1.98 V supply over
+-40 to 85 C, with 13.9 dBm and 46.1 % PAE at the typical corner (`make signoff`, pa_core drawn and
 extracted with capacitance only, the other blocks as schematics). With the core's resistance
-extracted too, the typical corner gives 13.0 dBm and the slow hot crossing 9.57 dBm, under the
-10 dBm row, which is listed open in signoff/pending (`signoff run signoff/pa_rc.toml`). The output stage is a switch-mode stage of the class E family: a
+extracted too, every row of `signoff run signoff/pa_rc.toml` holds at the five corners where
+resistance binds: the typical corner gives 13.3 dBm and the slow hot crossing 10.50 dBm. The
+output stage is a switch-mode stage of the class E family: a
 thin-oxide nfet_01v8 whose gate idles near threshold, with a g5v0d10v5 cascode above it whose gate
 sits at the supply. A cascoded common-source driver with a resonant coil load switches it each
 cycle. The cascode drain capacitance is most of the drain shunt capacitor, and a small split MIM
 tops it up.
 
 The stage is not a textbook class E. The 2 mm cascode puts about three times the class E shunt
-capacitance on the drain, so the drain has rung down to 0.74 to 1.10 V, not to zero, when the
+capacitance on the drain, so the drain has rung down to 0.83 to 1.21 V, not to zero, when the
 switch takes the current (sign-off run, five corners). A cascode narrow enough for class E loses too much output power at the
 slow hot corner. doc/design_notes.rst has the attempts and the numbers.
 
@@ -44,7 +45,7 @@ characteristics, the curves and how to use the model.
 |---|---|---|
 | pa_top | cells/pa_top.sp | rfin rfout vdd vss iref |
 | pa_input_match | cells/pa_input_match.sp | rfin drv_gate bias vss |
-| pa_core | cells/pa_core.sp, drawn by layout/pa_core.tcl | drv_gate drv_drain sw_gate drain vcasc bias drv_x sw_x vss |
+| pa_core | cells/pa_core.sp, drawn by layout/pa_core.tcl, merged netlist by scripts/merge_fingers.py | drv_gate drv_drain sw_gate drain vcasc bias drv_x sw_x vss |
 | pa_interstage | cells/pa_interstage.sp | drv_drain sw_gate vdd vss |
 | pa_bias | cells/pa_bias.sp | iref bias sw_gate vss |
 | pa_output_network | cells/pa_output_network.sp | drain rfout vdd vss |
@@ -66,72 +67,95 @@ the input coil. Coils are lumped models of Q 15 and stay outside the core.
 pa_core is drawn in Magic from the kit's device generators by layout/pa_core.tcl (`make layout`,
 which writes build/layout/pa_core.gds). It measures 174.5 by 26.9 um (the GDS's bounding box). The
 cascodes (two devices of 96 fingers of 10.4 um) sit above the switch (280 fingers of 2.5 um), which
-is split around the replica and its dummies, and the driver and its cascode stand at the left end.
+is split around the replica and its dummies, and the driver (30 fingers of 2.5 um) and its cascode
+(8 fingers of 10.4 um) stand at the left end.
 The fingers are short because Magic's resistance extraction lumps each gate finger at its middle,
 so a gate's resistance grows with the square of its finger width. Every gate is contacted at both
 ends and strapped in metal, and every source and drain stripe carries metal over its length,
-the cascode sources (sw_x) included. Their extracted coupling to the drain is 136 fF
-(capacitance-only extraction of the committed layout), against 92 fF for the first core, whose
-cascode sources carried no metal. The switch gate-drain peak still stays at 1.60 V or less.
-doc/pa_core_layout.png is written by `make layout-png`.
+the cascode sources (sw_x) included. Their extracted coupling to the drain is 185 fF
+(capacitance-only extraction of the committed layout). A floorplan folded about a shared drain was
+tried for the resistance loss and not taken: it gained 0.1 dB and doubled the resistance-extracted
+run time (doc/design_notes.rst, Folded core). doc/pa_core_layout.png is written by
+`make layout-png`.
+
+Magic's capacitance-only extraction gives one device a finger (514 devices). `make merged` runs
+scripts/merge_fingers.py on it and writes build/merged/pa_core.spice, in which identical parallel
+fingers are one instance with `m` and `mult` equal to their count and every capacitor is Magic's.
+signoff/pa.toml gives pa_core that netlist as `extracted`, and signoff checks it against the
+schematic and Magic's capacitance. It reads the same figures to every printed digit and runs a tx
+bench in about 1.5 s of one core instead of 125 s (doc/design_notes.rst, Merged capacitance-only
+netlist). The schematic writes each device the same way, one finger's w with `m` and `mult`, so
+that schematic and extraction differ by the wiring alone.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pa.toml` (`make signoff`), with pa_core drawn and
-extracted (capacitance only) and every other block simulated as its schematic. The table is printed
-by doc/results_table.py from that run's build/signoff/pa/spec/values.csv, and the core's label comes
-from the run's own report.json. Rows are judged at the five corners of the specification and at two
-crossed corners kept from the crossed-corner runs: ss_rclow_lv_hot (slow transistors, low resistors
-and capacitors, 1.62 V, 85 C) and ff_rchigh_hv_hot (fast transistors, high resistors and capacitors,
-1.98 V, 85 C). Mismatch rows are 8 fixed-seed samples at tt. The worst corner is the one with the
-least margin. The last column, printed by `doc/results_table.py --with-resistance`, is the worst
-figure of `signoff run signoff/pa_rc.toml` in the same CI run, with the core extracted with
-resistance, at tt and the two crossed corners only, for the rows that configuration holds.
+Every figure below comes from the last clean-clone run of `.ci/run`, in which `signoff run
+signoff/pa.toml` simulated pa_core drawn and extracted (capacitance only, fingers merged) and every
+other block as its schematic. The table is printed by doc/results_table.py from that run's
+build/signoff/pa/spec/values.csv, and the core's label comes from the run's own report.json. Rows
+are judged at the five corners of the specification and at two crossed corners kept from the
+crossed-corner runs: ss_rclow_lv_hot (slow transistors, low resistors and capacitors, 1.62 V,
+85 C) and ff_rchigh_hv_hot (fast transistors, high resistors and capacitors, 1.98 V, 85 C).
+Mismatch rows are 8 fixed-seed samples at tt. The worst corner is the one with the least margin.
+The last column, printed by `doc/results_table.py --with-resistance`, is the worst figure of
+`signoff run signoff/pa_rc.toml` in the same CI run, with the core extracted with resistance, for
+the rows that configuration holds.
 
 | Row | Limit | tt | Worst | Where | Margin | Status | With resistance |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 10 dBm | 13.74 | 13.74 | tt | 3.74 | met, extracted core (capacitance only) |  |
-| pout | at least 10 dBm | 13.74 | 10.64 | ss_rclow_lv_hot | 0.636 | met, extracted core (capacitance only) | 9.571 at ss_rclow_lv_hot |
-| pae | at least 25 % | 46.11 | 34.82 | ss_hot | 9.82 | met, extracted core (capacitance only) | 32.11 at ss_rclow_lv_hot |
-| gain | at least 10 dB | 17.39 | 13.33 | ss_hot | 3.33 | met, extracted core (capacitance only) |  |
-| h2 | at most -30 dBc | -45.3 | -37.36 | ss_hot | 7.36 | met, extracted core (capacitance only) |  |
-| switch_vds | at most 1.98 V | 0.902 | 1.183 | ff_rchigh_hv_hot | 0.797 | met, extracted core (capacitance only) |  |
-| cascode_vds | at most 10.5 V | 3.463 | 4.029 | ff_cold | 6.47 | met, extracted core (capacitance only) |  |
-| cascode_vdg | at most 5.5 V | 2.551 | 3.138 | ff_cold | 2.36 | met, extracted core (capacitance only) | 2.541 at ff_rchigh_hv_hot |
+| function_tt | at least 10 dBm | 13.94 | 13.94 | tt | 3.94 | met, extracted core (capacitance only) |  |
+| pout | at least 10 dBm | 13.94 | 11.35 | ss_rclow_lv_hot | 1.35 | met, extracted core (capacitance only) | 10.5 at ss_rclow_lv_hot |
+| pae | at least 25 % | 46.12 | 37.53 | ss_hot | 12.5 | met, extracted core (capacitance only) | 33.12 at ss_hot |
+| gain | at least 10 dB | 17.62 | 14.21 | ss_hot | 4.21 | met, extracted core (capacitance only) |  |
+| h2 | at most -30 dBc | -45.01 | -37.34 | ss_cold | 7.34 | met, extracted core (capacitance only) |  |
+| switch_vds | at most 1.98 V | 0.9209 | 1.207 | ff_rchigh_hv_hot | 0.773 | met, extracted core (capacitance only) |  |
+| cascode_vds | at most 10.5 V | 3.556 | 4.088 | ff_cold | 6.41 | met, extracted core (capacitance only) |  |
+| cascode_vdg | at most 5.5 V | 2.649 | 3.185 | ff_cold | 2.32 | met, extracted core (capacitance only) | 2.65 at ff_rchigh_hv_hot |
 | mu | at least 1.001 | 1.011 | 1.01 | ff_rchigh_hv_hot | 0.00858 | met, extracted core (capacitance only) |  |
-| pdc | at most 100 mW | 50.31 | 50.31 | tt | 49.7 | met, extracted core (capacitance only) |  |
-| pout_mismatch | at least 10 dBm |  | 13.68 | tt sample 8 | 3.68 | met, extracted core (capacitance only) |  |
-| pae_mismatch | at least 25 % |  | 46.01 | tt sample 8 | 21 | met, extracted core (capacitance only) |  |
-| mu_mismatch | at least 1.001 |  | 1.011 | tt sample 4 | 0.0102 | met, extracted core (capacitance only) |  |
-| model_agreement | at most 0.5 dB | 0.02299 | 0.1544 | ss_rclow_lv_hot | 0.346 | met, model fitted on the extracted core (capacitance only) |  |
-| pae_typ | at least 35 % | 46.11 | 46.11 | tt | 11.1 | met, stretch, extracted core (capacitance only) |  |
-| pout_max | at most 20 dBm | 13.74 | 15.33 | ff_cold | 4.67 | met, stretch, extracted core (capacitance only) |  |
-| sw_vgd | at most 1.98 V | 1.33 | 1.603 | ff_rchigh_hv_hot | 0.377 | met, extracted core (capacitance only) | 1.541 at ff_rchigh_hv_hot |
-| drv_vgd | at most 1.98 V | 1.136 | 1.355 | ss_cold | 0.625 | met, extracted core (capacitance only) |  |
-| mim_v | at most 5 V | 2.739 | 3.338 | ff_cold | 1.66 | met, extracted core (capacitance only) |  |
-| model_pout | at least 10 dBm | 13.78 | 13.78 | tt | 3.78 | met, model fitted on the extracted core (capacitance only) |  |
+| pdc | at most 100 mW | 52.83 | 52.83 | tt | 47.2 | met, extracted core (capacitance only) |  |
+| pout_mismatch | at least 10 dBm |  | 13.87 | tt sample 6 | 3.87 | met, extracted core (capacitance only) |  |
+| pae_mismatch | at least 25 % |  | 46.06 | tt sample 6 | 21.1 | met, extracted core (capacitance only) |  |
+| mu_mismatch | at least 1.001 |  | 1.011 | tt sample 1 | 0.0102 | met, extracted core (capacitance only) |  |
+| model_agreement | at most 0.5 dB | 0.01091 | 0.08721 | ss_rclow_lv_hot | 0.413 | met, model fitted on the extracted core (capacitance only) |  |
+| pae_typ | at least 35 % | 46.12 | 46.12 | tt | 11.1 | met, stretch, extracted core (capacitance only) |  |
+| pout_max | at most 20 dBm | 13.94 | 15.39 | ff_cold | 4.61 | met, stretch, extracted core (capacitance only) |  |
+| sw_vgd | at most 1.98 V | 1.461 | 1.783 | ff_rchigh_hv_hot | 0.197 | met, extracted core (capacitance only) | 1.711 at ff_rchigh_hv_hot |
+| drv_vgd | at most 1.98 V | 1.094 | 1.334 | ss_cold | 0.646 | met, extracted core (capacitance only) |  |
+| mim_v | at most 5 V | 2.852 | 3.375 | ff_cold | 1.63 | met, extracted core (capacitance only) |  |
+| model_pout | at least 10 dBm | 13.97 | 13.97 | tt | 3.97 | met, model fitted on the extracted core (capacitance only) |  |
 
-The least output power margin is 0.64 dB at the slow crossing ss_rclow_lv_hot (0.69 dB at ss_hot
-over the five corners of the specification), and the switch gate-drain voltage peaks at 1.60 V at
-ff_rchigh_hv_hot, within the 1.9 V aimed at. The redrawn core's mirror (1:140) bought the output
-power margin, and its smaller gate swing the sw_vgd margin.
+The least output power margin is 1.35 dB at the slow crossing ss_rclow_lv_hot (1.56 dB at ss_hot
+over the five corners of the specification), and the switch gate-drain voltage peaks at 1.78 V at
+ff_rchigh_hv_hot, within the 1.9 V aimed at. The driver cascode of 8 fingers bought the output
+power at the slow corners and spent 0.18 V of the sw_vgd margin (doc/design_notes.rst, Drive at
+the slow corners).
 
 The stretch goal of 3 dB output power spread across corners is missed: the same run gives
-pout_spread_db = 4.70 dB (15.33 dBm at ff_cold against 10.64 dBm at ss_rclow_lv_hot), and 4.64 dB
-over the five corners of the specification alone. It gates nothing.
+pout_spread_db = 4.04 dB (15.39 dBm at ff_cold against 11.35 dBm at ss_rclow_lv_hot). It gates
+nothing.
 
-With the core's resistance extracted too, `signoff run signoff/pa_rc.toml` (the same CI run)
-gives the figures below. Output power misses 10 dBm at ss_rclow_lv_hot by 0.43 dB, and at tt it lies
-0.71 dB under the capacitance-only run (`scripts/extraction_delta.py`), against the 0.3 dB aimed at.
-Both are listed in signoff/pending. signoff's own table (spec/table.md) labels both runs "schematic",
-because the other blocks are schematics, while doc/results_table.py labels them from each run's
+Both extractions at every corner, printed by `doc/results_table.py --corners` from the same CI
+run (pa and pa_rc) and from `make rc-fast` (ff_hot and ff_cold, run on the same core just before
+it). Every row of signoff/pa_rc.toml and of the fast-corner record is met. At tt the two
+extractions lie 0.66 dB apart (`scripts/extraction_delta.py`), against the 0.3 dB aimed at, which
+signoff/pending lists. signoff's own table (spec/table.md) labels every run "schematic", because
+the other blocks are schematics, while doc/results_table.py labels them from each run's
 report.json and configuration.
 
-| Corner | Pout, c only / with R | PAE, c only / with R | sw_vgd with R | cascode_vdg with R | drain_turnon_v with R |
+| Corner | Pout (dBm), c / rc | PAE (%), c / rc | sw_vgd (V), c / rc | cascode_vdg (V), c / rc | rc run |
 |---|---|---|---|---|---|
-| tt | 13.74 / 13.03 dBm | 46.1 / 41.6 % | 1.23 V | 2.31 V | 1.02 V |
-| ss_rclow_lv_hot | 10.64 / 9.57 dBm | 37.2 / 32.1 % | 0.94 V | 1.50 V | 1.07 V |
-| ff_rchigh_hv_hot | 14.46 / 13.69 dBm | 43.7 / 39.0 % | 1.54 V | 2.54 V | 0.97 V |
+| tt | 13.94 / 13.29 | 46.1 / 41.8 | 1.461 / 1.362 | 2.649 / 2.408 | pa_rc |
+| ss_hot | 11.56 / 10.68 | 37.5 / 33.1 | 1.230 / 1.134 | 1.955 / 1.730 | pa_rc |
+| ss_cold | 13.10 / 12.38 | 46.4 / 41.9 | 1.517 / 1.423 | 2.449 / 2.200 | pa_rc |
+| ff_hot | 14.35 / 13.61 | 44.4 / 39.9 | 1.620 / 1.551 | 2.723 / 2.463 | fast_corners |
+| ff_cold | 15.39 / 14.82 | 49.5 / 45.2 | 1.665 / 1.613 | 3.185 / 2.922 | fast_corners |
+| ss_rclow_lv_hot | 11.35 / 10.50 | 39.4 / 34.9 | 1.189 / 1.097 | 1.855 / 1.647 | pa_rc |
+| ff_rchigh_hv_hot | 14.79 / 14.08 | 44.0 / 39.6 | 1.783 / 1.711 | 2.939 / 2.650 | pa_rc |
+
+`make rc-breakdown` gives the output power that each net group's extracted resistance costs at
+ss_rclow_lv_hot (doc/rc_breakdown/ss_rclow_lv_hot.md): vss 0.29 dB, sw_gate 0.18 dB, sw_x 0.12 dB,
+drain 0.11 dB, the driver's nets 0.10 dB and vcasc 0.07 dB, 0.86 dB in all. Five groups are over
+the 0.1 dB aimed at, and signoff/pending lists them.
 
 The model rows compare the compiled model with the transistors at each corner. model_agreement is
 the magnitude of the model's output power minus that of the held-out 0 dBm step of the transistor
@@ -139,22 +163,22 @@ staircase, and model_pout is the model's own output power at tt, which the model
 under 10 dBm.
 
 The core's own configuration, `signoff run signoff/pa_core.toml`, extracts the core with
-resistance, passes DRC, LVS and extraction and catches both of its layout faults. Its rows, from the
-pa_core sign-off run in CI:
+resistance, passes DRC, LVS and extraction and catches both of its layout faults. Its rows, printed
+by `doc/results_table.py --run build/signoff/pa_core` from the same CI run:
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| sw_gate_r | at most 6.94 ohm | 6.886 | ff_hot | met |
-| drv_gate_r | at most 84.7 ohm | 83.84 | ss_hot | met |
-| vcasc_r | at most -2.11 ohm | -1.540 | ss_hot | missed, pending |
-| stack_ron | at most 6.03 ohm | 6.853 | ss_hot | missed, pending |
-| drain_charge | at most 0.59 pF | 1.941 | ff_hot | missed, out of reach, pending |
+| Row | Limit | tt | Worst | Where | Margin | Status |
+|---|---|---|---|---|---|---|
+| drain_charge | at most 0.59 pF | 1.798 | 1.941 | ff_hot | -1.35 | missed, extracted core (with resistance) |
+| sw_gate_r | at most 6.94 ohm | 6.762 | 6.876 | ff_hot | 0.0639 | met, extracted core (with resistance) |
+| drv_gate_r | at most 76.97 ohm | 69.17 | 75.82 | ss_hot | 1.15 | met, extracted core (with resistance) |
+| vcasc_r | at most -2.08 ohm | -2.019 | -1.514 | ss_hot | -0.566 | missed, extracted core (with resistance) |
+| stack_ron | at most 5.51 ohm | 4.424 | 6.329 | ss_hot | -0.819 | missed, extracted core (with resistance) |
 
 Each resistance row's limit is the highest figure of the capacitance-only extraction over the five
-corners (the devices' own part) plus the budget from the sweep in doc/design_notes.rst: 0.6 ohm at
-sw_gate, 6 ohm at drv_gate, 1 ohm at vcasc and 0.25 ohm in the stack, which together cost 0.30 dB of
-output power at ss_rclow_lv_hot. The vcasc and stack rows are missed, and the drain charge row is
-out of reach with its three records in doc/out_of_reach.
+corners (the devices' own part, at the switch gate peaks of the present drive) plus the budget
+from the sweep in doc/design_notes.rst: 0.6 ohm at sw_gate, 6 ohm at drv_gate, 1 ohm at vcasc and
+0.25 ohm in the stack. The vcasc and stack rows are missed, each after two recorded attempts, and
+the drain charge row is out of reach with its three records in doc/out_of_reach.
 
 ## Getting started
 
@@ -162,16 +186,17 @@ On a fresh machine with the EDA tools of this workplace (ngspice 45, Magic, Open
 Python module, the SKY130 PDK under `PDK_ROOT`, and `signoff`), two commands do everything:
 
 ```
-make tx      # main job: draws pa_core, then the tx bench at the typical corner, prints its figures
+make tx      # main job: draws and merges pa_core, then the tx bench at the typical corner
 make test    # the unit tests of pa_measure, the model fit and the datasheet scripts
 ```
 
 Both create a Python virtual environment in build/venv from requirements.txt (NumPy, pytest and
-matplotlib) on first use. `make signoff` draws the core, compiles the model and runs the whole
-sign-off of signoff/pa.toml, `make signoff CONFIG=signoff/pa_core.toml` that of the drawn core,
-and `make signoff CONFIG=signoff/pa_rc.toml` the whole PA on the resistance-extracted core. `make model` compiles model/pa_env.va into build/model/pa_env.osdi. `make corners` runs the
-tx bench at each corner in turn, and `make crossed` runs the tx and stability benches at the
-crossed corners.
+matplotlib) on first use. `make merged` draws the core and writes its merged capacitance-only
+netlist. `make signoff` does that, compiles the model and runs the whole sign-off of
+signoff/pa.toml, `make signoff CONFIG=signoff/pa_core.toml` that of the drawn core, and `make
+signoff CONFIG=signoff/pa_rc.toml` the whole PA on the resistance-extracted core. `make model`
+compiles model/pa_env.va into build/model/pa_env.osdi. `make corners` runs the tx bench at each
+corner in turn, and `make crossed` runs the tx and stability benches at the crossed corners.
 
 Records too long for CI are make targets whose results are committed. `make sweeps` (5 min 37 s of
 wall time on four cores in its last run, on the first drawn core) runs the transistors at tt over drive, supply and temperature, and the
@@ -187,8 +212,12 @@ group of nets with that group's extracted resistors set to 1 milliohm, and write
 doc/rc_breakdown/CORNER.md. A net is its label and every NET__* piece of it. The groups are sw_gate,
 vss, the driver (drv_gate, drv_x and drv_drain), drain, sw_x, vcasc and bias, and a net in no group
 is named in the table. Each run is a full resistance-extracted tx run of about 17 minutes of one
-core, so eight runs on six cores take two rounds (43 minutes of wall time for the committed record
-at ss_rclow_lv_hot).
+core, and the committed record at ss_rclow_lv_hot ran its eight runs at once on eight cores.
+
+`make rc-fast` runs ff_hot and ff_cold on the resistance-extracted core (signoff/rc/fast_corners.toml,
+which shares its bench and rows with signoff/pa_rc.toml). Output power has over 3 dB of margin
+there and stress is lower than on the capacitance-only core, so these two corners are a record,
+run at every change of the core, rather than part of CI.
 
 ## Sign-off
 
@@ -200,11 +229,15 @@ signoff/pa.toml, which adds the project's own rows on thin-oxide gate-drain volt
 drv_vgd) and MIM plate voltage (mim_v). signoff/pa_core.toml judges the drawn core alone, extracted
 with resistance, with the five corners of the locked file.
 
-signoff/pa_rc.toml runs the tx bench on the whole PA with pa_core extracted with resistance, at tt
-and at the two kept crossings, and holds pout, pae, sw_vgd and cascode_vdg to the specification's
-limits there. One tx run takes about 17 minutes of one core with ngspice's KLU solver, against about
-70 s on the capacitance-only core, which is why it runs at three corners only. The two extractions should agree within 0.3 dB
-of output power at tt. signoff shares no results between configurations, so two scripts compare the
+signoff/pa_rc.toml runs the tx bench on the whole PA with pa_core extracted with resistance, at tt,
+ss_hot, ss_cold and the two kept crossings, and holds pout, pae, sw_vgd and cascode_vdg to the
+specification's limits there. Its bench and rows sit in signoff/rc/whole_pa.toml, which the
+fast-corner record includes too. The resistance-extracted core cannot be merged, because every
+finger has its own nodes, and signoff's netlist is used as it is: about 48,000 resistors, 26,000
+of them on vss and 12,000 of those above 1 Mohm. One tx run takes about 17 to 21 minutes of one
+core with ngspice's KLU solver, against about 1.5 s on the merged capacitance-only core, so the
+five corners run side by side beside the other configurations. The two extractions should agree
+within 0.3 dB of output power at tt. signoff shares no results between configurations, so two scripts compare the
 last runs of both, and each fails on a missing run, row or value:
 
 ```
@@ -212,21 +245,31 @@ python3 scripts/extraction_delta.py                 # tt output power of both ru
 python3 doc/results_table.py --with-resistance      # adds the worst of the pa_rc run to each row it holds
 ```
 
-In the last `.ci/run` on a clean clone (49 min on 8 cores, the three configurations side by side),
-signoff/pa.toml ended SIGNOFF PASS, and signoff/pa_core.toml and signoff/pa_rc.toml SIGNOFF OPEN
-with only items of signoff/pending open. That is over the 30 minutes that CI aims at. The model
-bench takes about 27 minutes a corner on the redrawn core's 512 devices there, and the model fault
-runs one more after the main run.
+The last `.ci/run` on a clean clone (CI=true, an empty HOME) took 27 min 26 s on 8 cores, with
+the three configurations side by side. signoff/pa.toml and signoff/pa_rc.toml ended SIGNOFF PASS,
+and signoff/pa_core.toml SIGNOFF OPEN with only items of signoff/pending open. Each
+configuration's time in that run:
 
-Four planted faults are patches under tests/faults/ that signoff applies to a copy. fault_h2 enters
-the trap coil in picohenry and must fail the h2 row. In the sign-off run it gives -18.4 to
--15.1 dBc at all seven corners (extracted core). fault_model transposes two digits of the
-interstage coupling MIM's width (14.08 um for 41.08 um) and must fail model_pout. In the sign-off
-run the model fitted to the patched transistors gives 4.22 dBm at tt. fault_layout leaves the
-sheet between the switch drains and the cascode sources out of the layout script and must fail LVS
-of pa_core. fault_gate_contacts draws the switch gates with the generator's one-end contacts only
-and must fail the row sw_gate_r of pa_core. In the pa_core sign-off run it gives 6.97 to 7.75 ohm
-over the five corners against the 6.94 ohm row, and fault_layout fails LVS.
+| Configuration | Verdict | Time | What takes it |
+|---|---|---|---|
+| signoff/pa.toml | SIGNOFF PASS | about 3 min | spec 68 s (tx, stability and the model bench at seven corners, 8 mismatch samples), faults 95 s |
+| signoff/pa_core.toml | SIGNOFF OPEN | about 13 min | spec 477 s (core and ports benches at five corners, each with its resistance extraction), faults 304 s |
+| signoff/pa_rc.toml | SIGNOFF PASS | about 27 min | five resistance-extracted tx runs side by side, about 21 minutes of one core each |
+
+The resistance-extracted runs set CI's time, and the run is 2.4 minutes over the 25 minutes aimed
+at. Before the merged netlist the same CI took 47 minutes, with the model bench alone at about
+27 minutes a corner.
+
+Four planted faults are patches under tests/faults/ that signoff applies to a copy. Each fault of
+signoff/pa.toml remakes the merged netlist in its copy. fault_h2 enters the trap coil in
+picohenry and must fail the h2 row. In the CI run it gives -19.0 to -15.1 dBc at all seven
+corners (extracted core). fault_model transposes two digits of the interstage coupling MIM's
+width (14.08 um for 41.08 um) and must fail model_pout. In the CI run the model fitted to the
+patched transistors gives 8.79 dBm at tt. fault_layout leaves the sheet between the switch drains
+and the cascode sources out of the layout script and must fail LVS of pa_core, which it does.
+fault_gate_contacts draws the switch gates with the generator's one-end contacts only and must
+fail the row sw_gate_r of pa_core. In the CI run it gives 6.96 to 7.74 ohm over the five corners
+against the 6.94 ohm row.
 
 `.ci/run` runs the tests, then the three configurations in signoff/ side by side, prints their logs,
 the tt output power of both extractions (`scripts/extraction_delta.py`) and signoff/pending. It
@@ -237,11 +280,11 @@ extraction difference over 0.3 dB unless signoff/pending lists it as extraction_
 
 | Bench | Deck | Figures | Time at one corner |
 |---|---|---|---|
-| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio | about 70 s of one core with the capacitance-only core and 17 minutes with resistance (KLU), plus about 2 s for pa_measure |
+| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio sw_gate_peak | about 1.5 s of one core with the merged capacitance-only core and 17 to 21 minutes with resistance (KLU), plus about 2 s for pa_measure |
 | stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier | under 1 s of one core (deck of the sign-off run at tt) |
 | core | benches/core.sp, pa_core alone, extracted with resistance | drain_charge_pf | about 3 minutes of one core for `signoff sim` at tt, resistance extraction included |
 | ports | benches/ports.sp, pa_core alone, extracted with resistance | sw_gate_r_ohm drv_gate_r_ohm vcasc_r_ohm stack_ron_ohm | about 2.3 minutes of one core for `signoff sim` at tt, resistance extraction included |
-| model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | about 27 minutes a corner in CI, where three configurations share the cores (tt, staircase to model) |
+| model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | about 20 s of one core a corner on the merged capacitance-only core (`signoff sim` at tt) |
 
 The tx and stability benches use the same fixture. RFIN is driven by a 2.45 GHz sine of 0 dBm
 available behind 50 ohm whose amplitude ramps up over 2 ns, RFOUT is loaded by 50 ohm, each RF pad
@@ -252,7 +295,8 @@ takes the last 10 whole carrier cycles and fails the run as unsettled if output 
 than 0.05 dB, or DC power by more than 0.5 %, from the 10 cycles before. Voltage peaks are taken
 over the whole run, drive ramp included. drain_turnon_v is the drain voltage where sw_x falls
 through half its off level in the last cycle, which is when the switch takes the current, and
-drain_peak_ratio is the drain peak over the mean supply in the settled window.
+drain_peak_ratio is the drain peak over the mean supply in the settled window. sw_gate_peak is the
+switch gate's highest voltage in the settled window, which signoff/pa_core.toml takes as sw_peak.
 
 The model bench runs the PA in the tx fixture (benches/pa_fixture.sp) four times at the corner. A
 drive staircase steps through -9, -6, -3, 0 and +3 dBm available (120 ns for the first step, 28 ns
@@ -273,12 +317,14 @@ the bias node's level. Each of sw_gate, drv_gate and vcasc gets 1 V of AC on its
 turn, with the other ports AC-grounded by theirs, and the real part of V / I at 2.45 GHz is its
 figure. stack_ron_ohm is 50 mV on the drain over the drain current, with the switch gate at
 its drive peak and the cascode gates at VDD. The drive peak is the corner's sw_peak in
-signoff/pa_core.toml, the settled peak of the switch gate in the tx bench of signoff/pa.toml, and
-it must be measured again whenever the layout changes.
+signoff/pa_core.toml, the tx bench's sw_gate_peak in signoff/pa.toml, and it must be taken again
+whenever the layout or the drive changes, with the resistance limits derived again from it.
 
 ## Documents
 
 - doc/design_review.rst: the review findings, with the test or run that covers each.
 - doc/datasheet.md: the datasheet, with the characteristics, the curves and the model's use.
-- doc/design_notes.rst: the retune, the crossed corners, the model and the design failures met so
-  far, with cause and fix.
+- doc/design_notes.rst: the retune, the crossed corners, the model, the merged netlist, the drive
+  at the slow corners, the resistance loss by net group and the design failures met so far, with
+  cause and fix.
+- doc/rc_breakdown/: the records of `make rc-breakdown`, written by scripts/rc_breakdown.py.
