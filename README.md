@@ -198,12 +198,12 @@ signoff CONFIG=signoff/pa_rc.toml` the whole PA on the resistance-extracted core
 compiles model/pa_env.va into build/model/pa_env.osdi. `make corners` runs the tx bench at each
 corner in turn, and `make crossed` runs the tx and stability benches at the crossed corners.
 
-Records too long for CI are make targets whose results are committed. `make sweeps` (5 min 37 s of
-wall time on four cores in its last run, on the first drawn core) runs the transistors at tt over drive, supply and temperature, and the
-model fitted at tt over the same grid and a wider drive range, and writes doc/sweeps/*.csv, failed
-points included. The committed files come from the first drawn core and were not run again after
-the redraw. `make datasheet-plots` draws the datasheet's curves from those files and the last
-`make signoff` run.
+Records too long for CI are make targets whose results are committed. `make sweeps` (43 s of wall
+time on four cores in its last run, on the present core) runs the transistors at tt over drive,
+supply and temperature, and the model fitted at tt over the same grid and a wider drive range, and
+writes doc/sweeps/*.csv, failed points included. `make datasheet-plots` draws the datasheet's
+curves from those files and the last `make signoff` run (the committed plots took the sign-off
+run of the last clean-clone CI, `python3 doc/plot_datasheet.py --run` on its folder).
 
 `make rc-breakdown` (`CORNER ?= ss_rclow_lv_hot`, with `JOBS` and `NET_GROUPS` to narrow it) shows
 where the resistance-extracted core loses its output power. It takes the tx deck that

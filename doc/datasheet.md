@@ -1,10 +1,11 @@
 # 2.45 GHz class E power amplifier, SKY130: datasheet
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio. It takes 0 dBm from a
-50 ohm source and delivers 13.7 dBm into a 50 ohm load at the typical corner with 46.1 % PAE, and
-at least 10.69 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C), by
-the sign-off run `make signoff` with the core extracted with capacitance only. With the core's
-resistance extracted too, the typical corner gives 13.0 dBm (Open items).
+50 ohm source and delivers 13.9 dBm into a 50 ohm load at the typical corner with 46.1 % PAE, and
+at least 11.56 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C), by
+the sign-off run of the last clean-clone CI with the core extracted with capacitance only. With
+the core's resistance extracted too, the typical corner gives 13.3 dBm and every corner at least
+10.50 dBm (Open items).
 The output stage is a thin-oxide nfet_01v8 switch with a g5v0d10v5 cascode whose gate sits at the
 supply, driven hard each cycle by a cascoded common-source driver with a resonant coil load. An
 output network of a series resonator and an L-match, whose shunt arm traps the second harmonic,
@@ -58,7 +59,7 @@ models with a Q of 15 (cells/coil.sp) and are placed outside the drawn core.
 ## Electrical characteristics
 
 The table is printed by doc/datasheet_table.py from the sign-off run `signoff run signoff/pa.toml`
-(`make signoff`). Transistor figures come from the whole PA with pa_core drawn and extracted
+of the last clean-clone CI. Transistor figures come from the whole PA with pa_core drawn and extracted
 (capacitance only) and the other blocks as schematics. Model figures come from the compiled
 Verilog-A model fitted at the same corner. Conditions are 0 dBm available from 50 ohm at 2.45 GHz
 into 50 ohm, with 10 uA of reference current. Peak voltages are maxima over the whole run, the
@@ -66,76 +67,74 @@ into 50 ohm, with 10 uA of reference current. Peak voltages are maxima over the 
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Output power, 0 dBm available | 10.69 | 13.74 | 15.33 | dBm | extracted core (capacitance only) |
-| Power-added efficiency | 34.8 | 46.1 | 50.0 | % | extracted core (capacitance only) |
-| Power gain | 13.33 | 17.39 | 20.11 | dB | extracted core (capacitance only) |
-| Transducer gain | 10.69 | 13.74 | 15.33 | dB | extracted core (capacitance only) |
-| Second harmonic | -45.3 | -45.3 | -37.4 | dBc | extracted core (capacitance only) |
-| DC power | 32.1 | 50.3 | 67.6 | mW | extracted core (capacitance only) |
-| Switch drain-source voltage, peak | 0.62 | 0.90 | 1.17 | V | extracted core (capacitance only) |
-| Cascode drain-source voltage, peak | 2.70 | 3.46 | 4.03 | V | extracted core (capacitance only) |
-| Cascode drain-gate voltage, peak | 1.77 | 2.55 | 3.14 | V | extracted core (capacitance only) |
-| Switch gate-drain voltage, peak | 1.03 | 1.33 | 1.59 | V | extracted core (capacitance only) |
-| Driver gate-drain voltage, peak | 0.91 | 1.14 | 1.35 | V | extracted core (capacitance only) |
-| MIM capacitor voltage, peak | 1.94 | 2.74 | 3.34 | V | extracted core (capacitance only) |
+| Output power, 0 dBm available | 11.56 | 13.94 | 15.39 | dBm | extracted core (capacitance only) |
+| Power-added efficiency | 37.5 | 46.1 | 49.5 | % | extracted core (capacitance only) |
+| Power gain | 14.21 | 17.62 | 20.20 | dB | extracted core (capacitance only) |
+| Transducer gain | 11.56 | 13.94 | 15.39 | dB | extracted core (capacitance only) |
+| Second harmonic | -45.0 | -45.0 | -37.3 | dBc | extracted core (capacitance only) |
+| DC power | 36.7 | 52.8 | 69.2 | mW | extracted core (capacitance only) |
+| Switch drain-source voltage, peak | 0.63 | 0.92 | 1.19 | V | extracted core (capacitance only) |
+| Cascode drain-source voltage, peak | 2.88 | 3.56 | 4.09 | V | extracted core (capacitance only) |
+| Cascode drain-gate voltage, peak | 1.95 | 2.65 | 3.18 | V | extracted core (capacitance only) |
+| Switch gate-drain voltage, peak | 1.23 | 1.46 | 1.66 | V | extracted core (capacitance only) |
+| Driver gate-drain voltage, peak | 0.94 | 1.09 | 1.33 | V | extracted core (capacitance only) |
+| MIM capacitor voltage, peak | 2.16 | 2.85 | 3.37 | V | extracted core (capacitance only) |
 | Stability factor mu, least from 0.1 to 10 GHz | 1.0098 | 1.0113 | 1.0134 |  | extracted core (capacitance only) |
 | Switch idle current | 1172 | 1619 | 2102 | µA | extracted core (capacitance only) |
-| Model output power, 0 dBm available | 10.74 | 13.78 | 15.35 | dBm | model |
-| Model output power error against the transistors, magnitude | 0.00 | 0.02 | 0.05 | dB | model |
+| Model output power, 0 dBm available | 11.58 | 13.97 | 15.40 | dBm | model |
+| Model output power error against the transistors, magnitude | 0.00 | 0.01 | 0.06 | dB | model |
 
 Min and Max span the corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and leave out the crossed corners ss_rclow_lv_hot and ff_rchigh_hv_hot.
 
 The sign-off also runs two crossed corners. At slow transistors with low resistors and capacitors,
-1.62 V and 85 C, output power is 10.64 dBm and PAE 37.2 %, the least output power of the run. At
+1.62 V and 85 C, output power is 11.35 dBm and PAE 39.4 %, the least output power of the run. At
 fast transistors with high resistors and capacitors, 1.98 V and 85 C, the switch gate-drain voltage
-peaks at 1.60 V against its 1.98 V rating. The README's results
+peaks at 1.78 V against its 1.98 V rating. The README's results
 table gives every row of the specification with its worst corner and margin.
 
 ## Typical curves
 
 All curves are at the typical corner (tt, 1.8 V, 27 C) and come from `make sweeps`, which runs the
 transistors with the extracted core and the model fitted by the model bench at tt over the same
-grid. The committed sweep was run on the first drawn core, before the core was redrawn for its
-resistance, and has not been run again; its levels sit about 0.2 dB above the redrawn core's at 0 dBm
-and tt, and its shapes are those of the first core. The numbers are in doc/sweeps/*.csv. Transistor points are settled transients measured over
-their last 10 carrier cycles. Every point of the last run settled.
+grid. The committed sweep was run on the present core (driver cascode of 8 fingers), with the
+merged capacitance-only netlist, in 43 s of wall time on four cores. The numbers are in
+doc/sweeps/*.csv. Transistor points are settled transients measured over their last 10 carrier
+cycles. Every point of the last run settled.
 
 ![Output power and transducer gain against drive](datasheet_am_am.png)
 
-The stage needs about -9 dBm of drive before the switch starts to switch, reaches 13.4 dBm at
--4 dBm and then saturates, gaining only 0.09 dB from 0 to +5 dBm. Transducer gain peaks at 17.7 dB
-near -5 dBm. Below -9 dBm the model falls away faster than the transistors (-14.1 dBm against
--5.1 dBm at -10 dBm), because its drive threshold cuts the output off where the transistors still
-amplify a little as a class C stage.
+The stage already switches at -10 dBm of drive (3.8 dBm out), reaches 13.3 dBm at -4 dBm and then
+saturates, gaining only 0.09 dB from 0 to +5 dBm. Transducer gain peaks at 17.9 dB near -6 dBm.
+The model follows the transistors within 0.41 dB over the whole drive sweep, its largest error
+being at -10 dBm (4.24 dBm against 3.83 dBm).
 
 ![PAE against drive](datasheet_pae_drive.png)
 
-PAE is above 45 % from -4 to +5 dBm. The model's PAE in the sweeps takes the available power as
-its input power, since it has no input impedance, and it draws slightly more DC power. Above
--5 dBm it therefore reads up to 4.2 points below the transistors' PAE, which uses the power that
-enters RFIN.
+PAE is above 45 % from -4 to +4 dBm. The model's PAE in the sweeps takes the available power as
+its input power, since it has no input impedance. Above -5 dBm it therefore reads up to 2.9 points
+below the transistors' PAE, which uses the power that enters RFIN.
 
 ![Output power and PAE against supply and temperature](datasheet_supply_temperature.png)
 
-Output power rises 2.54 dB from 1.62 to 1.98 V and falls 1.28 dB from -40 to 85 C. The model's
+Output power rises 2.38 dB from 1.62 to 1.98 V and falls 1.11 dB from -40 to 85 C. The model's
 supply and temperature slopes come from a 0.1 V step and 40 C about the corner, so it follows the
-temperature sweep within 0.08 dB, while at the supply ends it reads 0.09 dB high at 1.62 V and
-0.29 dB high at 1.98 V, with 7.8 % too much DC power there.
+temperature sweep within 0.08 dB, while at the supply ends it reads 0.06 dB high at 1.62 V and
+0.25 dB high at 1.98 V, with 6.2 % too much DC power there.
 
 ![Drain and gate waveforms](datasheet_waveforms.png)
 
-The waveforms are the last three cycles of the sign-off tx run at tt. The drain rings down to about
-0.86 V, not to zero, when the switch takes the current, because the 2 mm cascode carries about
-three times the class E shunt capacitance. The drain peaks at 2.4 times the supply. The switch gate
-swings from about -0.28 to 1.39 V around its near-threshold bias, and the switch drain (sw_x) peaks
-at 0.89 V.
+The waveforms are the last three cycles of the sign-off tx run at tt of the last clean-clone CI.
+The drain rings down to about 0.98 V, not to zero, when the switch takes the current, because the
+2 mm cascode carries about three times the class E shunt capacitance. The drain peaks at 2.4 times
+the supply. The switch gate swings from about -0.40 to 1.50 V around its near-threshold bias, and
+the switch drain (sw_x) peaks at 0.90 V.
 
 ## Layout
 
 ![pa_core layout](pa_core_layout.png)
 
 pa_core (switch, cascodes, driver and replica) is drawn in Magic from the PDK's device generators
-by layout/pa_core.tcl and occupies 4699 um2 (pa_core sign-off run). Every gate is contacted at both
+by layout/pa_core.tcl and occupies 4699 um2 (pa_core sign-off run of the last CI). Every gate is contacted at both
 ends and every stripe is strapped in metal. It passes DRC and LVS. The main sign-off simulates its
 capacitance-only extraction, and signoff/pa_rc.toml the whole PA with its resistance extracted too. The coils, MIMs and poly resistors of the
 other blocks are not drawn.
@@ -219,6 +218,6 @@ memory, phase (AM-PM) or harmonics.
   each cost more than the 0.1 dB aimed at there (doc/rc_breakdown), and the cascode gate and the
   stack carry more wiring resistance than their budgets (rows vcasc_r and stack_ron of
   signoff/pa_core.toml). All are listed in signoff/pending.
-- The stretch goal of 3 dB output power spread across corners is missed: 4.64 dB over the five
-  corners and 4.70 dB with the crossed corners (sign-off run, extracted core). It gates nothing.
+- The stretch goal of 3 dB output power spread across corners is missed: 3.84 dB over the five
+  corners and 4.04 dB with the crossed corners (sign-off run, extracted core). It gates nothing.
 - The curves above come from the first drawn core and were not run again after the redraw.
