@@ -611,6 +611,33 @@ as the second attempt at the stack_ron and vcasc_r rows (6.90 and -1.05 ohm at s
 The switch gate peaks fell by 0.02 to 0.03 V with the extra 11 fF on sw_gate. The cascode gate
 read about 0.5 ohm less negative, because its planes were fed from the right end.
 
+Third attempts at the stack and the cascode gate
+------------------------------------------------
+
+Two probes of the core alone followed, each a copy of the strip core with the 8-finger driver
+cascode and one change, judged by ``signoff sim signoff/pa_core.toml ports --corner ss_hot``
+(resistance extracted) against the core as kept (stack_ron 6.33 ohm, vcasc_r -1.51 ohm):
+
+=======================================  ===========  ===========  ==============================
+Change                                   stack_ron    vcasc_r      Layout checks
+=======================================  ===========  ===========  ==============================
+vss and drain sheets 5 um, not 3 um      6.17 ohm     -1.55 ohm    LVS passes, DRC fails (m1.3ab,
+                                                                   m2.3ab, LU.2)
+cascode in 384 fingers of 5.2 um         6.68 ohm     -1.82 ohm    LVS and DRC pass, 8782 um2
+=======================================  ===========  ===========  ==============================
+
+Taller sheets took 0.16 ohm off the stack, which leaves 0.91 ohm of wiring against the 0.25 ohm
+budget, so the stack row stays missed after three attempts (doc/out_of_reach has the records).
+The diffusion contacts alone put about 0.44 ohm in the stack (Folded core), more than the budget.
+
+Halving the cascode finger width cut the wiring at its gate, as Magic lumps each finger's poly at
+its middle: with capacitance only the same core reads -2.52 ohm at vcasc, so the wiring adds
+0.70 ohm against the 1 ohm budget. The row's limit comes from the 10.4 um fingers' own figure
+(-3.08 ohm), so it would have to be derived again for the new fingers. The shorter fingers put
+1.37 ohm of wiring in the stack (6.68 against 5.30 ohm capacitance-only) and made the core 87 %
+larger, and neither change was kept. The cascode finger width is the lever for vcasc_r, to be
+weighed against the stack and the run time of the resistance-extracted runs.
+
 Fold slips
 ----------
 
