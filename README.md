@@ -178,7 +178,8 @@ Each resistance row's limit is the highest figure of the capacitance-only extrac
 corners (the devices' own part, at the switch gate peaks of the present drive) plus the budget
 from the sweep in doc/design_notes.rst: 0.6 ohm at sw_gate, 6 ohm at drv_gate, 1 ohm at vcasc and
 0.25 ohm in the stack. The vcasc and stack rows are missed, each after three recorded attempts, and
-the drain charge row is out of reach with its three records in doc/out_of_reach.
+the drain charge row is out of reach with its three records in doc/out_of_reach, where the stack
+row's three records also stand.
 
 ## Getting started
 
