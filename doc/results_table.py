@@ -32,8 +32,8 @@ def configuration_path(name):
 
 
 def configuration(name):
-    """Rows, cells and library of the configuration NAME, those of the files it includes first."""
-    merged = {"spec": [], "cell": [], "library": {}}
+    """Rows, cells, benches and library of the configuration NAME, those of the files it includes first."""
+    merged = {"spec": [], "cell": [], "bench": [], "library": {}}
     chain, path = [], configuration_path(name)
     while path:
         try:
@@ -46,6 +46,7 @@ def configuration(name):
     for settings in chain:
         merged["spec"] += settings.get("spec", [])
         merged["cell"] += settings.get("cell", [])
+        merged["bench"] += settings.get("bench", [])
         merged["library"].update(settings.get("library", {}))
     return merged
 

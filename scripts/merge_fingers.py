@@ -76,6 +76,7 @@ def merge(text):
     groups = OrderedDict()
     section = header
     subcircuits = 0
+    fingers_read = 0
     for number, line in join_continuations(text):
         lowered = line.lower()
         if section is header:
@@ -101,6 +102,7 @@ def merge(text):
             body.append(("text", line))
         elif lowered.startswith("x"):
             finger = Finger(line, number)
+            fingers_read += 1
             if finger.can_merge():
                 key = finger.key()
                 if key not in groups:
@@ -127,10 +129,8 @@ def merge(text):
             lines.append(fingers[0].line(len(fingers)))
     lines += footer
 
-    before = sum(len(fingers) for fingers in groups.values())
-    before += sum(1 for kind, item in body if kind == "text" and item.lower().startswith("x"))
     after = sum(1 for line in lines if line.lower().startswith("x"))
-    return "\n".join(lines) + "\n", before, after
+    return "\n".join(lines) + "\n", fingers_read, after
 
 
 def main(argv=None):

@@ -10,15 +10,16 @@ import signal
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
 
 from extraction_delta import MissingFigure, row_value  # noqa: E402
 from pa_model.bench import BenchError, run_ngspice  # noqa: E402
+from results_table import RunError, configuration  # noqa: E402
 
 CONFIG = "signoff/pa_rc.toml"
 CAPACITANCE_CONFIG = "signoff/pa.toml"
@@ -154,12 +155,11 @@ def free_cores():
 def bench_settings(config=CONFIG, bench=BENCH):
     """The bench's post command and its time limit in minutes, from the configuration and the
     files it includes."""
-    benches, path = [], config
-    while path:
-        with open(os.path.join(ROOT, path), "rb") as handle:
-            settings = tomllib.load(handle)
-        benches += [entry for entry in settings.get("bench", []) if entry.get("name") == bench]
-        path = settings.get("include")
+    name = os.path.splitext(os.path.basename(config))[0]
+    try:
+        benches = [entry for entry in configuration(name)["bench"] if entry.get("name") == bench]
+    except RunError as error:
+        raise BreakdownError(str(error)) from None
     if len(benches) != 1 or "post" not in benches[0]:
         raise BreakdownError(f"{config}: no bench {bench} with a post command")
     return shlex.split(benches[0]["post"]), benches[0].get("minutes", 60)
