@@ -667,6 +667,19 @@ These were met while drawing the fold, each fixed in the folded script before it
   final fold had 49,000 and still took about 47 minutes of one core at tt and at ss_rclow_lv_hot,
   two runs side by side with other jobs on the machine.
 
+Slips of the merged netlist and the drive change
+------------------------------------------------
+
+- ``signoff extract`` refused signoff/pa.toml once its ``extracted`` key named the merged netlist,
+  because that file did not exist yet and is itself made from the extraction. The path is now the
+  [vars] entry ``core_netlist``, and ``make merged`` extracts with it empty, which gives Magic's own
+  netlist.
+- When signoff/pa_rc.toml moved its bench into signoff/rc/whole_pa.toml, ``make rc-breakdown``
+  stopped with "no bench tx with a post command", because it read pa_rc.toml alone. It now reads
+  the configuration through its includes with the results table's reader.
+- The model fault's patch still carried the 5.93 nH interstage coil in its context line, so it
+  applied only with fuzz. Its context now matches the cell.
+
 Redraw slips
 ------------
 

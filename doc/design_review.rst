@@ -336,8 +336,8 @@ another run.
        slow corners on the capacitance-only core and 0.92 dB at ss_rclow_lv_hot with resistance.
        129 grid points of driver, driver cascode, coupling MIM and interstage coil all traded
        0.3 to 0.4 dB at the slow corners for 0.1 V of sw_vgd at the fast ones, and this one
-       costs 0.18 V: sw_vgd is 1.783 V at ff_rchigh_hv_hot on the capacitance-only core and
-       1.711 V with resistance, within the 1.9 V aimed at. The resistance-extracted PA gives
+       costs 0.18 V: sw_vgd is 1.783 V at ff_rchigh_hv_hot on the capacitance-only core (last
+       CI run) and 1.711 V with resistance, within the 1.9 V aimed at. The resistance-extracted PA gives
        10.495 dBm at ss_rclow_lv_hot, 0.005 dB under the 10.5 dBm aimed at
      - rows pout and sw_vgd of signoff/pa.toml and signoff/pa_rc.toml; design notes, Drive at the
        slow corners
@@ -348,6 +348,13 @@ another run.
        runs ff_hot and ff_cold with resistance as a record (13.61 and 14.82 dBm, sw_vgd 1.55 and
        1.61 V, every row met). The README gives each configuration's time in CI
      - ``make rc-fast``; CI's time in the README
+   * - J2
+     - the segment gates of the power-step mode lose their AC ground
+     - high
+     - not built yet: the cascode gate stays one net on vdd. The fold that would have left room
+       for the segments' decoupling was not taken (design notes, Folded core), so the room is
+       still to be found with the power steps, which signoff/pending lists as output_power_steps
+     - none yet; signoff/pending (output_power_steps)
    * - J5
      - more switch drive can pass stack_ron with the wiring still over budget
      - low
