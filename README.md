@@ -2,10 +2,11 @@
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio in SKY130. It takes 0 dBm
 from a 50 ohm source and delivers at least 11.35 dBm into 50 ohm from a 1.62 to 1.98 V supply over
--40 to 85 C, with 13.9 dBm and 46.1 % PAE at the typical corner (`make signoff`, pa_core drawn and
-extracted with capacitance only, the other blocks as schematics). With the core's resistance
-extracted too, every row of `signoff run signoff/pa_rc.toml` holds at the five corners where
-resistance binds: the typical corner gives 13.3 dBm and the slow hot crossing 10.50 dBm. The
+-40 to 85 C, with 13.9 dBm and 46.1 % PAE at the typical corner (`signoff run signoff/pa.toml` in
+the last clean-clone CI, pa_core drawn and extracted with capacitance only, the other blocks as
+schematics). With the core's resistance extracted too, every row of `signoff run
+signoff/pa_rc.toml` in the same CI holds at the five corners where resistance binds: the typical
+corner gives 13.3 dBm and the slow hot crossing 10.50 dBm. The
 output stage is a switch-mode stage of the class E family: a
 thin-oxide nfet_01v8 whose gate idles near threshold, with a g5v0d10v5 cascode above it whose gate
 sits at the supply. A cascoded common-source driver with a resonant coil load switches it each
@@ -19,7 +20,7 @@ slow hot corner. doc/design_notes.rst has the attempts and the numbers.
 
 A Verilog-A baseband model (model/pa_env.va) comes with the IP. Its parameters are fitted at each
 corner from transistor runs of the whole PA, and it meets the transistors' output power at 0 dBm
-within 0.16 dB at every corner of the sign-off run (`make signoff`). The [datasheet](doc/datasheet.md) has the
+within 0.09 dB at every corner of the sign-off run of the last clean-clone CI. The [datasheet](doc/datasheet.md) has the
 characteristics, the curves and how to use the model.
 
 ## Block diagram
