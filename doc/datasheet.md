@@ -213,11 +213,12 @@ memory, phase (AM-PM) or harmonics.
   target misses 10 dBm at the slow hot corner, so the stage turns on at about 1 V of drain instead
   of zero. doc/out_of_reach has the three attempts.
 - With the core's resistance extracted (signoff/pa_rc.toml), every row holds at its five corners,
-  but output power is 13.29 dBm at tt, 0.66 dB under the capacitance-only figure against the
+  but output power is 13.29 dBm at tt (pa_rc run of the last clean-clone CI), 0.66 dB under the capacitance-only figure against the
   0.3 dB aimed at, and 10.50 dBm at the slow crossing ss_rclow_lv_hot. Five net groups of the core
   each cost more than the 0.1 dB aimed at there (doc/rc_breakdown), and the cascode gate and the
   stack carry more wiring resistance than their budgets (rows vcasc_r and stack_ron of
   signoff/pa_core.toml). All are listed in signoff/pending.
 - The stretch goal of 3 dB output power spread across corners is missed: 3.84 dB over the five
   corners and 4.04 dB with the crossed corners (sign-off run, extracted core). It gates nothing.
-- The curves above come from the first drawn core and were not run again after the redraw.
+- The curves above are at tt alone, on the capacitance-only core. No sweep has been run with the
+  core's resistance extracted.
