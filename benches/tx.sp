@@ -18,7 +18,14 @@ set wr_singlescale
 set wr_vecnames
 save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vpinmeter) v(vsrc) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias)
 * A 4 ps step moves output power by under 0.01 dB against 2 ps and runs three times faster.
-tran 4p 36n 0 4p
+* The run stops at 36 ns, or at the tx_stop option of the configuration's [spice] options: the
+* resistance-extracted runs stop at 28 ns, where their last two windows agree within the
+* settling bound of pa_measure, and save a fifth of their time.
+let tstop = 36e-9
+if $?tx_stop
+  let tstop = $tx_stop
+end
+tran 4p $&tstop 0 4p
 let v_rfin = v(rfin)
 let i_rfin = i(vinmeter)
 let v_rfout = v(rfout)
