@@ -17,11 +17,12 @@ xmcas drain vcasc sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=192 mult=
 + ad=1.508 as=1.539417 pd=10.69 ps=10.912708
 
 * driver, about a tenth of the switch in the same fingers, saturates into the interstage tank
-* Its cascode is 8 fingers, because 5 starved the drive at the slow corners.
+* Its cascode is 10 fingers: 5 starved the drive at the slow corners, and 10 holds 10.5 dBm there
+* with the core's resistance extracted, within the switch gate-drain aim at the fast corners.
 xmdrv drv_x drv_gate vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=30 mult=30
 + ad=0.4125 as=0.436667 pd=2.83 ps=3.016
-xmdcas drv_drain vcasc drv_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=8 mult=8
-+ ad=1.508 as=1.885 pd=10.69 ps=13.3625
+xmdcas drv_drain vcasc drv_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=10 mult=10
++ ad=1.508 as=1.8096 pd=10.69 ps=12.828
 
 * replica, two switch fingers, 280:2
 xmrep bias bias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=2 mult=2

@@ -399,6 +399,35 @@ about 15,000 of them above 1 Mohm. Three changes keep the runs within the time a
   solver ran it cleanly. The port figures went to a bench of their own (ports), so the gate-contact
   fault reruns only operating points and AC points.
 
+The clean-clone CI of the merged netlist still took 27 min 26 s, against the 25 minutes aimed at.
+Its five resistance-extracted tx runs started together and ended 25.3 to 25.8 minutes later, while
+pa_core.toml's eight runs and pa.toml's shared the eight cores with them for the first 13 minutes.
+Two changes followed:
+
+- The resistance-extracted tx runs stop at 28 ns instead of 36 ns. benches/tx.sp takes its stop
+  time from the option tx_stop where the configuration's [spice] options set it
+  (signoff/rc/whole_pa.toml), and ngspice hands every option to the control section as a
+  variable. The capacitance-only runs keep 36 ns. Cut at 28 ns, the tx.dat files of that CI run
+  (``signoff run signoff/pa_rc.toml``) pass pa_measure's settling check at all five corners and
+  read 0.006 to 0.010 dB lower than at 36 ns, with PAE within 0.03 points and sw_vgd within 2 mV:
+
+  ==================  ==========  ==========  ==========  ==========  ==========
+  Corner              24 ns       28 ns       30 ns       32 ns       36 ns
+  ==================  ==========  ==========  ==========  ==========  ==========
+  tt                  13.276      13.281      13.283      13.285      13.288
+  ss_hot              10.669      10.673      10.675      10.677      10.680
+  ss_cold             12.373      12.377      12.379      12.380      12.382
+  ss_rclow_lv_hot     10.478      10.485      10.488      10.490      10.495
+  ff_rchigh_hv_hot    14.065      14.070      14.072      14.074      14.078
+  ==================  ==========  ==========  ==========  ==========  ==========
+
+  Output power is still creeping up by about 0.002 dB a nanosecond there, so the shorter run errs
+  low. The tt figure of extraction_delta therefore carries about 0.007 dB of this against the
+  36 ns capacitance-only run.
+- .ci/run starts the three configurations together as before, but runs pa.toml and pa_core.toml
+  at nice 19, so that the five resistance-extracted runs keep five cores and the shorter
+  configurations take the other three.
+
 Merged capacitance-only netlist
 -------------------------------
 
@@ -495,6 +524,26 @@ ss_rclow_lv_hot``), 0.92 dB, so the resistance loss there fell from 1.07 to 0.86
 drive raises the switch gate's settled peak by 0.05 to 0.15 V, so sw_peak and the core's
 resistance limits were derived again (signoff/pa_core.toml).
 
+With resistance the strip core then gave 10.495 dBm at ss_rclow_lv_hot (``signoff run
+signoff/pa_rc.toml`` in the last clean-clone CI), 0.005 dB under the 10.5 dBm aimed at, so the
+driver cascode went on to 10 fingers. Runs of ``signoff sim`` at each corner, the resistance-extracted
+ones stopped at 36 ns:
+
+==========================  ==============  ==============  ==============  ===============
+Driver cascode              c only,         c only, sw_vgd  with R,         with R, sw_vgd
+                            ss_rclow        ff_rchigh       ss_rclow / tt   ff_rchigh
+==========================  ==============  ==============  ==============  ===============
+8 fingers                   11.35 dBm       1.783 V         10.495 / 13.29  1.711 V
+9 fingers                   11.41 dBm       1.804 V
+10 fingers                  11.47 dBm       1.825 V         10.652 / 13.33  1.756 V
+==========================  ==============  ==============  ==============  ===============
+
+Ten fingers leave 0.15 dB over the aim at the slow crossing with resistance, and sw_vgd stays
+within the 1.9 V aimed at by 0.075 V on the capacitance-only core, which is the higher of the two.
+The switch gate's settled peaks moved by up to 0.04 V, so sw_peak and the core's resistance
+limits were derived again (signoff/pa_core.toml): sw_gate_r 6.94 ohm as before, drv_gate_r
+73.72 ohm, vcasc_r -2.05 ohm and stack_ron 5.40 ohm.
+
 Resistance loss by net group
 ----------------------------
 
@@ -522,6 +571,30 @@ nets. vss is now
 the largest group, and five groups are still over the 0.1 dB aimed at. The folded core below
 shows that most of what remains sits in the fingers' gate poly and diffusion contacts rather than
 in the sheets.
+
+A vss row for the ports bench
+-----------------------------
+
+vss is the largest group of the table, so we asked whether the ports bench needs a row for it.
+Most of its share is in the switch's source path (its diffusion contacts and the sheet to the
+vss label), which the stack_ron row already holds, since its current runs from the drain through
+the switch to vss. The driver's source path, 2.96 ohm from its sources to the vss label on the
+strip core (Folded core), is in no row. A resistor in series with the driver's sources alone, on
+copies of the capacitance-only tx decks (``signoff sim signoff/pa.toml tx``, driver cascode of 10
+fingers, run by plain ngspice with signoff's start-up file), costs:
+
+==================  ===========  ===========  ===========  ==============================
+Driver source       tt           ss_rclow     ff_rchigh    sw_vgd at ff_rchigh_hv_hot
+==================  ===========  ===========  ===========  ==============================
+none                13.982 dBm   11.472 dBm   14.841 dBm   1.825 V
+1 ohm               -0.014 dB    -0.027 dB    -0.021 dB    1.814 V
+2 ohm               -0.028 dB    -0.055 dB    -0.042 dB    1.803 V
+4 ohm               -0.060 dB    -0.113 dB    -0.088 dB    1.780 V
+==================  ===========  ===========  ===========  ==============================
+
+About 0.027 dB an ohm at the slow crossing puts the driver's 2.96 ohm near 0.08 dB, under the
+0.1 dB aimed at for a group, so the ports bench gains no vss row: the switch's part is in
+stack_ron, and the driver's part costs less than a group's goal.
 
 Folded core, tried and not taken
 --------------------------------
@@ -637,6 +710,38 @@ its middle: with capacitance only the same core reads -2.52 ohm at vcasc, so the
 1.37 ohm of wiring in the stack (6.68 against 5.30 ohm capacitance-only) and made the core 87 %
 larger, and neither change was kept. The cascode finger width is the lever for vcasc_r, to be
 weighed against the stack and the run time of the resistance-extracted runs.
+
+Cascode of 6.5 um fingers, tried and not taken
+----------------------------------------------
+
+A fourth try at the cascode gate took the middle road between 10.4 and 5.2 um: 308 fingers of
+6.5 um, two devices of 154, inside the kit's 5 to 7 um bin, on the strip core with the driver
+cascode of 8 fingers. Magic's lumped gate gives each finger about 24 ohm an um of width plus about
+95 ohm of contact path, so the estimate was about 0.8 ohm of wiring at vcasc. Runs of
+``signoff sim`` on that copy:
+
+===================================  ===================  ===================
+Figure                               10.4 um (kept)       6.5 um
+===================================  ===================  ===================
+vcasc_r with R, ss_hot               -1.51 ohm            -1.85 ohm
+vcasc wiring, five corners           1.43 to 1.58 ohm     0.79 to 0.88 ohm
+vcasc_r limit (c only + 1 ohm)       -2.08 ohm            -1.73 ohm
+sw_gate_r with R, ff_hot             6.876 ohm            6.963 ohm
+stack_ron with R, ss_hot             6.33 ohm             6.48 ohm
+tx pout, c only, tt / ss_rclow       13.94 / 11.35 dBm    13.81 / 11.22 dBm
+tx pout, with R, tt / ss_rclow       13.29 / 10.50 dBm    13.16 / 10.33 dBm
+resistors in the rc netlist          48,000               59,500
+rc tx run, one core                  about 19 min         27 min
+core                                 174.5 x 26.9 um      266.2 x 26.9 um
+===================================  ===================  ===================
+
+The gate wiring met its budget, but the cascode row grew to 266 um over a switch row of 168 um.
+The outer cascode fingers then draw their current along the sw_x sheet, which is m1 and m2 only
+(it stays off the upper metal to keep its coupling to the drain low), and that raised the stack's
+wiring and pushed sw_gate_r 0.02 ohm over its row. The drain junctions' longer perimeter detuned
+the output network by 0.13 dB, and the resistance-extracted runs grew by 40 %. The whole PA lost
+0.13 to 0.17 dB with resistance, so the core kept its 10.4 um fingers. This is the third record of
+vcasc_r in doc/out_of_reach, beside the 5.2 um probe.
 
 Fold slips
 ----------

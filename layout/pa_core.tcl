@@ -10,7 +10,7 @@ set driver_finger_width 2.5
 # the output cascode is two devices of half the fingers each, 1.01 mm at most apiece
 set cascode_fingers 192
 set cascode_finger_width 10.4
-set driver_cascode_fingers 8
+set driver_cascode_fingers 10
 set driver_cascode_finger_width 10.4
 
 set thin_length 0.15
