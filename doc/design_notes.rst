@@ -797,6 +797,50 @@ Two slips of the redraw were caught by the first clean-clone run of ``.ci/run``:
 - The drain_charge row's out_of_reach first held the three attempts as sentences, and signoff read
   each entry as the path of a record. The records are now three files under doc/out_of_reach.
 
+Power steps: first sweep of the cascode width
+---------------------------------------------
+
+Before the power steps are built, a sweep of the cascode width that is on, on the merged
+capacitance-only core with the driver cascode of 10 fingers: copies of the tx decks of ``signoff
+sim signoff/pa.toml tx`` at tt, ss_hot and ff_cold, run by a scratch script (not part of the
+project) with plain ngspice and signoff's start-up file. In each copy the cascode's fingers are
+split into an on part, its gates on vcasc, and an off part whose gates sit at 0.4 V, every drain on
+the drain as the segments will be. Fingers are 10.4 um; pout in dBm and PAE in %:
+
+=======  =======  ===============  ===============  ===============
+Fingers  Width    tt               ss_hot           ff_cold
+on       (mm)
+=======  =======  ===============  ===============  ===============
+192      2.00     13.98 / 45.9     11.71 / 37.8     15.40 / 49.3
+160      1.66     13.81 / 45.1     11.31 / 35.5     15.31 / 49.5
+128      1.33     13.51 / 43.2     10.65 / 31.8     15.17 / 49.1
+112      1.16     13.27 / 41.5     10.16 / 29.2     15.06 / 48.6
+96       1.00     12.90 / 39.0     9.51 / 26.1      14.90 / 47.6
+80       0.83     12.32 / 35.3     8.61 / 22.3      14.65 / 46.0
+64       0.67     11.37 / 29.9     7.32 / 17.6      14.19 / 42.7
+56       0.58     10.69 / 26.6     6.46 / 14.9      13.79 / 39.8
+48       0.50     9.82 / 22.8      5.38 / 12.0      13.15 / 35.6
+40       0.42     8.64 / 18.5      4.00 / 8.8       12.21 / 30.1
+32       0.33     6.97 / 13.6      2.16 / 5.5       10.85 / 23.7
+24       0.25     4.48 / 8.3       -0.49 / 2.0      8.75 / 16.4
+16       0.17     0.42 / 2.9       -4.78 / -1.4     4.97 / 8.1
+=======  =======  ===============  ===============  ===============
+
+Three dB steps at tt fall near 60, 36 and 25 fingers on. The top step shows the conflict of the
+review's H3: below full power, ss_hot needs at least about 58 fingers to stay within 5 dB, and
+ff_cold at most about 58 to fall by 1.5 dB, because ff_cold's output is held by the load line and
+ss_hot's by the stack's on-resistance. Both bounds meet at about 58 fingers, so the step widths
+alone leave no margin; scaling the driver with the step, which lowers the fast corners' output at
+the low steps most, is the next lever to try.
+
+The segment gates' decoupling returns to vdd (review J2), and an on gate sits at the supply, so
+the capacitor sees about 0 V while it has to work. A MOS capacitor with its gate on one of the two
+nets and its source and drain on the other then has no channel, and gives little more than its
+overlap capacitance, so the 40 pF or so has to be MIM. At about 2 fF per um2 for each of the two MIM layers stacked, that is about 10,000 um2,
+twice the present core, and more than the m4 gate planes over the cascode row (about 2,400 um2)
+could carry with a cap2m plate above them. The floorplan of the power-step core has to leave that
+room beside the segments.
+
 Baseband model
 --------------
 

@@ -69,7 +69,7 @@ pa_core is drawn in Magic from the kit's device generators by layout/pa_core.tcl
 which writes build/layout/pa_core.gds). It measures 174.5 by 26.9 um (the GDS's bounding box). The
 cascodes (two devices of 96 fingers of 10.4 um) sit above the switch (280 fingers of 2.5 um), which
 is split around the replica and its dummies, and the driver (30 fingers of 2.5 um) and its cascode
-(8 fingers of 10.4 um) stand at the left end.
+(10 fingers of 10.4 um) stand at the left end.
 The fingers are short because Magic's resistance extraction lumps each gate finger at its middle,
 so a gate's resistance grows with the square of its finger width. Every gate is contacted at both
 ends and strapped in metal, and every source and drain stripe carries metal over its length,
@@ -292,7 +292,9 @@ The tx and stability benches use the same fixture. RFIN is driven by a 2.45 GHz 
 available behind 50 ohm whose amplitude ramps up over 2 ns, RFOUT is loaded by 50 ohm, each RF pad
 has 0.1 pF, VDD arrives through 1 nH and 0.2 ohm, and IREF is 10 uA from a Norton source of 5 Mohm
 and 50 fF. The supply pin is metered apart from the reference source, and P_DC is the pin's power
-plus the reference branch's, each counted once. The tx run lasts 36 ns at a 4 ps step. pa_measure
+plus the reference branch's, each counted once. The tx run lasts 36 ns at a 4 ps step, and 28 ns
+on the resistance-extracted core, where the [spice] option tx_stop of signoff/rc/whole_pa.toml sets
+it (design notes, Run time with resistance). pa_measure
 takes the last 10 whole carrier cycles and fails the run as unsettled if output power moved by more
 than 0.05 dB, or DC power by more than 0.5 %, from the 10 cycles before. Voltage peaks are taken
 over the whole run, drive ramp included. drain_turnon_v is the drain voltage where sw_x falls
