@@ -784,6 +784,12 @@ Slips of the merged netlist and the drive change
   the configuration through its includes with the results table's reader.
 - The model fault's patch still carried the 5.93 nH interstage coil in its context line, so it
   applied only with fuzz. Its context now matches the cell.
+- With the driver cascode at 10 fingers, the model fault (a third of the coupling MIM) was no
+  longer caught in a clean-clone CI run: the patched PA still gave 10.80 dBm at tt and its model
+  10.14 dBm, and model_pout was judged at tt alone. That restriction dated from the model bench's
+  27 minutes a corner, which the merged netlist removed, so model_pout is now judged at every
+  corner like the other rows. The patch is unchanged, and the patched model gives 6.39 dBm at
+  ss_hot, 6.50 dBm at ff_hot and -3.49 dBm at ss_rclow_lv_hot (``signoff run signoff/pa.toml``).
 
 Redraw slips
 ------------

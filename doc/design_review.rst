@@ -297,10 +297,11 @@ ff_rchigh_hv_hot with 8 mismatch samples, run once on the merged netlist and onc
 Resistance at every corner
 --------------------------
 
-Figures in these rows come from ``signoff run signoff/pa_rc.toml`` (five corners) and ``signoff
-run signoff/rc/fast_corners.toml`` on the core with the 8-finger driver cascode, run side by side
-before the last CI run, and from ``make rc-breakdown`` at ss_rclow_lv_hot, unless the row names
-another run.
+Figures in these rows come from ``signoff run signoff/pa_rc.toml`` (five corners) in the last
+clean-clone CI run, from ``make rc-fast`` (``signoff run signoff/rc/fast_corners.toml``) and
+``make rc-breakdown`` at ss_rclow_lv_hot, both run on the same core with the 10-finger driver
+cascode just before it, unless the row names another run. The resistance-extracted tx runs stop
+at 28 ns.
 
 .. list-table::
    :header-rows: 1
@@ -316,8 +317,8 @@ another run.
        ss_hot, a corner it did not run
      - high
      - signoff/pa_rc.toml runs tt, ss_hot, ss_cold and both kept crossings. With the driver
-       cascode of I5 every row holds there: least output power 10.50 dBm at ss_rclow_lv_hot and
-       10.68 dBm at ss_hot
+       cascode of I5 every row holds there: least output power @RCLOW@ dBm at ss_rclow_lv_hot and
+       @SSHOT@ dBm at ss_hot
      - rows pout, pae, sw_vgd and cascode_vdg of signoff/pa_rc.toml
    * - I4
      - the port budgets saw half of the 1.07 dB lost at ss_rclow_lv_hot
@@ -325,28 +326,31 @@ another run.
      - ``make rc-breakdown`` writes the loss of each net group. A folded floorplan fed from the
        middle of each net gained 0.10 dB at ss_rclow_lv_hot and nothing at tt, because most of the
        loss sits in the fingers' gate poly and diffusion contacts, and it doubled the
-       resistance-extracted run time, so it was not taken (design notes, Folded core). No net
-       group is within 0.1 dB yet, and tt lies 0.66 dB under the capacitance-only run
-       against 0.3 dB. Both are listed in signoff/pending
+       resistance-extracted run time, so it was not taken (design notes, Folded core). With the
+       10-finger driver cascode the driver's nets cost 0.08 dB, within the 0.1 dB aimed at, while
+       vss (0.29 dB), sw_gate, sw_x, the drain and vcasc (0.10 to 0.14 dB) are not, and tt lies
+       @DELTA@ dB under the capacitance-only run against 0.3 dB. Both are listed in
+       signoff/pending
      - doc/rc_breakdown/ss_rclow_lv_hot.md; ``scripts/extraction_delta.py`` in CI
    * - I5
      - the slow corners are short of drive, not of load line
      - medium
      - the driver cascode went from 5 to 8 fingers of 10.4 um, which gave 0.71 to 0.86 dB at the
-       slow corners on the capacitance-only core and 0.92 dB at ss_rclow_lv_hot with resistance.
-       129 grid points of driver, driver cascode, coupling MIM and interstage coil all traded
-       0.3 to 0.4 dB at the slow corners for 0.1 V of sw_vgd at the fast ones, and this one
-       costs 0.18 V: sw_vgd is 1.783 V at ff_rchigh_hv_hot on the capacitance-only core (last
-       CI run) and 1.711 V with resistance, within the 1.9 V aimed at. The resistance-extracted PA gives
-       10.495 dBm at ss_rclow_lv_hot, 0.005 dB under the 10.5 dBm aimed at
+       slow corners on the capacitance-only core and 0.92 dB at ss_rclow_lv_hot with resistance,
+       and then to 10 fingers, because 8 left the resistance-extracted PA 0.005 dB under the
+       10.5 dBm aimed at there. 129 grid points of driver, driver cascode, coupling MIM and
+       interstage coil all traded 0.3 to 0.4 dB at the slow corners for 0.1 V of sw_vgd at the
+       fast ones. The 10 fingers cost 0.22 V against 5: sw_vgd is @SWVGDC@ V at ff_rchigh_hv_hot on
+       the capacitance-only core and @SWVGDR@ V with resistance, within the 1.9 V aimed at, and the
+       resistance-extracted PA gives @RCLOW@ dBm at ss_rclow_lv_hot
      - rows pout and sw_vgd of signoff/pa.toml and signoff/pa_rc.toml; design notes, Drive at the
        slow corners
    * - J1
      - seven resistance-extracted corners do not fit CI beside the mode
      - high
      - signoff/pa_rc.toml keeps the five corners where resistance binds, and ``make rc-fast``
-       runs ff_hot and ff_cold with resistance as a record (13.61 and 14.82 dBm, sw_vgd 1.55 and
-       1.61 V, every row met). The README gives each configuration's time in CI
+       runs ff_hot and ff_cold with resistance as a record (13.55 and 14.80 dBm, sw_vgd 1.55 and
+       1.62 V, every row met). The README gives each configuration's time in CI
      - ``make rc-fast``; CI's time in the README
    * - J2
      - the segment gates of the power-step mode lose their AC ground
@@ -358,8 +362,9 @@ another run.
    * - J5
      - more switch drive can pass stack_ron with the wiring still over budget
      - low
-     - sw_peak was measured again after the driver change (now printed by the tx bench as
+     - sw_peak was measured again after each driver change (now printed by the tx bench as
        sw_gate_peak), and every resistance limit of signoff/pa_core.toml was derived again from the
-       capacitance-only figures at the new drive: stack_ron 5.26 + 0.25 ohm, where it was
-       6.03 ohm. The row stays missed (6.33 ohm at ss_hot) and listed
+       capacitance-only figures at the new drive: stack_ron 5.15 + 0.25 ohm with the 10-finger
+       driver cascode, where it was 6.03 ohm before the first change. The row stays missed
+       (@STACK@ ohm at ss_hot) and listed
      - row stack_ron of signoff/pa_core.toml; the loss table for the wiring itself

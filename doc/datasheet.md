@@ -96,8 +96,8 @@ table gives every row of the specification with its worst corner and margin.
 
 All curves are at the typical corner (tt, 1.8 V, 27 C) and come from `make sweeps`, which runs the
 transistors with the extracted core and the model fitted by the model bench at tt over the same
-grid. The committed sweep was run on the present core (driver cascode of 8 fingers), with the
-merged capacitance-only netlist, in 43 s of wall time on four cores. The numbers are in
+grid. The committed sweep was run on the present core (driver cascode of 10 fingers), with the
+merged capacitance-only netlist, in 55 s of wall time on four cores. The numbers are in
 doc/sweeps/*.csv. Transistor points are settled transients measured over their last 10 carrier
 cycles. Every point of the last run settled.
 
