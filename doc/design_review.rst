@@ -317,8 +317,8 @@ at 28 ns.
        ss_hot, a corner it did not run
      - high
      - signoff/pa_rc.toml runs tt, ss_hot, ss_cold and both kept crossings. With the driver
-       cascode of I5 every row holds there: least output power @RCLOW@ dBm at ss_rclow_lv_hot and
-       @SSHOT@ dBm at ss_hot
+       cascode of I5 every row holds there: least output power 10.64 dBm at ss_rclow_lv_hot and
+       10.87 dBm at ss_hot
      - rows pout, pae, sw_vgd and cascode_vdg of signoff/pa_rc.toml
    * - I4
      - the port budgets saw half of the 1.07 dB lost at ss_rclow_lv_hot
@@ -329,7 +329,7 @@ at 28 ns.
        resistance-extracted run time, so it was not taken (design notes, Folded core). With the
        10-finger driver cascode the driver's nets cost 0.08 dB, within the 0.1 dB aimed at, while
        vss (0.29 dB), sw_gate, sw_x, the drain and vcasc (0.10 to 0.14 dB) are not, and tt lies
-       @DELTA@ dB under the capacitance-only run against 0.3 dB. Both are listed in
+       0.66 dB under the capacitance-only run against 0.3 dB. Both are listed in
        signoff/pending
      - doc/rc_breakdown/ss_rclow_lv_hot.md; ``scripts/extraction_delta.py`` in CI
    * - I5
@@ -340,9 +340,9 @@ at 28 ns.
        and then to 10 fingers, because 8 left the resistance-extracted PA 0.005 dB under the
        10.5 dBm aimed at there. 129 grid points of driver, driver cascode, coupling MIM and
        interstage coil all traded 0.3 to 0.4 dB at the slow corners for 0.1 V of sw_vgd at the
-       fast ones. The 10 fingers cost 0.22 V against 5: sw_vgd is @SWVGDC@ V at ff_rchigh_hv_hot on
-       the capacitance-only core and @SWVGDR@ V with resistance, within the 1.9 V aimed at, and the
-       resistance-extracted PA gives @RCLOW@ dBm at ss_rclow_lv_hot
+       fast ones. The 10 fingers cost 0.22 V against 5: sw_vgd is 1.825 V at ff_rchigh_hv_hot on
+       the capacitance-only core and 1.756 V with resistance, within the 1.9 V aimed at, and the
+       resistance-extracted PA gives 10.64 dBm at ss_rclow_lv_hot
      - rows pout and sw_vgd of signoff/pa.toml and signoff/pa_rc.toml; design notes, Drive at the
        slow corners
    * - J1
@@ -366,5 +366,5 @@ at 28 ns.
        sw_gate_peak), and every resistance limit of signoff/pa_core.toml was derived again from the
        capacitance-only figures at the new drive: stack_ron 5.15 + 0.25 ohm with the 10-finger
        driver cascode, where it was 6.03 ohm before the first change. The row stays missed
-       (@STACK@ ohm at ss_hot) and listed
+       (6.22 ohm at ss_hot) and listed
      - row stack_ron of signoff/pa_core.toml; the loss table for the wiring itself
