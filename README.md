@@ -1,12 +1,12 @@
 # 2.45 GHz class E power amplifier, SKY130
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio in SKY130. It takes 0 dBm
-from a 50 ohm source and delivers at least 11.35 dBm into 50 ohm from a 1.62 to 1.98 V supply over
--40 to 85 C, with 13.9 dBm and 46.1 % PAE at the typical corner (`signoff run signoff/pa.toml` in
+from a 50 ohm source and delivers at least 11.47 dBm into 50 ohm from a 1.62 to 1.98 V supply over
+-40 to 85 C, with 14.0 dBm and 45.9 % PAE at the typical corner (`signoff run signoff/pa.toml` in
 the last clean-clone CI, pa_core drawn and extracted with capacitance only, the other blocks as
 schematics). With the core's resistance extracted too, every row of `signoff run
 signoff/pa_rc.toml` in the same CI holds at the five corners where resistance binds: the typical
-corner gives 13.3 dBm and the slow hot crossing 10.50 dBm. The
+corner gives 13.3 dBm and the slow hot crossing 10.64 dBm. The
 output stage is a switch-mode stage of the class E family: a
 thin-oxide nfet_01v8 whose gate idles near threshold, with a g5v0d10v5 cascode above it whose gate
 sits at the supply. A cascoded common-source driver with a resonant coil load switches it each
@@ -14,13 +14,13 @@ cycle. The cascode drain capacitance is most of the drain shunt capacitor, and a
 tops it up.
 
 The stage is not a textbook class E. The 2 mm cascode puts about three times the class E shunt
-capacitance on the drain, so the drain has rung down to 0.83 to 1.21 V, not to zero, when the
+capacitance on the drain, so the drain has rung down to 0.86 to 1.22 V, not to zero, when the
 switch takes the current (sign-off run, five corners). A cascode narrow enough for class E loses too much output power at the
 slow hot corner. doc/design_notes.rst has the attempts and the numbers.
 
 A Verilog-A baseband model (model/pa_env.va) comes with the IP. Its parameters are fitted at each
 corner from transistor runs of the whole PA, and it meets the transistors' output power at 0 dBm
-within 0.09 dB at every corner of the sign-off run of the last clean-clone CI. The [datasheet](doc/datasheet.md) has the
+within 0.07 dB at every corner of the sign-off run of the last clean-clone CI. The [datasheet](doc/datasheet.md) has the
 characteristics, the curves and how to use the model.
 
 ## Block diagram
@@ -104,64 +104,67 @@ the rows that configuration holds.
 
 | Row | Limit | tt | Worst | Where | Margin | Status | With resistance |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 10 dBm | 13.94 | 13.94 | tt | 3.94 | met, extracted core (capacitance only) |  |
-| pout | at least 10 dBm | 13.94 | 11.35 | ss_rclow_lv_hot | 1.35 | met, extracted core (capacitance only) | 10.5 at ss_rclow_lv_hot |
-| pae | at least 25 % | 46.12 | 37.53 | ss_hot | 12.5 | met, extracted core (capacitance only) | 33.12 at ss_hot |
-| gain | at least 10 dB | 17.62 | 14.21 | ss_hot | 4.21 | met, extracted core (capacitance only) |  |
-| h2 | at most -30 dBc | -45.01 | -37.34 | ss_cold | 7.34 | met, extracted core (capacitance only) |  |
-| switch_vds | at most 1.98 V | 0.9209 | 1.207 | ff_rchigh_hv_hot | 0.773 | met, extracted core (capacitance only) |  |
-| cascode_vds | at most 10.5 V | 3.556 | 4.088 | ff_cold | 6.41 | met, extracted core (capacitance only) |  |
-| cascode_vdg | at most 5.5 V | 2.649 | 3.185 | ff_cold | 2.32 | met, extracted core (capacitance only) | 2.65 at ff_rchigh_hv_hot |
+| function_tt | at least 10 dBm | 13.98 | 13.98 | tt | 3.98 | met, extracted core (capacitance only) |  |
+| pout | at least 10 dBm | 13.98 | 11.47 | ss_rclow_lv_hot | 1.47 | met, extracted core (capacitance only) | 10.64 at ss_rclow_lv_hot |
+| pae | at least 25 % | 45.95 | 37.81 | ss_hot | 12.8 | met, extracted core (capacitance only) | 33.56 at ss_hot |
+| gain | at least 10 dB | 17.68 | 14.38 | ss_hot | 4.38 | met, extracted core (capacitance only) |  |
+| h2 | at most -30 dBc | -44.94 | -37.29 | ss_cold | 7.29 | met, extracted core (capacitance only) |  |
+| switch_vds | at most 1.98 V | 0.9282 | 1.215 | ff_rchigh_hv_hot | 0.765 | met, extracted core (capacitance only) |  |
+| cascode_vds | at most 10.5 V | 3.579 | 4.111 | ff_cold | 6.39 | met, extracted core (capacitance only) |  |
+| cascode_vdg | at most 5.5 V | 2.678 | 3.21 | ff_cold | 2.29 | met, extracted core (capacitance only) | 2.68 at ff_rchigh_hv_hot |
 | mu | at least 1.001 | 1.011 | 1.01 | ff_rchigh_hv_hot | 0.00858 | met, extracted core (capacitance only) |  |
-| pdc | at most 100 mW | 52.83 | 52.83 | tt | 47.2 | met, extracted core (capacitance only) |  |
-| pout_mismatch | at least 10 dBm |  | 13.87 | tt sample 6 | 3.87 | met, extracted core (capacitance only) |  |
-| pae_mismatch | at least 25 % |  | 46.06 | tt sample 6 | 21.1 | met, extracted core (capacitance only) |  |
+| pdc | at most 100 mW | 53.51 | 53.51 | tt | 46.5 | met, extracted core (capacitance only) |  |
+| pout_mismatch | at least 10 dBm |  | 13.96 | tt sample 1 | 3.96 | met, extracted core (capacitance only) |  |
+| pae_mismatch | at least 25 % |  | 45.94 | tt sample 2 | 20.9 | met, extracted core (capacitance only) |  |
 | mu_mismatch | at least 1.001 |  | 1.011 | tt sample 1 | 0.0102 | met, extracted core (capacitance only) |  |
-| model_agreement | at most 0.5 dB | 0.01091 | 0.08721 | ss_rclow_lv_hot | 0.413 | met, model fitted on the extracted core (capacitance only) |  |
-| pae_typ | at least 35 % | 46.12 | 46.12 | tt | 11.1 | met, stretch, extracted core (capacitance only) |  |
-| pout_max | at most 20 dBm | 13.94 | 15.39 | ff_cold | 4.61 | met, stretch, extracted core (capacitance only) |  |
-| sw_vgd | at most 1.98 V | 1.461 | 1.783 | ff_rchigh_hv_hot | 0.197 | met, extracted core (capacitance only) | 1.711 at ff_rchigh_hv_hot |
-| drv_vgd | at most 1.98 V | 1.094 | 1.334 | ss_cold | 0.646 | met, extracted core (capacitance only) |  |
-| mim_v | at most 5 V | 2.852 | 3.375 | ff_cold | 1.63 | met, extracted core (capacitance only) |  |
-| model_pout | at least 10 dBm | 13.97 | 13.97 | tt | 3.97 | met, model fitted on the extracted core (capacitance only) |  |
+| model_agreement | at most 0.5 dB | 0.002289 | 0.06369 | ss_rclow_lv_hot | 0.436 | met, model fitted on the extracted core (capacitance only) |  |
+| pae_typ | at least 35 % | 45.95 | 45.95 | tt | 10.9 | met, stretch, extracted core (capacitance only) |  |
+| pout_max | at most 20 dBm | 13.98 | 15.4 | ff_cold | 4.6 | met, stretch, extracted core (capacitance only) |  |
+| sw_vgd | at most 1.98 V | 1.499 | 1.825 | ff_rchigh_hv_hot | 0.155 | met, extracted core (capacitance only) | 1.756 at ff_rchigh_hv_hot |
+| drv_vgd | at most 1.98 V | 1.067 | 1.321 | ss_cold | 0.659 | met, extracted core (capacitance only) |  |
+| mim_v | at most 5 V | 2.882 | 3.381 | ff_cold | 1.62 | met, extracted core (capacitance only) |  |
+| model_pout | at least 10 dBm | 13.99 | 11.57 | ss_rclow_lv_hot | 1.57 | met, model fitted on the extracted core (capacitance only) |  |
 
-The least output power margin is 1.35 dB at the slow crossing ss_rclow_lv_hot (1.56 dB at ss_hot
-over the five corners of the specification), and the switch gate-drain voltage peaks at 1.78 V at
-ff_rchigh_hv_hot, within the 1.9 V aimed at. The driver cascode of 8 fingers bought the output
-power at the slow corners and spent 0.18 V of the sw_vgd margin (doc/design_notes.rst, Drive at
-the slow corners).
+The least output power margin is 1.47 dB at the slow crossing ss_rclow_lv_hot (1.71 dB at ss_hot
+over the five corners of the specification), and the switch gate-drain voltage peaks at 1.83 V at
+ff_rchigh_hv_hot, within the 1.9 V aimed at. The driver cascode of 10 fingers bought the output
+power at the slow corners, with resistance too, and spent 0.22 V of the sw_vgd margin against the
+5 fingers it started from (doc/design_notes.rst, Drive at the slow corners). model_pout is judged
+at every corner, so that the model fault is caught where it pulls the model under 10 dBm.
 
 The stretch goal of 3 dB output power spread across corners is missed: the same run gives
-pout_spread_db = 4.04 dB (15.39 dBm at ff_cold against 11.35 dBm at ss_rclow_lv_hot). It gates
+pout_spread_db = 3.93 dB (15.40 dBm at ff_cold against 11.47 dBm at ss_rclow_lv_hot). It gates
 nothing.
 
 Both extractions at every corner, printed by `doc/results_table.py --corners` from the same CI
 run (pa and pa_rc) and from `make rc-fast` (ff_hot and ff_cold, run on the same core just before
 it). Every row of signoff/pa_rc.toml and of the fast-corner record is met. At tt the two
-extractions lie 0.66 dB apart (`scripts/extraction_delta.py`), against the 0.3 dB aimed at, which
-signoff/pending lists. signoff's own table (spec/table.md) labels every run "schematic", because
+extractions lie 0.66 dB apart (`scripts/extraction_delta.py`: 13.98 against 13.32 dBm), against the
+0.3 dB aimed at, which signoff/pending lists. The resistance-extracted runs stop at 28 ns, where
+they read about 0.01 dB lower than at 36 ns (design notes, Run time with resistance). signoff's own table (spec/table.md) labels every run "schematic", because
 the other blocks are schematics, while doc/results_table.py labels them from each run's
 report.json and configuration.
 
 | Corner | Pout (dBm), c / rc | PAE (%), c / rc | sw_vgd (V), c / rc | cascode_vdg (V), c / rc | rc run |
 |---|---|---|---|---|---|
-| tt | 13.94 / 13.29 | 46.1 / 41.8 | 1.461 / 1.362 | 2.649 / 2.408 | pa_rc |
-| ss_hot | 11.56 / 10.68 | 37.5 / 33.1 | 1.230 / 1.134 | 1.955 / 1.730 | pa_rc |
-| ss_cold | 13.10 / 12.38 | 46.4 / 41.9 | 1.517 / 1.423 | 2.449 / 2.200 | pa_rc |
-| ff_hot | 14.35 / 13.61 | 44.4 / 39.9 | 1.620 / 1.551 | 2.723 / 2.463 | fast_corners |
-| ff_cold | 15.39 / 14.82 | 49.5 / 45.2 | 1.665 / 1.613 | 3.185 / 2.922 | fast_corners |
-| ss_rclow_lv_hot | 11.35 / 10.50 | 39.4 / 34.9 | 1.189 / 1.097 | 1.855 / 1.647 | pa_rc |
-| ff_rchigh_hv_hot | 14.79 / 14.08 | 44.0 / 39.6 | 1.783 / 1.711 | 2.939 / 2.650 | pa_rc |
+| tt | 13.98 / 13.32 | 45.9 / 41.7 | 1.499 / 1.401 | 2.678 / 2.432 | pa_rc |
+| ss_hot | 11.71 / 10.87 | 37.8 / 33.6 | 1.294 / 1.197 | 2.006 / 1.791 | pa_rc |
+| ss_cold | 13.15 / 12.45 | 46.3 / 41.9 | 1.564 / 1.476 | 2.479 / 2.239 | pa_rc |
+| ff_hot | 14.31 / 13.55 | 44.2 / 39.6 | 1.620 / 1.550 | 2.740 / 2.477 | fast_corners |
+| ff_cold | 15.40 / 14.80 | 49.3 / 45.1 | 1.675 / 1.624 | 3.210 / 2.943 | fast_corners |
+| ss_rclow_lv_hot | 11.47 / 10.64 | 39.6 / 35.3 | 1.229 / 1.133 | 1.889 / 1.684 | pa_rc |
+| ff_rchigh_hv_hot | 14.84 / 14.14 | 43.8 / 39.5 | 1.825 / 1.756 | 2.966 / 2.680 | pa_rc |
 
 `make rc-breakdown` gives the output power that each net group's extracted resistance costs at
-ss_rclow_lv_hot (doc/rc_breakdown/ss_rclow_lv_hot.md): vss 0.29 dB, sw_gate 0.18 dB, sw_x 0.12 dB,
-drain 0.11 dB, the driver's nets 0.10 dB and vcasc 0.07 dB, 0.86 dB in all. Five groups are over
-the 0.1 dB aimed at, and signoff/pending lists them.
+ss_rclow_lv_hot (doc/rc_breakdown/ss_rclow_lv_hot.md, on the same core just before the CI run):
+vss 0.29 dB, sw_gate 0.14 dB, sw_x 0.13 dB, drain 0.11 dB, vcasc 0.10 dB and the driver's nets
+0.08 dB, 0.85 dB in all. Five groups are over the 0.1 dB aimed at, and signoff/pending lists
+them.
 
 The model rows compare the compiled model with the transistors at each corner. model_agreement is
 the magnitude of the model's output power minus that of the held-out 0 dBm step of the transistor
-staircase, and model_pout is the model's own output power at tt, which the model fault must pull
-under 10 dBm.
+staircase, and model_pout is the model's own output power at each corner, which the model fault
+must pull under 10 dBm.
 
 The core's own configuration, `signoff run signoff/pa_core.toml`, extracts the core with
 resistance, passes DRC, LVS and extraction and catches both of its layout faults. Its rows, printed
@@ -170,17 +173,18 @@ by `doc/results_table.py --run build/signoff/pa_core` from the same CI run:
 | Row | Limit | tt | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
 | drain_charge | at most 0.59 pF | 1.798 | 1.941 | ff_hot | -1.35 | missed, extracted core (with resistance) |
-| sw_gate_r | at most 6.94 ohm | 6.762 | 6.876 | ff_hot | 0.0639 | met, extracted core (with resistance) |
-| drv_gate_r | at most 76.97 ohm | 69.17 | 75.82 | ss_hot | 1.15 | met, extracted core (with resistance) |
-| vcasc_r | at most -2.08 ohm | -2.019 | -1.514 | ss_hot | -0.566 | missed, extracted core (with resistance) |
-| stack_ron | at most 5.51 ohm | 4.424 | 6.329 | ss_hot | -0.819 | missed, extracted core (with resistance) |
+| sw_gate_r | at most 6.94 ohm | 6.77 | 6.885 | ff_hot | 0.0554 | met, extracted core (with resistance) |
+| drv_gate_r | at most 73.72 ohm | 67.31 | 72.52 | ss_hot | 1.2 | met, extracted core (with resistance) |
+| vcasc_r | at most -2.05 ohm | -1.989 | -1.489 | ss_hot | -0.561 | missed, extracted core (with resistance) |
+| stack_ron | at most 5.4 ohm | 4.395 | 6.219 | ss_hot | -0.819 | missed, extracted core (with resistance) |
 
 Each resistance row's limit is the highest figure of the capacitance-only extraction over the five
 corners (the devices' own part, at the switch gate peaks of the present drive) plus the budget
 from the sweep in doc/design_notes.rst: 0.6 ohm at sw_gate, 6 ohm at drv_gate, 1 ohm at vcasc and
-0.25 ohm in the stack. The vcasc and stack rows are missed, each after three recorded attempts, and
-the drain charge row is out of reach with its three records in doc/out_of_reach, where the stack
-row's three records also stand.
+0.25 ohm in the stack. The vcasc and stack rows are missed, each after three recorded attempts whose
+records stand in doc/out_of_reach beside the drain charge row's, which is out of reach. Shorter
+cascode fingers meet the vcasc budget, but at 6.5 um they cost the whole PA 0.13 to 0.17 dB and
+pushed sw_gate_r over its row (doc/design_notes.rst, Cascode of 6.5 um fingers).
 
 ## Getting started
 
@@ -213,8 +217,9 @@ where the resistance-extracted core loses its output power. It takes the tx deck
 group of nets with that group's extracted resistors set to 1 milliohm, and writes the table to
 doc/rc_breakdown/CORNER.md. A net is its label and every NET__* piece of it. The groups are sw_gate,
 vss, the driver (drv_gate, drv_x and drv_drain), drain, sw_x, vcasc and bias, and a net in no group
-is named in the table. Each run is a full resistance-extracted tx run of about 17 minutes of one
-core, and the committed record at ss_rclow_lv_hot ran its eight runs at once on eight cores.
+is named in the table. Each run is a full resistance-extracted tx run of about 17 to 18 minutes of
+one core, and the committed record at ss_rclow_lv_hot ran its eight runs at once, beside the two
+runs of `make rc-fast`, in 23 minutes.
 
 `make rc-fast` runs ff_hot and ff_cold on the resistance-extracted core (signoff/rc/fast_corners.toml,
 which shares its bench and rows with signoff/pa_rc.toml). Output power has over 3 dB of margin
@@ -236,9 +241,9 @@ ss_hot, ss_cold and the two kept crossings, and holds pout, pae, sw_vgd and casc
 specification's limits there. Its bench and rows sit in signoff/rc/whole_pa.toml, which the
 fast-corner record includes too. The resistance-extracted core cannot be merged, because every
 finger has its own nodes, and signoff's netlist is used as it is: about 48,000 resistors, 26,000
-of them on vss and 12,000 of those above 1 Mohm. One tx run takes about 17 to 21 minutes of one
-core with ngspice's KLU solver, against about 1.5 s on the merged capacitance-only core, so the
-five corners run side by side beside the other configurations. The two extractions should agree
+of them on vss and 12,000 of those above 1 Mohm. One tx run, stopped at 28 ns, takes about 17 to
+18 minutes of one core with ngspice's KLU solver, against about 1.5 s on the merged
+capacitance-only core, so the five corners run side by side beside the other configurations. The two extractions should agree
 within 0.3 dB of output power at tt. signoff shares no results between configurations, so two scripts compare the
 last runs of both, and each fails on a missing run, row or value:
 
@@ -247,27 +252,29 @@ python3 scripts/extraction_delta.py                 # tt output power of both ru
 python3 doc/results_table.py --with-resistance      # adds the worst of the pa_rc run to each row it holds
 ```
 
-The last `.ci/run` on a clean clone (CI=true, an empty HOME) took 27 min 26 s on 8 cores, with
-the three configurations side by side. signoff/pa.toml and signoff/pa_rc.toml ended SIGNOFF PASS,
-and signoff/pa_core.toml SIGNOFF OPEN with only items of signoff/pending open. Each
-configuration's time in that run:
+The last `.ci/run` on a clean clone (CI=true, an empty HOME), at commit 56ecb34, took 19 min 1 s on
+8 cores, with the three configurations side by side: signoff/pa_rc.toml at normal priority and
+the other two at nice 19 on the cores that it leaves. signoff/pa.toml and signoff/pa_rc.toml ended
+SIGNOFF PASS, and signoff/pa_core.toml SIGNOFF OPEN with only items of signoff/pending open. The
+tests and the build took about a minute before them. Each configuration's time in that run:
 
 | Configuration | Verdict | Time | What takes it |
 |---|---|---|---|
-| signoff/pa.toml | SIGNOFF PASS | about 3 min | spec 68 s (tx, stability and the model bench at seven corners, 8 mismatch samples), faults 95 s |
-| signoff/pa_core.toml | SIGNOFF OPEN | about 13 min | spec 477 s (core and ports benches at five corners, each with its resistance extraction), faults 304 s |
-| signoff/pa_rc.toml | SIGNOFF PASS | about 27 min | five resistance-extracted tx runs side by side, about 21 minutes of one core each |
+| signoff/pa.toml | SIGNOFF PASS | about 6 min, niced | spec 112 s (tx, stability and the model bench at seven corners, 8 mismatch samples), faults 264 s |
+| signoff/pa_core.toml | SIGNOFF OPEN | about 18 min, niced | spec 827 s (core and ports benches at five corners, each with its resistance extraction), faults 254 s |
+| signoff/pa_rc.toml | SIGNOFF PASS | about 17 min | five resistance-extracted tx runs side by side, 1040 s in all |
 
-The resistance-extracted runs set CI's time, and the run is 2.4 minutes over the 25 minutes aimed
-at. Before the merged netlist the same CI took 47 minutes, with the model bench alone at about
-27 minutes a corner.
+The resistance-extracted runs set CI's time. The CI before this change took 27 min 26 s, with
+all three configurations at one priority and the resistance-extracted runs at 36 ns, and before
+the merged netlist it took 47 minutes, with the model bench alone at about 27 minutes a corner.
 
 Four planted faults are patches under tests/faults/ that signoff applies to a copy. Each fault of
 signoff/pa.toml remakes the merged netlist in its copy. fault_h2 enters the trap coil in
-picohenry and must fail the h2 row. In the CI run it gives -19.0 to -15.1 dBc at all seven
+picohenry and must fail the h2 row. In the CI run it gives -19.2 to -15.1 dBc at all seven
 corners (extracted core). fault_model transposes two digits of the interstage coupling MIM's
 width (14.08 um for 41.08 um) and must fail model_pout. In the CI run the model fitted to the
-patched transistors gives 8.79 dBm at tt. fault_layout leaves the sheet between the switch drains
+patched transistors gives 6.39 dBm at ss_hot, 6.50 dBm at ff_hot and -3.49 dBm at
+ss_rclow_lv_hot, and 10.14 dBm at tt, where the 10-finger driver cascode keeps it up. fault_layout leaves the sheet between the switch drains
 and the cascode sources out of the layout script and must fail LVS of pa_core, which it does.
 fault_gate_contacts draws the switch gates with the generator's one-end contacts only and must
 fail the row sw_gate_r of pa_core. In the CI run it gives 6.96 to 7.74 ohm over the five corners
@@ -282,7 +289,7 @@ extraction difference over 0.3 dB unless signoff/pending lists it as extraction_
 
 | Bench | Deck | Figures | Time at one corner |
 |---|---|---|---|
-| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio sw_gate_peak | about 1.5 s of one core with the merged capacitance-only core and 17 to 21 minutes with resistance (KLU), plus about 2 s for pa_measure |
+| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio sw_gate_peak | about 1.5 s of one core with the merged capacitance-only core and 17 to 18 minutes with resistance (KLU, 28 ns), plus about 2 s for pa_measure |
 | stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier | under 1 s of one core (deck of the sign-off run at tt) |
 | core | benches/core.sp, pa_core alone, extracted with resistance | drain_charge_pf | about 3 minutes of one core for `signoff sim` at tt, resistance extraction included |
 | ports | benches/ports.sp, pa_core alone, extracted with resistance | sw_gate_r_ohm drv_gate_r_ohm vcasc_r_ohm stack_ron_ohm | about 2.3 minutes of one core for `signoff sim` at tt, resistance extraction included |

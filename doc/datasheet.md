@@ -1,11 +1,11 @@
 # 2.45 GHz class E power amplifier, SKY130: datasheet
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio. It takes 0 dBm from a
-50 ohm source and delivers 13.9 dBm into a 50 ohm load at the typical corner with 46.1 % PAE, and
-at least 11.56 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C), by
+50 ohm source and delivers 14.0 dBm into a 50 ohm load at the typical corner with 45.9 % PAE, and
+at least 11.71 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C), by
 the sign-off run of the last clean-clone CI with the core extracted with capacitance only. With
 the core's resistance extracted too, the typical corner gives 13.3 dBm and every corner at least
-10.50 dBm (Open items).
+10.64 dBm (Open items).
 The output stage is a thin-oxide nfet_01v8 switch with a g5v0d10v5 cascode whose gate sits at the
 supply, driven hard each cycle by a cascoded common-source driver with a resonant coil load. An
 output network of a series resonator and an L-match, whose shunt arm traps the second harmonic,
@@ -67,29 +67,29 @@ into 50 ohm, with 10 uA of reference current. Peak voltages are maxima over the 
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Output power, 0 dBm available | 11.56 | 13.94 | 15.39 | dBm | extracted core (capacitance only) |
-| Power-added efficiency | 37.5 | 46.1 | 49.5 | % | extracted core (capacitance only) |
-| Power gain | 14.21 | 17.62 | 20.20 | dB | extracted core (capacitance only) |
-| Transducer gain | 11.56 | 13.94 | 15.39 | dB | extracted core (capacitance only) |
-| Second harmonic | -45.0 | -45.0 | -37.3 | dBc | extracted core (capacitance only) |
-| DC power | 36.7 | 52.8 | 69.2 | mW | extracted core (capacitance only) |
-| Switch drain-source voltage, peak | 0.63 | 0.92 | 1.19 | V | extracted core (capacitance only) |
-| Cascode drain-source voltage, peak | 2.88 | 3.56 | 4.09 | V | extracted core (capacitance only) |
-| Cascode drain-gate voltage, peak | 1.95 | 2.65 | 3.18 | V | extracted core (capacitance only) |
-| Switch gate-drain voltage, peak | 1.23 | 1.46 | 1.66 | V | extracted core (capacitance only) |
-| Driver gate-drain voltage, peak | 0.94 | 1.09 | 1.33 | V | extracted core (capacitance only) |
-| MIM capacitor voltage, peak | 2.16 | 2.85 | 3.37 | V | extracted core (capacitance only) |
+| Output power, 0 dBm available | 11.71 | 13.98 | 15.40 | dBm | extracted core (capacitance only) |
+| Power-added efficiency | 37.8 | 45.9 | 49.3 | % | extracted core (capacitance only) |
+| Power gain | 14.38 | 17.68 | 20.23 | dB | extracted core (capacitance only) |
+| Transducer gain | 11.71 | 13.98 | 15.40 | dB | extracted core (capacitance only) |
+| Second harmonic | -44.9 | -44.9 | -37.3 | dBc | extracted core (capacitance only) |
+| DC power | 37.8 | 53.5 | 69.6 | mW | extracted core (capacitance only) |
+| Switch drain-source voltage, peak | 0.64 | 0.93 | 1.19 | V | extracted core (capacitance only) |
+| Cascode drain-source voltage, peak | 2.93 | 3.58 | 4.11 | V | extracted core (capacitance only) |
+| Cascode drain-gate voltage, peak | 2.01 | 2.68 | 3.21 | V | extracted core (capacitance only) |
+| Switch gate-drain voltage, peak | 1.29 | 1.50 | 1.67 | V | extracted core (capacitance only) |
+| Driver gate-drain voltage, peak | 0.95 | 1.07 | 1.32 | V | extracted core (capacitance only) |
+| MIM capacitor voltage, peak | 2.22 | 2.88 | 3.38 | V | extracted core (capacitance only) |
 | Stability factor mu, least from 0.1 to 10 GHz | 1.0098 | 1.0113 | 1.0134 |  | extracted core (capacitance only) |
 | Switch idle current | 1172 | 1619 | 2102 | µA | extracted core (capacitance only) |
-| Model output power, 0 dBm available | 11.58 | 13.97 | 15.40 | dBm | model |
-| Model output power error against the transistors, magnitude | 0.00 | 0.01 | 0.06 | dB | model |
+| Model output power, 0 dBm available | 11.75 | 13.99 | 15.40 | dBm | model |
+| Model output power error against the transistors, magnitude | 0.00 | 0.00 | 0.02 | dB | model |
 
 Min and Max span the corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and leave out the crossed corners ss_rclow_lv_hot and ff_rchigh_hv_hot.
 
 The sign-off also runs two crossed corners. At slow transistors with low resistors and capacitors,
-1.62 V and 85 C, output power is 11.35 dBm and PAE 39.4 %, the least output power of the run. At
+1.62 V and 85 C, output power is 11.47 dBm and PAE 39.6 %, the least output power of the run. At
 fast transistors with high resistors and capacitors, 1.98 V and 85 C, the switch gate-drain voltage
-peaks at 1.78 V against its 1.98 V rating. The README's results
+peaks at 1.83 V against its 1.98 V rating. The README's results
 table gives every row of the specification with its worst corner and margin.
 
 ## Typical curves
@@ -103,30 +103,30 @@ cycles. Every point of the last run settled.
 
 ![Output power and transducer gain against drive](datasheet_am_am.png)
 
-The stage already switches at -10 dBm of drive (3.8 dBm out), reaches 13.3 dBm at -4 dBm and then
-saturates, gaining only 0.09 dB from 0 to +5 dBm. Transducer gain peaks at 17.9 dB near -6 dBm.
-The model follows the transistors within 0.41 dB over the whole drive sweep, its largest error
-being at -10 dBm (4.24 dBm against 3.83 dBm).
+The stage already switches at -10 dBm of drive (2.9 dBm out), reaches 13.2 dBm at -4 dBm and then
+saturates, gaining only 0.10 dB from 0 to +5 dBm. Transducer gain peaks at 17.6 dB near -6 dBm.
+The model follows the transistors within 0.22 dB over the whole drive sweep, its largest error
+being at -10 dBm (3.15 dBm against 2.93 dBm).
 
 ![PAE against drive](datasheet_pae_drive.png)
 
-PAE is above 45 % from -4 to +4 dBm. The model's PAE in the sweeps takes the available power as
+PAE is above 45 % from -4 to +3 dBm. The model's PAE in the sweeps takes the available power as
 its input power, since it has no input impedance. Above -5 dBm it therefore reads up to 2.9 points
 below the transistors' PAE, which uses the power that enters RFIN.
 
 ![Output power and PAE against supply and temperature](datasheet_supply_temperature.png)
 
-Output power rises 2.38 dB from 1.62 to 1.98 V and falls 1.11 dB from -40 to 85 C. The model's
+Output power rises 2.33 dB from 1.62 to 1.98 V and falls 1.08 dB from -40 to 85 C. The model's
 supply and temperature slopes come from a 0.1 V step and 40 C about the corner, so it follows the
-temperature sweep within 0.08 dB, while at the supply ends it reads 0.06 dB high at 1.62 V and
-0.25 dB high at 1.98 V, with 6.2 % too much DC power there.
+temperature sweep within 0.07 dB, while at the supply ends it reads 0.04 dB high at 1.62 V and
+0.24 dB high at 1.98 V, with 6.0 % too much DC power there.
 
 ![Drain and gate waveforms](datasheet_waveforms.png)
 
 The waveforms are the last three cycles of the sign-off tx run at tt of the last clean-clone CI.
-The drain rings down to about 0.98 V, not to zero, when the switch takes the current, because the
+The drain rings down to about 1.01 V, not to zero, when the switch takes the current, because the
 2 mm cascode carries about three times the class E shunt capacitance. The drain peaks at 2.4 times
-the supply. The switch gate swings from about -0.40 to 1.50 V around its near-threshold bias, and
+the supply. The switch gate swings from about -0.43 to 1.52 V around its near-threshold bias, and
 the switch drain (sw_x) peaks at 0.90 V.
 
 ## Layout
@@ -167,24 +167,24 @@ The model bench fits gain0, asat0 and a_th to four steps of a drive staircase (-
 +3 dBm) with p held at 2, pdc_q and eta0 to the same steps, and the supply and temperature slopes
 to a 0.1 V supply step and two runs 20 C either side of the corner. One run at a corner cannot
 tell the gain's slopes from the saturated amplitude's, so both get the same value. The 0 dBm step
-is held out, and the compiled model must meet it within 0.5 dB. It does so within 0.16 dB at every
+is held out, and the compiled model must meet it within 0.5 dB. It does so within 0.07 dB at every
 corner of the sign-off run (model_agreement). The parameters of that run are below, and
 spec/model/CORNER/fit.json in the run folder has them with the fitted points.
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain0 | 14.57 | 10.91 | 14.49 | 10.55 | 12.55 |
-| asat0 | 1.556 | 1.097 | 1.388 | 1.685 | 1.881 |
+| gain0 | 14.63 | 13.05 | 17.97 | 10.17 | 12.29 |
+| asat0 | 1.599 | 1.231 | 1.443 | 1.737 | 1.897 |
 | p | 2 | 2 | 2 | 2 | 2 |
-| a_th | 0.062 | 0.07557 | 0.03437 | 0.0711 | 0.01872 |
-| gain_v | 0.8755 | 1.71 | 1.234 | 0.8051 | 0.6591 |
-| gain_t | -0.001258 | -0.002413 | -0.001582 | -0.001416 | -0.000788 |
-| asat_v | 0.8755 | 1.71 | 1.234 | 0.8051 | 0.6591 |
-| asat_t | -0.001258 | -0.002413 | -0.001582 | -0.001416 | -0.000788 |
-| pdc_q | 0.01433 | 0.01011 | 0.01306 | 0.01408 | 0.01594 |
-| eta0 | 0.6554 | 0.5239 | 0.7039 | 0.5761 | 0.6668 |
-| eta_v | -0.438 | -0.07426 | -0.4324 | -0.323 | -0.477 |
-| eta_t | -0.0008255 | -0.001624 | -0.001033 | -0.0008367 | -0.0004018 |
+| a_th | 0.0689 | 0.08435 | 0.05576 | 0.07177 | 0.02352 |
+| gain_v | 0.8095 | 1.293 | 1.067 | 0.7586 | 0.641 |
+| gain_t | -0.0009985 | -0.001473 | -0.001182 | -0.001328 | -0.0007539 |
+| asat_v | 0.8095 | 1.293 | 1.067 | 0.7586 | 0.641 |
+| asat_t | -0.0009985 | -0.001473 | -0.001182 | -0.001328 | -0.0007539 |
+| pdc_q | 0.0135 | 0.009855 | 0.01252 | 0.01383 | 0.0154 |
+| eta0 | 0.6257 | 0.5234 | 0.6728 | 0.5617 | 0.6467 |
+| eta_v | -0.3828 | -0.07284 | -0.3584 | -0.3099 | -0.4393 |
+| eta_t | -0.0007798 | -0.001214 | -0.001001 | -0.0007654 | -0.000361 |
 | vnom | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
 | tnom | 27 | 85 | -40 | 85 | -40 |
 
@@ -194,7 +194,7 @@ A system testbench instantiates it like this, with the parameters of the corner 
 vin in 0 0.3162
 vsup vdd 0 1.8
 npa in out vdd 0 pa_tt
-.model pa_tt pa_env gain0=14.57 asat0=1.556 p=2 a_th=0.062 gain_v=0.8755 ...
+.model pa_tt pa_env gain0=14.63 asat0=1.599 p=2 a_th=0.0689 gain_v=0.8095 ...
 rload out 0 50
 .control
 pre_osdi build/model/pa_env.osdi
@@ -213,12 +213,12 @@ memory, phase (AM-PM) or harmonics.
   target misses 10 dBm at the slow hot corner, so the stage turns on at about 1 V of drain instead
   of zero. doc/out_of_reach has the three attempts.
 - With the core's resistance extracted (signoff/pa_rc.toml), every row holds at its five corners,
-  but output power is 13.29 dBm at tt (pa_rc run of the last clean-clone CI), 0.66 dB under the capacitance-only figure against the
-  0.3 dB aimed at, and 10.50 dBm at the slow crossing ss_rclow_lv_hot. Five net groups of the core
+  but output power is 13.32 dBm at tt (pa_rc run of the last clean-clone CI), 0.66 dB under the capacitance-only figure against the
+  0.3 dB aimed at, and 10.64 dBm at the slow crossing ss_rclow_lv_hot. Five net groups of the core
   each cost more than the 0.1 dB aimed at there (doc/rc_breakdown), and the cascode gate and the
   stack carry more wiring resistance than their budgets (rows vcasc_r and stack_ron of
   signoff/pa_core.toml). All are listed in signoff/pending.
-- The stretch goal of 3 dB output power spread across corners is missed: 3.84 dB over the five
-  corners and 4.04 dB with the crossed corners (sign-off run, extracted core). It gates nothing.
+- The stretch goal of 3 dB output power spread across corners is missed: 3.69 dB over the five
+  corners and 3.93 dB with the crossed corners (sign-off run, extracted core). It gates nothing.
 - The curves above are at tt alone, on the capacitance-only core. No sweep has been run with the
   core's resistance extracted.
