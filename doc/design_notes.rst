@@ -428,6 +428,10 @@ Two changes followed:
   at nice 19, so that the five resistance-extracted runs keep five cores and the shorter
   configurations take the other three.
 
+With both, the clean-clone CI at commit 56ecb34 took 19 min 1 s: the five resistance-extracted
+runs took 1040 s side by side, and pa_core.toml, the longest of the niced configurations, ended
+about a minute after them.
+
 Merged capacitance-only netlist
 -------------------------------
 
