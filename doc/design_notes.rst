@@ -840,8 +840,29 @@ Three dB steps at tt fall near 60, 36 and 25 fingers on. The top step shows the 
 review's H3: below full power, ss_hot needs at least about 58 fingers to stay within 5 dB, and
 ff_cold at most about 58 to fall by 1.5 dB, because ff_cold's output is held by the load line and
 ss_hot's by the stack's on-resistance. Both bounds meet at about 58 fingers, so the step widths
-alone leave no margin; scaling the driver with the step, which lowers the fast corners' output at
-the low steps most, is the next lever to try.
+alone leave no margin.
+
+Scaling the driver with the step does not widen that window. In the same copies, with part of the
+driver's 30 fingers turned off (their gates on vss) and its cascode left whole:
+
+=============================  ===============  ===============  ===============
+Cascode fingers on / driver    tt               ss_hot           ff_cold
+fingers on
+=============================  ===============  ===============  ===============
+192 / 30                       13.98 / 45.9     11.71 / 37.8     15.40 / 49.3
+58 / 30                        10.88 / 27.5     6.69 / 15.6      13.91 / 40.6
+58 / 20                        10.61 / 27.8     6.25 / 15.5      13.60 / 40.8
+58 / 15                        10.00 / 27.3     5.48 / 14.5      13.02 / 39.5
+36 / 30                        7.88 / 16.1      3.15 / 7.2       11.59 / 27.0
+36 / 20                        7.68 / 16.7      2.85 / 7.5       11.42 / 28.1
+24 / 30                        4.48 / 8.3       -0.49 / 2.0      8.75 / 16.4
+24 / 20                        4.37 / 8.8       -0.65 / 2.4      8.65 / 17.4
+=============================  ===============  ===============  ===============
+
+At 58 fingers on, two thirds of the driver take ff_cold 0.31 dB further down but ss_hot 0.44 dB,
+so the top step still needs ss_hot within 5 dB and ff_cold at least 1.5 dB below full power at
+about the same width. PAE at the low steps gains a point at most. The top step's width is the
+tightest choice of the power steps.
 
 The segment gates' decoupling returns to vdd (review J2), and an on gate sits at the supply, so
 the capacitor sees about 0 V while it has to work. A MOS capacitor with its gate on one of the two
