@@ -864,6 +864,34 @@ so the top step still needs ss_hot within 5 dB and ff_cold at least 1.5 dB below
 about the same width. PAE at the low steps gains a point at most. The top step's width is the
 tightest choice of the power steps.
 
+The same kind of scratch run sized that decoupling, on the segmented core of the power-step branch
+(four output segments of 24, 12, 22 and 134 fingers and the driver cascode on gates of their own,
+merged capacitance-only netlist, tx decks of ``signoff sim signoff/pa.toml tx``). Each gate went
+to vdd through its own resistor and capacitor, both scaled with its fingers, so that the figures
+below are the totals in parallel. Losses are against every gate on vdd (13.98, 11.71, 11.47,
+14.84 and 15.40 dBm), and the ripple is that of the largest segment's gate, peak to peak:
+
+==============================  =========  =========  ============  ============  =========  ==============
+Gates, C and R in all           tt         ss_hot     ss_rclow      ff_rchigh     ff_cold    Ripple, ss_hot
+                                                      _lv_hot       _hv_hot                  / ff_rchigh
+==============================  =========  =========  ============  ============  =========  ==============
+all five, 40 pF, 300 ohm        -0.09 dB   -0.31 dB   -0.27 dB      -0.09 dB      -0.02 dB   0.10 / 0.17 V
+all five, 60 pF, 300 ohm        -0.06 dB   -0.21 dB   -0.18 dB      -0.06 dB      -0.01 dB   0.07 / 0.12 V
+all five, 100 pF, 300 ohm       -0.04 dB   -0.13 dB   -0.11 dB                               0.04 V at ss_hot
+all five, 200 pF, 300 ohm       -0.02 dB   -0.07 dB   -0.06 dB                               0.02 V at ss_hot
+all five, 10 pF, 2 ohm                     -0.31 dB   -0.26 dB      -0.22 dB                 0.14 / 0.26 V
+segments only, 40 pF, 300 ohm   -0.08 dB   -0.25 dB                 -0.07 dB                 0.10 / 0.17 V
+segments only, 100 pF, 300 ohm  -0.03 dB   -0.10 dB                 -0.03 dB                 0.04 / 0.08 V
+==============================  =========  =========  ============  ============  =========  ==============
+
+About 40 pF holds the loss to 0.1 dB at the fast and typical corners, as the plan expected, but
+the slow corners, where the cascode has the least overdrive, need about 100 pF on the output
+segments with the driver cascode's gate left on vdd, and more if it is decoupled as well. The
+driver's own resistance hardly matters once the capacitor is there, and a resistance of 2 ohm to
+vdd with 10 pF is no better, so the segment gates need an AC impedance to the supply of well under
+an ohm at f0. That is 2.5 times the decoupling the plan sized, about 50,000 um2 of stacked MIM,
+and it is the first thing for the power-step design to settle.
+
 The segment gates' decoupling returns to vdd (review J2), and an on gate sits at the supply, so
 the capacitor sees about 0 V while it has to work. A MOS capacitor with its gate on one of the two
 nets and its source and drain on the other then has no channel, and gives little more than its
