@@ -889,7 +889,7 @@ the slow corners, where the cascode has the least overdrive, need about 100 pF o
 segments with the driver cascode's gate left on vdd, and more if it is decoupled as well. The
 driver's own resistance hardly matters once the capacitor is there, and a resistance of 2 ohm to
 vdd with 10 pF is no better, so the segment gates need an AC impedance to the supply of well under
-an ohm at f0. That is 2.5 times the decoupling the plan sized, about 50,000 um2 of stacked MIM,
+an ohm at f0. That is 2.5 times the decoupling the plan sized, about 25,000 um2 of stacked MIM,
 and it is the first thing for the power-step design to settle.
 
 The segment gates' decoupling returns to vdd (review J2), and an on gate sits at the supply, so
