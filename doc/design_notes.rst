@@ -954,7 +954,9 @@ um, the same area, and the tx bench at tt gives the same figures to five digits.
 14.08 um for 41.08 um, about a third of the capacitance. On a patched copy at tt the staircase gave
 -20.2, -11.1, -0.8, 4.6 and 6.5 dBm, each step settled (``signoff sim`` on the copy). In the
 sign-off run the fault's copy exits cleanly and the model gives 4.45 dBm at tt, so model_pout
-fails as it must.
+fails as it must. With the later 10-finger driver cascode the patched model keeps 10.14 dBm at
+tt, and the fault is caught at the other corners (Slips of the merged netlist and the drive
+change).
 
 Cascode source metal
 --------------------

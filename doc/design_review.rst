@@ -54,7 +54,8 @@ Plan
      - high
      - the H2 fault enters the trap coil in picohenry, the model fault transposes two digits of the
        coupling MIM's width
-     - faults fault_h2 (h2 -13.9 to -17.2 dBc) and fault_model (model_pout 4.45 dBm at tt)
+     - faults fault_h2 (h2 -19.2 to -15.1 dBc) and fault_model (model_pout 6.39 dBm at ss_hot,
+       6.50 dBm at ff_hot and -3.49 dBm at ss_rclow_lv_hot in the last CI run)
    * - R5
      - no locked row ran on the extracted core
      - medium
@@ -68,10 +69,10 @@ Plan
    * - R7
      - CI time was counted as core-minutes over 8 cores
      - medium
-     - the model fault is aimed at model_pout at tt alone, and the model bench runs four
-       transients a corner at a 4 ps step (about 3.3 minutes of one core at tt)
-     - CI run time: ``.ci/run`` on a clean clone took 9 min 12 s on 8 cores, of which about
-       8 minutes were ``signoff run signoff/pa.toml`` with its faults
+     - the model bench runs four transients a corner at a 4 ps step on the merged netlist (about
+       20 s of one core a corner), so model_pout and its fault are judged at every corner
+     - CI run time in the README: ``.ci/run`` on a clean clone took 19 min 1 s on 8 cores, of
+       which about 6 minutes were ``signoff run signoff/pa.toml`` with its faults, niced
    * - R8
      - a 13 dBm cap on output power read the 3 dB spread goal wrongly
      - low
@@ -195,7 +196,8 @@ Retune and drawn core
        36.32 um square had no transposition that both moved the model under 10 dBm and kept every
        step settled (design notes, model fault), so the MIM is drawn 41.08 by 32.11 um, the same
        area. A third of the capacitance is left, and every staircase step settles
-     - fault fault_model (model_pout 4.45 dBm at tt, the bench exits cleanly)
+     - fault fault_model (model_pout 6.39 dBm at ss_hot and -3.49 dBm at ss_rclow_lv_hot in the
+       last CI run, every run of the bench exits cleanly)
 
 Resistance of the drawn core
 ----------------------------
