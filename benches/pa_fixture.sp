@@ -1,5 +1,6 @@
 * Test fixture around pa_top: bond wire, reference source, 50 ohm ports, meters
-* The including deck drives node vsrc (supply) and node sig (source EMF).
+* The including deck drives node vsrc (supply), node sig (source EMF) and the logic inputs
+* drv_on and seg_on0 to seg_on3.
 
 * supply through bond wire, metered at the IP's pin
 * The reference also draws from vsrc, so the meter, not vsup, gives the pin current.
@@ -18,7 +19,7 @@ rsig sig rfin_src 50
 vinmeter rfin_src rfin 0
 cpadin rfin 0 0.1p
 
-xdut rfin rfout vdd 0 iref pa_top
+xdut rfin rfout vdd 0 iref drv_on seg_on0 seg_on1 seg_on2 seg_on3 pa_top
 
 cpadout rfout 0 0.1p
 vloadmeter rfout load 0
