@@ -11,12 +11,19 @@ vsup vsrc 0 {vdd}
 * source EMF, amplitude ramped over 2 ns
 bsig sig 0 v={vsrc_amp*min(time/tramp,1)*sin(2*3.141592653589793*f0*time)}
 
+* full power: the driver cascode and every segment on
+vdrv_on drv_on 0 {vdd}
+vseg_on0 seg_on0 0 {vdd}
+vseg_on1 seg_on1 0 {vdd}
+vseg_on2 seg_on2 0 {vdd}
+vseg_on3 seg_on3 0 {vdd}
+
 .include benches/pa_fixture.sp
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vpinmeter) v(vsrc) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias)
+save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vpinmeter) v(vsrc) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias) v(xdut.seg_gate0) v(xdut.seg_gate1) v(xdut.seg_gate2) v(xdut.seg_gate3) v(xdut.drv_cascode_gate)
 * A 4 ps step moves output power by under 0.01 dB against 2 ps and runs three times faster.
 * The run stops at 36 ns, or at the tx_stop option of the configuration's [spice] options: the
 * resistance-extracted runs stop at 28 ns, where their last two windows agree within the
@@ -39,7 +46,11 @@ let v_sw_x = v(xdut.sw_x)
 let v_sw_gate = v(xdut.sw_gate)
 let v_drv_gate = v(xdut.drv_gate)
 let v_drv_x = v(xdut.drv_x)
-let v_vcasc = v(vdd)
+let v_seg_gate0 = v(xdut.seg_gate0)
+let v_seg_gate1 = v(xdut.seg_gate1)
+let v_seg_gate2 = v(xdut.seg_gate2)
+let v_seg_gate3 = v(xdut.seg_gate3)
+let v_drv_cascode_gate = v(xdut.drv_cascode_gate)
 let mim_shunt_top = v(xdut.drain) - v(xdut.xout.shunt_mid)
 let mim_shunt_bottom = v(xdut.xout.shunt_mid)
 let mim_res_top = v(xdut.xout.res_in) - v(xdut.xout.res_mid)
@@ -49,7 +60,12 @@ let mim_coupling = v(xdut.drv_drain) - v(xdut.sw_gate)
 let mim_decap = v(vdd)
 let mim_input = v(rfin) - v(xdut.drv_gate)
 let mim_bias = v(xdut.bias)
+let mim_seg_gate0 = v(vdd) - v(xdut.seg_gate0)
+let mim_seg_gate1 = v(vdd) - v(xdut.seg_gate1)
+let mim_seg_gate2 = v(vdd) - v(xdut.seg_gate2)
+let mim_seg_gate3 = v(vdd) - v(xdut.seg_gate3)
+let mim_drv_cascode_gate = v(vdd) - v(xdut.drv_cascode_gate)
 * the run folder is the post script's $SIGNOFF_DIR
-wrdata tx.dat v_rfin i_rfin v_rfout i_load v_vdd i_vdd v_supply i_iref v_drain v_sw_x v_sw_gate v_drv_gate v_drv_x v_vcasc mim_shunt_top mim_shunt_bottom mim_res_top mim_res_bottom mim_trap mim_coupling mim_decap mim_input mim_bias
+wrdata tx.dat v_rfin i_rfin v_rfout i_load v_vdd i_vdd v_supply i_iref v_drain v_sw_x v_sw_gate v_drv_gate v_drv_x v_seg_gate0 v_seg_gate1 v_seg_gate2 v_seg_gate3 v_drv_cascode_gate mim_shunt_top mim_shunt_bottom mim_res_top mim_res_bottom mim_trap mim_coupling mim_decap mim_input mim_bias mim_seg_gate0 mim_seg_gate1 mim_seg_gate2 mim_seg_gate3 mim_drv_cascode_gate
 .endc
 .end

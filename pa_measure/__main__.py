@@ -2,6 +2,7 @@ import argparse
 import os
 import sys
 
+from . import ramp
 from .tx import MeasureError, measure
 
 
@@ -16,6 +17,12 @@ def main(argv=None):
     tx.add_argument("--stop", type=float, default=60e-9, help="transient stop time, s")
     tx.add_argument("--available-dbm", type=float, default=0.0,
                     help="available source power, dBm")
+    rp = sub.add_parser("ramp", help="figures of the power-step ramp")
+    rp.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                    help="run directory (default: $SIGNOFF_DIR)")
+    rp.add_argument("--file", default="ramp.dat", help="wrdata file in --dir")
+    rp.add_argument("--f0", type=float, default=2.45e9, help="carrier frequency, Hz")
+    rp.add_argument("--dwell", type=float, default=31.25e-9, help="dwell of one step, s")
     args = ap.parse_args(argv)
 
     if not args.f0 > 0:
@@ -32,7 +39,10 @@ def main(argv=None):
         print(f"pa_measure: {path}: missing file", file=sys.stderr)
         return 1
     try:
-        figures = measure(path, args.f0, args.stop, args.available_dbm)
+        if args.cmd == "ramp":
+            figures = ramp.measure(path, args.f0, args.dwell)
+        else:
+            figures = measure(path, args.f0, args.stop, args.available_dbm)
     except MeasureError as e:
         print(f"pa_measure: {path}: {e}", file=sys.stderr)
         return 1

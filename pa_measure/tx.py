@@ -7,8 +7,10 @@ import numpy as np
 REQUIRED = (
     "time", "v_rfin", "i_rfin", "v_rfout", "i_load", "v_vdd", "i_vdd",
     "v_supply", "i_iref", "v_drain", "v_sw_x", "v_sw_gate", "v_drv_gate",
-    "v_drv_x", "v_vcasc",
-)
+    "v_drv_x",
+) + tuple(f"v_seg_gate{k}" for k in range(4)) + ("v_drv_cascode_gate",)
+SEGMENT_GATES = tuple(f"v_seg_gate{k}" for k in range(4))
+CASCODE_GATES = SEGMENT_GATES + ("v_drv_cascode_gate",)
 WINDOW_PERIODS = 10
 MIN_PERIODS = 20
 POINTS_PER_PERIOD = 256
@@ -131,7 +133,7 @@ def peaks(cols):
     out = {
         "switch_vds_peak": np.max(cols["v_sw_x"]),
         "cascode_vds_peak": np.max(cols["v_drain"] - cols["v_sw_x"]),
-        "cascode_vdg_peak": np.max(cols["v_drain"] - cols["v_vcasc"]),
+        "cascode_vdg_peak": max(np.max(cols["v_drain"] - cols[g]) for g in SEGMENT_GATES),
         "sw_vgd_peak": np.max(np.abs(cols["v_sw_gate"] - cols["v_sw_x"])),
         "drv_vgd_peak": np.max(np.abs(cols["v_drv_gate"] - cols["v_drv_x"])),
     }
@@ -190,4 +192,5 @@ def measure(path, f0, stop, available_dbm):
     window = t >= t[-1] - WINDOW_PERIODS / f0
     figures["drain_peak_ratio"] = float(np.max(cols["v_drain"][window])) / last["vdd"]
     figures["sw_gate_peak"] = float(np.max(cols["v_sw_gate"][window]))
+    figures["gate_ripple_pp"] = max(float(np.ptp(cols[g][window])) for g in CASCODE_GATES)
     return figures

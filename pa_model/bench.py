@@ -48,6 +48,13 @@ vsup vsrc 0 pwl({pwl(supply)})
 venv envelope 0 pwl({pwl(envelope)})
 bsig sig 0 v={{v(envelope)*sin(2*3.141592653589793*{F0:.6g}*time)}}
 
+* full power
+vdrv_on drv_on 0 {{vdd}}
+vseg_on0 seg_on0 0 {{vdd}}
+vseg_on1 seg_on1 0 {{vdd}}
+vseg_on2 seg_on2 0 {{vdd}}
+vseg_on3 seg_on3 0 {{vdd}}
+
 .include {root}/benches/pa_fixture.sp
 
 .control

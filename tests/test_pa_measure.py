@@ -21,7 +21,8 @@ T = 1.0 / F0
 GOOD = os.path.join(CASES, "tx_good.dat")
 NAMES = ["pout_dbm", "pae_pct", "gain_db", "transducer_gain_db", "h2_dbc", "pdc_mw",
          "switch_vds_peak", "cascode_vds_peak", "cascode_vdg_peak", "sw_vgd_peak",
-         "drv_vgd_peak", "mim_v_peak", "drain_turnon_v", "drain_peak_ratio", "sw_gate_peak"]
+         "drv_vgd_peak", "mim_v_peak", "drain_turnon_v", "drain_peak_ratio", "sw_gate_peak",
+         "gate_ripple_pp"]
 
 
 def run_cli(*args, env=None):
@@ -243,6 +244,21 @@ def test_switch_and_cascode_peaks(tmp_path, index):
     assert f["switch_vds_peak"] == pytest.approx(1.95, abs=1e-6)
     assert f["cascode_vds_peak"] == pytest.approx(9.0 - cols["v_sw_x"][index + 7], abs=1e-6)
     assert f["cascode_vdg_peak"] == pytest.approx(9.0 - 3.3, abs=1e-6)
+
+
+def test_cascode_vdg_from_lowest_segment_gate(tmp_path):
+    cols = mc.synth(30 * T)
+    cols["v_drain"][WINDOW_INDEX] = 9.0
+    cols["v_seg_gate2"][WINDOW_INDEX] = 0.4
+    cols["v_drv_cascode_gate"][WINDOW_INDEX + 1] = 0.0
+    assert measure(write(tmp_path, cols))["cascode_vdg_peak"] == pytest.approx(8.6, abs=1e-6)
+
+
+def test_gate_ripple_in_window_only(tmp_path):
+    cols = mc.synth(30 * T)
+    cols["v_seg_gate1"][RAMP_INDEX] = 0.0
+    cols["v_drv_cascode_gate"][WINDOW_INDEX] = 3.45
+    assert measure(write(tmp_path, cols))["gate_ripple_pp"] == pytest.approx(0.15, abs=1e-6)
 
 
 def test_peaks_without_spikes():

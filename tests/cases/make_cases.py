@@ -53,10 +53,52 @@ def synth(duration, ppp=64, seed=1, f0=F0, pout_dbm=10.0, h2_dbc=-35.0,
         "v_sw_gate": 0.9 - 0.9 * s,
         "v_drv_gate": 0.9 + 0.5 * s,
         "v_drv_x": 0.9 - 0.7 * s,
-        "v_vcasc": np.full_like(t, 3.3),
     }
+    for name in ["v_seg_gate0", "v_seg_gate1", "v_seg_gate2", "v_seg_gate3", "v_drv_cascode_gate"]:
+        cols[name] = np.full_like(t, 3.3)
     for k in range(mims):
         cols[f"mim_c{k}"] = (1.2 - 0.4 * k) * np.sin(w * t + k)
+    return cols
+
+
+def synth_ramp(dwell, powers_dbm, pdc_mw, ppp=64, f0=F0, vdd=1.8, settle_db=None):
+    """Columns of a ramp run of len(powers_dbm) dwells, each holding its own load power and DC power.
+
+    With settle_db = (dwell index, offset), that dwell's load amplitude is offset by the given
+    dB over all but its last 10 periods.
+    """
+    period = 1.0 / f0
+    duration = len(powers_dbm) * dwell
+    t = np.arange(int(round(duration / period * ppp)) + 1) * (period / ppp)
+    t[-1] = duration
+    w = 2 * math.pi * f0
+    # a sample on a boundary belongs to the dwell that it ends
+    index = np.clip(np.ceil(t / dwell).astype(int) - 1, 0, len(powers_dbm) - 1)
+    a1 = np.sqrt(1e-3 * 10 ** (np.asarray(powers_dbm) / 10) * 100)[index]
+    if settle_db is not None:
+        k, offset = settle_db
+        early = (index == k) & (t < (k + 1) * dwell - 10 * period)
+        a1 = np.where(early, a1 * 10 ** (offset / 20), a1)
+    v_out = a1 * np.sin(w * t)
+    b = math.sqrt(1e-3 * 100)
+    idc = np.asarray(pdc_mw)[index] * 1e-3 / vdd
+    s = np.sin(w * t)
+    cols = {
+        "time": t,
+        "v_rfin": b * s, "i_rfin": b / 25 * np.sin(w * t - math.pi / 3),
+        "v_rfout": v_out, "i_load": v_out / 50,
+        "v_vdd": np.full_like(t, vdd), "i_vdd": idc,
+        "v_supply": np.full_like(t, vdd), "i_iref": np.zeros_like(t),
+        "v_drain": 2.0 + 2.5 * s,
+        "v_sw_x": 0.9 + 0.8 * s,
+        "v_sw_gate": 0.9 - 0.9 * s,
+        "v_drv_gate": 0.9 + 0.5 * s,
+        "v_drv_x": 0.9 - 0.7 * s,
+    }
+    for name in ["v_seg_gate0", "v_seg_gate1", "v_seg_gate2", "v_seg_gate3", "v_drv_cascode_gate"]:
+        cols[name] = np.full_like(t, vdd)
+    cols["driver_seg0_drive"] = np.zeros_like(t)
+    cols["mim_c0"] = 1.2 * s
     return cols
 
 
