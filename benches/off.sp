@@ -24,9 +24,9 @@ vseg_on3 seg_on3 0 pwl(0 {vdd} {2*dwell} {vdd} {2*dwell+edge} 0)
 
 .control
 save i(vpinmeter) v(xdut.seg_gate3) v(xdut.drv_cascode_gate)
-* A 10 ps step holds the carrier while the run lasts long enough for the output network's
-* dividers to leave the supply.
-tran 10p 800n 0 10p
+* Twenty points a carrier period are enough for a mean current, and 600 ns after drv_on falls
+* the output network's dividers have left the supply.
+tran 20p 800n 0 20p
 meas tran supply_off avg i(vpinmeter) from=700n to=800n
 meas tran supply_before avg i(vpinmeter) from=600n to=700n
 let supply_off_ua = 1e6 * supply_off
