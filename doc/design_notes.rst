@@ -900,6 +900,61 @@ twice the present core, and more than the m4 gate planes over the cascode row (a
 could carry with a cap2m plate above them. The floorplan of the power-step core has to leave that
 room beside the segments.
 
+Cascode gate drivers
+--------------------
+
+Each cascode gate has a driver of its own (cells/pa_gate_drivers.sp), all of thick-oxide
+g5v0d10v5 devices from VDD. An inverter on the logic input drives a pull-up pfet of 5 um for each
+cascode finger, which brings the gate to the supply within about 3 ns at ss_hot. The gate's
+decoupling, 0.52 pF a finger, returns to vdd. Turn-off goes through a park clamp, an nfet whose
+gate sits a resistor drop (50 uA through 8 kohm) above the segment gate. While the gate is high
+the clamp is hard on, and as the gate falls the clamp lets go about 0.4 V under its own
+gate-source voltage, so the gate parks below the cascode's threshold at every corner without a
+reference. With drv_on low a further nfet takes every gate to vss, and the clamps' bias currents
+stop.
+
+The first driver had a fast pull-down that ran until a sense inverter saw the gate pass the
+thick-oxide threshold, with the clamp to hold the level afterwards. Driving a 70 pF gate, the
+pull-down overshot by the delay of the sense path, and on a driver test at the largest segment
+(plain ngspice with signoff's start-up file, schematic) the gate came to rest at 0.06 V at
+ss_cold and 0.17 V at tt, from where the clamp's 10 uA needed microseconds to lift it. It also had
+18 devices a driver, and the whole-PA tx run took 10.5 s against 1.5 s without drivers. The clamp
+alone, made as wide as the pull-up and given a larger drop, turns the gate off fast enough and has
+seven devices a driver. On the same test (gate off after 40 ns on, levels 30 and 60 ns after the
+edge, fall from 1.5 to 0.6 V):
+
+========  ==========  ==========  ==========
+Corner    Park, 30 ns Park, 60 ns Fall
+========  ==========  ==========  ==========
+tt        0.47 V      0.46 V      6.9 ns
+ss_hot    0.54 V      0.51 V      14.4 ns
+ss_cold   0.71 V      0.70 V      about 140 ns
+ff_hot    0.27 V      0.26 V      4.1 ns
+ff_cold   0.41 V      0.42 V      3.7 ns
+========  ==========  ==========  ==========
+
+At ss_cold the gate has already passed the cascode's threshold (about 0.95 V there) within a few
+ns, and the slow part of the fall is the approach to the park level. Every fall takes ten carrier
+cycles or more, so the drain peak decays while a segment leaves. The whole-PA tx run with these
+drivers takes 7.5 s.
+
+The decoupling was sized against gates tied to vdd on the same kind of scratch runs as the sweep
+above (merged capacitance-only core, its cascode split by hand into the segments, tx deck at full
+power). With 0.52 pF a finger, about 106 pF in all, the segmented gates cost:
+
+=================  ==============  ==============  ========
+Corner             Gates on vdd    Gate drivers    Change
+=================  ==============  ==============  ========
+tt                 13.98 dBm       13.95 dBm       -0.03 dB
+ss_hot             11.71 dBm       11.61 dBm       -0.10 dB
+ss_rclow_lv_hot    11.47 dBm       11.36 dBm       -0.11 dB
+ff_rchigh_hv_hot   14.84 dBm       14.81 dBm       -0.03 dB
+ff_cold            15.40 dBm       15.38 dBm       -0.02 dB
+=================  ==============  ==============  ========
+
+sw_vgd at ff_rchigh_hv_hot went from 1.825 to 1.834 V, and the largest gate ripple at tt is 0.06 V
+peak to peak.
+
 Baseband model
 --------------
 
