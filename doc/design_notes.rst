@@ -923,15 +923,15 @@ alone, made as wide as the pull-up and given a larger drop, turns the gate off f
 seven devices a driver. On the same test (gate off after 40 ns on, levels 30 and 60 ns after the
 edge, and the time from 1.5 to 0.6 V):
 
-========  ==========  ==========  ============
-Corner    Park, 30 ns Park, 60 ns 1.5 to 0.6 V
-========  ==========  ==========  ============
-tt        0.47 V      0.46 V      6.9 ns
-ss_hot    0.54 V      0.51 V      14.4 ns
-ss_cold   0.71 V      0.70 V      parks above
-ff_hot    0.27 V      0.26 V      4.1 ns
-ff_cold   0.41 V      0.42 V      3.7 ns
-========  ==========  ==========  ============
+=======  ===========  ===========  ============
+Corner   Park, 30 ns  Park, 60 ns  1.5 to 0.6 V
+=======  ===========  ===========  ============
+tt       0.47 V       0.46 V       6.9 ns
+ss_hot   0.54 V       0.51 V       14.4 ns
+ss_cold  0.71 V       0.70 V       parks above
+ff_hot   0.27 V       0.26 V       4.1 ns
+ff_cold  0.41 V       0.42 V       3.7 ns
+=======  ===========  ===========  ============
 
 At ss_cold the gate has already passed the cascode's threshold (about 0.95 V there) within a few
 ns, and the slow part of the fall is the approach to the park level. Every fall takes ten carrier
