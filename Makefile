@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 ACTIVATE := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all tx stability model test signoff corners crossed sweeps rc-fast rc-breakdown datasheet-plots clean
+.PHONY: all tx stability model test signoff corners crossed sweeps rc-fast rc-breakdown rc-steps datasheet-plots clean
 
 all: test signoff
 
@@ -43,6 +43,10 @@ CORNER ?= ss_rclow_lv_hot
 rc-breakdown: $(VENV)/done merged
 	$(ACTIVATE) python3 scripts/rc_breakdown.py --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS)) \
 	  $(if $(NET_GROUPS),--groups $(NET_GROUPS))
+
+# the four power steps at tt on both extractions, fixed-step tx runs side by side, too long for CI
+rc-steps: $(VENV)/done merged
+	$(ACTIVATE) python3 scripts/rc_steps.py $(if $(JOBS),--jobs $(JOBS))
 
 # the datasheet's curves, from doc/sweeps and the last make signoff run
 datasheet-plots: $(VENV)/done

@@ -184,15 +184,15 @@ def deck_files(run_folder, init_folder):
     return paths
 
 
-def signoff_deck(corner, folder):
-    """Start signoff sim on the resistance-extracted PA and stop it once its ngspice is running.
+def signoff_deck(corner, folder, config=CONFIG):
+    """Start signoff sim on the PA and stop it once its ngspice is running.
 
     signoff writes run.log.cmd and opens run.log just before it starts ngspice, and registers the
     process right after, so the first line in run.log is the moment at which stopping signoff also
     stops its ngspice. Earlier, an ngspice started in the gap would be left running."""
     run_folder = os.path.join(folder, "spec", BENCH, corner)
     log = folder + ".log"
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0", "--out", folder]
+    command = ["signoff", "sim", config, BENCH, "--corner", corner, "--samples", "0", "--out", folder]
     with open(log, "w") as stream:
         process = subprocess.Popen(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=stream,
                                    stderr=subprocess.STDOUT, start_new_session=True)
@@ -200,7 +200,7 @@ def signoff_deck(corner, folder):
         run_log = os.path.join(run_folder, "run.log")
         while not (os.path.isfile(run_log) and os.path.getsize(run_log) > 0):
             if process.poll() is not None:
-                raise BreakdownError(f"signoff sim {CONFIG} ended (exit {process.returncode}) before its "
+                raise BreakdownError(f"signoff sim {config} ended (exit {process.returncode}) before its "
                                      f"ngspice started: {tail(log)} (see {log})")
             time.sleep(1)
     finally:
