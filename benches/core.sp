@@ -18,7 +18,7 @@ vramp ramp 0 pwl(0 0 20n 7 30n 7)
 vdrainmeter ramp ramp_out 0
 rdrain ramp_out drain 1
 
-xdut drv_gate drv_drain sw_gate drain vsrc bias drv_x sw_x 0 pa_core
+xdut drv_gate drv_drain sw_gate drain vsrc vsrc vsrc vsrc vsrc bias drv_x sw_x 0 pa_core
 
 .control
 save i(vdrainmeter)

@@ -1,12 +1,9 @@
 * ports: real part of the impedance into the core's RF ports at f0, and the stack's on-resistance
 
-* supply and drains
+* supply and drains, the cascode gates on the supply
 vsup vsrc 0 {vdd}
 vdrain drain 0 {vdd}
 vdrvdrain drv_drain 0 {vdd}
-
-* cascode gates at the supply, on a source of their own to be probed
-vcascgate vcasc 0 {vdd}
 
 * switch and driver gates, moved to the bias level below
 vswgate sw_gate 0 0
@@ -17,7 +14,7 @@ iref vsrc bias 10u
 rref vsrc bias 5meg
 cref vsrc bias 50f
 
-xdut drv_gate drv_drain sw_gate drain vcasc bias drv_x sw_x 0 pa_core
+xdut drv_gate drv_drain sw_gate drain vsrc vsrc vsrc vsrc vsrc bias drv_x sw_x 0 pa_core
 
 * corner values for the control section
 .csparam sw_peak = {sw_peak}
@@ -44,12 +41,6 @@ ac lin 1 2.45e9 2.45e9
 let drv_gate_r = real(v(drv_gate) / -i(vdrvgate))
 echo "drv_gate_r_ohm = $&drv_gate_r"
 alter vdrvgate acmag = 0
-
-alter vcascgate acmag = 1
-ac lin 1 2.45e9 2.45e9
-let vcasc_r = real(v(vcasc) / -i(vcascgate))
-echo "vcasc_r_ohm = $&vcasc_r"
-alter vcascgate acmag = 0
 
 * stack on-resistance, switch gate at its drive peak, 50 mV on the drain
 alter vswgate dc = sw_peak

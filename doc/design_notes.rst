@@ -900,6 +900,44 @@ twice the present core, and more than the m4 gate planes over the cascode row (a
 could carry with a cap2m plate above them. The floorplan of the power-step core has to leave that
 room beside the segments.
 
+Segmented output cascode
+------------------------
+
+The output cascode is now drawn as the four segments of that sweep, with gates seg_gate0 to
+seg_gate3 of 24, 12, 22 and 134 fingers in turn-on order, and the driver cascode has its own gate,
+drv_cascode_gate. The two devices of 96 fingers are drawn as before. Segment 3 is the whole first
+device and the first 38 fingers of the second, and segments 2, 1 and 0 follow along the second
+device, so that the smallest ones sit next to the room at the right end of the row. Every segment
+has an even number of fingers, so each cut falls on a source strip. Only the gate rows, their m2
+bars and the m3 and m4 planes are cut (the planes 0.4 um apart over that strip), and the drain
+stripes, the drain sheet and the sw_x sheet are unchanged.
+
+With all five gates on vdd in pa_top, the segmented core reads as the single vcasc core did.
+Capacitance-only extraction, merged, against the core just before the cut:
+
+===================================  ==============  ==============
+Figure                               vcasc core      segmented core
+===================================  ==============  ==============
+drain to the cascode gates           213.7 fF        213.2 fF
+drain to sw_x                        185.1 fF        185.1 fF
+tx at tt, dBm / PAE %                13.982 / 45.95  13.984 / 45.96
+tx at ss_hot, dBm / PAE %            11.712 / 37.82  11.717 / 37.83
+ports at ss_hot, sw_gate_r           6.717 ohm       6.723 ohm
+ports at ss_hot, drv_gate_r          72.52 ohm       72.66 ohm
+ports at ss_hot, stack_ron           6.219 ohm       6.213 ohm
+===================================  ==============  ==============
+
+The switch gate peaks moved by 1 to 2 mV at every corner, and signoff/pa_core.toml takes the new
+sw_peak values, which the segmented core's ports figures use. At the old values they were 6.724,
+72.66 and 6.219 ohm. The vcasc_r row went with its port, and the ripple row of each segment gate
+replaces it once the gate drivers are drawn (review J2).
+
+The room right of the cascode row is 40 um wide and runs from the vss sheet to the top tap row,
+about 900 um2. That holds the five gate drivers but only a few pF of MIM, against the 40 to 100 pF
+found above (10,000 to 25,000 um2 stacked), so the cell will grow again when the decoupling is
+drawn. The gates are labelled halfway along their planes, which the drivers can reach on m5 over
+the other segments.
+
 Baseband model
 --------------
 

@@ -357,12 +357,13 @@ at 28 ns.
    * - J2
      - the segment gates of the power-step mode lose their AC ground
      - high
-     - not built yet: the cascode gate stays one net on vdd. The fold that would have left room
-       for the segments' decoupling was not taken (design notes, Folded core), so the room is
-       still to be found with the power steps, which signoff/pending lists as output_power_steps.
-       A first sweep on a segmented copy of the core shows that 40 pF holds the loss to 0.1 dB
-       at tt and the fast corners but costs 0.25 to 0.31 dB at ss_hot, which needs about 100 pF
-       (design notes, Power steps: first sweep of the cascode width)
+     - not built yet: the core is drawn in four segments with gates of their own, all tied to
+       vdd in pa_top, and leaves 40 um right of the cascode row for the drivers and their
+       decoupling (design notes, Segmented output cascode). The power steps stay in
+       signoff/pending as output_power_steps. A first sweep on a segmented copy of the core
+       shows that 40 pF holds the loss to 0.1 dB at tt and the fast corners but costs 0.25 to
+       0.31 dB at ss_hot, which needs about 100 pF (design notes, Power steps: first sweep of
+       the cascode width)
      - none yet; signoff/pending (output_power_steps)
    * - J5
      - more switch drive can pass stack_ron with the wiring still over budget

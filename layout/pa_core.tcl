@@ -10,6 +10,9 @@ set driver_finger_width 2.5
 # the output cascode is two devices of half the fingers each, 1.01 mm at most apiece
 set cascode_fingers 192
 set cascode_finger_width 10.4
+# output cascode segments in turn-on order, each an even number of fingers so that every cut
+# between two segments falls on a source strip
+set segment_fingers {24 12 22 134}
 set driver_cascode_fingers 10
 set driver_cascode_finger_width 10.4
 
@@ -24,6 +27,8 @@ set stack_gap 4.5
 set island_gap 0.3
 set device_gap 0.6
 set column_gap 2.5
+# room at the right end of the cascode row for the segment gate drivers and their decoupling
+set driver_room 40.0
 
 # helpers, in um
 proc um {value} {
@@ -233,16 +238,23 @@ proc gate_plane {placed x0 x1} {
     list $x0 $y0 $x1 $y1
 }
 
-# Gates of a whole device: both rows, pads, bars and plane. Returns the plane.
+# Gates of fingers first to last of a device: both rows, pads, bars, and a plane from x0 to x1.
+# Returns the plane.
+proc gate_span {placed first last top_passing bottom_passing contacts x0 x1} {
+    foreach side {top bottom} passing [list $top_passing $bottom_passing] {
+        lassign [gate_row $placed $first $last $side $contacts] row_x0 row_x1
+        gate_pads $placed $side $passing $row_x0 $row_x1
+        pass_strips $placed $side $passing
+        gate_bar $placed $side $row_x0 $row_x1
+    }
+    gate_plane $placed $x0 $x1
+}
+
+# gates of a whole device
 proc gates {placed top_passing bottom_passing {contacts one}} {
     set last [expr {[dict get $placed nf] - 1}]
-    foreach side {top bottom} passing [list $top_passing $bottom_passing] {
-        lassign [gate_row $placed 0 $last $side $contacts] x0 x1
-        gate_pads $placed $side $passing $x0 $x1
-        pass_strips $placed $side $passing
-        gate_bar $placed $side $x0 $x1
-    }
-    gate_plane $placed [expr {[dict get $placed left] - 0.1}] [expr {[dict get $placed right] + 0.1}]
+    gate_span $placed 0 $last $top_passing $bottom_passing $contacts \
+        [expr {[dict get $placed left] - 0.1}] [expr {[dict get $placed right] + 0.1}]
 }
 
 # metal sheet from m1 up to the listed layer, with the gate zone's clearances on the side facing
@@ -311,6 +323,7 @@ proc height {device} {
 # floorplan
 # Thin devices sit on one row above the vss sheet and thick ones on a row above the sw_x sheet.
 # The switch is split around the replica and its dummies, and the driver stands to its left.
+# Nothing is drawn in the driver room right of the rows, between the vss sheet and the top taps.
 set thin_bottom [expr {$vss_height + $sheet_m1}]
 set thin_top [expr {$thin_bottom + max([height $switch_device], [height $driver_device])}]
 set thick_bottom [expr {$thin_top + $stack_gap}]
@@ -338,7 +351,7 @@ set cas_a [place cascode_a $cascode_device $x $thick_bottom]
 set cas_b [place cascode_b $cascode_device [expr {[dict get $cas_a right] + $device_gap}] $thick_bottom]
 
 set main_right [expr {max([dict get $sw_b right], [dict get $cas_b right])}]
-set right_column [expr {$main_right + 2.0}]
+set right_column [expr {$main_right + $driver_room + 2.0}]
 set cell_top [expr {max([dict get $cas_a top], [dict get $dcas top]) + $sheet_m1 + $drain_height + 1.0}]
 
 # The devices are flattened into pa_core, so that the gate rows drawn below merge with the
@@ -424,27 +437,57 @@ lassign [gates $drv [odd $driver_strips] [even $driver_strips] both] x0 y0 x1 y1
 tag drv_gate m4 $x0 [expr {($y0 + $y1) / 2 - 0.5}] [expr {$x0 + 1.0}] [expr {($y0 + $y1) / 2 + 0.5}]
 
 # cascodes: drains (odd strips) out at the top, sources (even strips) at the bottom
-set cascode_strips [range 0 [expr {$cascode_fingers / 2}]]
-foreach device [list $cas_a $cas_b] {
-    gates $device [odd $cascode_strips] [even $cascode_strips] both
-}
 set dcas_strips [range 0 $driver_cascode_fingers]
-gates $dcas [odd $dcas_strips] [even $dcas_strips] both
+set planes [dict create drv_cascode_gate [list [gates $dcas [odd $dcas_strips] [even $dcas_strips] both]]]
+set cascode_half [expr {$cascode_fingers / 2}]
+set cascode_strips [range 0 $cascode_half]
+dict lappend planes seg_gate3 [gates $cas_a [odd $cascode_strips] [even $cascode_strips] both]
 
-# The cascode planes and bars join into one vcasc net across the gaps between the devices.
-foreach {left right} [list $dcas $cas_a $cas_a $cas_b] {
-    set x0 [expr {[dict get $left right] - 0.5}]
-    set x1 [expr {[dict get $right left] + 0.5}]
-    lassign [band $cas_a bottom {*}$bar_row] y0 y1
-    rect m2 $x0 $y0 $x1 $y1
-    set y0 [expr {$thick_bottom - $plane_edge}]
-    set y1 [expr {min([dict get $left top], [dict get $right top]) + $plane_edge}]
-    rect m3 $x0 $y0 $x1 $y1
-    rect m4 $x0 $y0 $x1 $y1
+# Segment 3 holds cascode_a and the left end of cascode_b. Segments 2, 1 and 0 follow it along
+# cascode_b, so that the smallest stand next to the driver room. Neighbouring planes stop 0.2 um
+# either side of the source strip between them, because m3 and m4 need 0.3 um of space.
+set first [expr {[lindex $segment_fingers 3] - $cascode_half}]
+set spans [list 3 0 [expr {$first - 1}]]
+foreach segment {2 1 0} {
+    set last [expr {$first + [lindex $segment_fingers $segment] - 1}]
+    lappend spans $segment $first $last
+    set first [expr {$last + 1}]
 }
-set vcasc_x [expr {([dict get $cas_a right] + [dict get $cas_b left]) / 2}]
-set vcasc_y [expr {($thick_bottom + [dict get $cas_a top]) / 2}]
-tag vcasc m4 [expr {$vcasc_x - 0.5}] [expr {$vcasc_y - 0.5}] [expr {$vcasc_x + 0.5}] [expr {$vcasc_y + 0.5}]
+if {$first != $cascode_half} {
+    error "segments of [join $segment_fingers +] fingers do not fill the cascode"
+}
+foreach {segment first last} $spans {
+    set strips [range $first [expr {$last + 1}]]
+    if {$first == 0} {
+        set x0 [expr {[dict get $cas_b left] - 0.1}]
+    } else {
+        set x0 [expr {[strip $cas_b $first] + 0.2}]
+    }
+    if {$last == $cascode_half - 1} {
+        set x1 [expr {[dict get $cas_b right] + 0.1}]
+    } else {
+        set x1 [expr {[strip $cas_b [expr {$last + 1}]] - 0.2}]
+    }
+    dict lappend planes seg_gate$segment \
+        [gate_span $cas_b $first $last [odd $strips] [even $strips] both $x0 $x1]
+}
+
+# segment 3's two planes and bottom bars joined across the gap between the devices
+set x0 [expr {[dict get $cas_a right] - 0.5}]
+set x1 [expr {[dict get $cas_b left] + 0.5}]
+lassign [band $cas_a bottom {*}$bar_row] y0 y1
+rect m2 $x0 $y0 $x1 $y1
+set y0 [expr {$thick_bottom - $plane_edge}]
+set y1 [expr {[dict get $cas_a top] + $plane_edge}]
+rect m3 $x0 $y0 $x1 $y1
+rect m4 $x0 $y0 $x1 $y1
+
+# each cascode gate labelled once, halfway along its planes
+set label_y [expr {($thick_bottom + [dict get $cas_a top]) / 2}]
+dict for {name pieces} $planes {
+    set x [expr {([lindex $pieces 0 0] + [lindex $pieces end 2]) / 2}]
+    tag $name m4 [expr {$x - 0.5}] [expr {$label_y - 0.5}] [expr {$x + 0.5}] [expr {$label_y + 0.5}]
+}
 
 # sheets
 # vss below the thin row, with a slot in its m1 for the bias line
@@ -487,7 +530,8 @@ set y1 [expr {$y0 + $drain_height}]
 set x0 [expr {[dict get $cas_a left] - 0.3}]
 set x1 [expr {[dict get $cas_b right] + 0.3}]
 sheet {m1 m2 m3 m4} $x0 $x1 $y0 $y1 below
-tag drain m4 [expr {$vcasc_x - 0.5}] [expr {$y1 - 1.0}] [expr {$vcasc_x + 0.5}] $y1
+set drain_x [expr {([dict get $cas_a right] + [dict get $cas_b left]) / 2}]
+tag drain m4 [expr {$drain_x - 0.5}] [expr {$y1 - 1.0}] [expr {$drain_x + 0.5}] $y1
 set y0 [expr {[dict get $dcas top] + $sheet_m1}]
 set x0 [expr {min([dict get $drv left], [dict get $dcas left]) - 0.3}]
 set x1 [expr {max([dict get $drv right], [dict get $dcas right]) + 0.3}]

@@ -36,7 +36,7 @@ GROUPS = {
     "driver": ("drv_gate", "drv_x", "drv_drain"),
     "drain": ("drain",),
     "sw_x": ("sw_x",),
-    "vcasc": ("vcasc",),
+    "cascode_gates": ("seg_gate0", "seg_gate1", "seg_gate2", "seg_gate3", "drv_cascode_gate"),
     "bias": ("bias",),
 }
 FIGURES = ("pout_dbm", "pae_pct")

@@ -10,7 +10,7 @@ _spec = importlib.util.spec_from_file_location("rc_breakdown", SCRIPT)
 rc_breakdown = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(rc_breakdown)
 
-COUNTS = {"sw_gate": 2, "vss": 3, "driver": 3, "drain": 1, "sw_x": 1, "vcasc": 1, "bias": 1}
+COUNTS = {"sw_gate": 2, "vss": 3, "driver": 3, "drain": 1, "sw_x": 1, "cascode_gates": 2, "bias": 1}
 
 
 def read(name="cells.spice"):

@@ -46,7 +46,7 @@ characteristics, the curves and how to use the model.
 |---|---|---|
 | pa_top | cells/pa_top.sp | rfin rfout vdd vss iref |
 | pa_input_match | cells/pa_input_match.sp | rfin drv_gate bias vss |
-| pa_core | cells/pa_core.sp, drawn by layout/pa_core.tcl, merged netlist by scripts/merge_fingers.py | drv_gate drv_drain sw_gate drain vcasc bias drv_x sw_x vss |
+| pa_core | cells/pa_core.sp, drawn by layout/pa_core.tcl, merged netlist by scripts/merge_fingers.py | drv_gate drv_drain sw_gate drain seg_gate0 seg_gate1 seg_gate2 seg_gate3 drv_cascode_gate bias drv_x sw_x vss |
 | pa_interstage | cells/pa_interstage.sp | drv_drain sw_gate vdd vss |
 | pa_bias | cells/pa_bias.sp | iref bias sw_gate vss |
 | pa_output_network | cells/pa_output_network.sp | drain rfout vdd vss |
@@ -66,7 +66,7 @@ the input coil. Coils are lumped models of Q 15 and stay outside the core.
 ![pa_core layout](doc/pa_core_layout.png)
 
 pa_core is drawn in Magic from the kit's device generators by layout/pa_core.tcl (`make layout`,
-which writes build/layout/pa_core.gds). It measures 174.5 by 26.9 um (the GDS's bounding box). The
+which writes build/layout/pa_core.gds). It measures 214.5 by 26.9 um (the GDS's bounding box). The
 cascodes (two devices of 96 fingers of 10.4 um) sit above the switch (280 fingers of 2.5 um), which
 is split around the replica and its dummies, and the driver (30 fingers of 2.5 um) and its cascode
 (10 fingers of 10.4 um) stand at the left end.
@@ -78,6 +78,23 @@ the cascode sources (sw_x) included. Their extracted coupling to the drain is 18
 tried for the resistance loss and not taken: it gained 0.1 dB and doubled the resistance-extracted
 run time (doc/design_notes.rst, Folded core). doc/pa_core_layout.png is written by
 `make layout-png`.
+
+The output cascode is cut into four segments for the output power steps, each with a gate net of
+its own, and the driver cascode has its own gate too. Every segment shares the drain and sw_x
+stripes, so the drain sees the same capacitance whichever segments are on. Each gate is labelled
+once on its m4 plane, halfway along it. pa_top ties all five gates to vdd until their drivers are
+drawn.
+
+| Gate | Fingers | Placed |
+|---|---|---|
+| seg_gate0 | 24 | right end of the second device, next to the driver room |
+| seg_gate1 | 12 | second device, left of segment 0 |
+| seg_gate2 | 22 | second device, left of segment 1 |
+| seg_gate3 | 134 | the whole first device and the first 38 fingers of the second |
+| drv_cascode_gate | 10 | driver cascode |
+
+The 40 um right of the cascode row, between the vss sheet and the top tap row, is left empty for
+the segment gate drivers and their decoupling.
 
 Magic's capacitance-only extraction gives one device a finger (514 devices). `make merged` runs
 scripts/merge_fingers.py on it and writes build/merged/pa_core.spice, in which identical parallel
@@ -216,10 +233,11 @@ where the resistance-extracted core loses its output power. It takes the tx deck
 `signoff sim signoff/pa_rc.toml tx` writes at the corner, reruns it once unchanged and once for each
 group of nets with that group's extracted resistors set to 1 milliohm, and writes the table to
 doc/rc_breakdown/CORNER.md. A net is its label and every NET__* piece of it. The groups are sw_gate,
-vss, the driver (drv_gate, drv_x and drv_drain), drain, sw_x, vcasc and bias, and a net in no group
-is named in the table. Each run is a full resistance-extracted tx run of about 17 to 18 minutes of
-one core, and the committed record at ss_rclow_lv_hot ran its eight runs at once, beside the two
-runs of `make rc-fast`, in 23 minutes.
+vss, the driver (drv_gate, drv_x and drv_drain), drain, sw_x, the cascode gates (seg_gate0 to
+seg_gate3 and drv_cascode_gate) and bias, and a net in no group is named in the table. Each run is
+a full resistance-extracted tx run of about 17 to 18 minutes of one core, and the committed record
+at ss_rclow_lv_hot ran its eight runs at once, beside the two runs of `make rc-fast`, in 23
+minutes.
 
 `make rc-fast` runs ff_hot and ff_cold on the resistance-extracted core (signoff/rc/fast_corners.toml,
 which shares its bench and rows with signoff/pa_rc.toml). Output power has over 3 dB of margin
@@ -292,7 +310,7 @@ extraction difference over 0.3 dB unless signoff/pending lists it as extraction_
 | tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio sw_gate_peak | about 1.5 s of one core with the merged capacitance-only core and 17 to 18 minutes with resistance (KLU, 28 ns), plus about 2 s for pa_measure |
 | stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier | under 1 s of one core (deck of the sign-off run at tt) |
 | core | benches/core.sp, pa_core alone, extracted with resistance | drain_charge_pf | about 3 minutes of one core for `signoff sim` at tt, resistance extraction included |
-| ports | benches/ports.sp, pa_core alone, extracted with resistance | sw_gate_r_ohm drv_gate_r_ohm vcasc_r_ohm stack_ron_ohm | about 2.3 minutes of one core for `signoff sim` at tt, resistance extraction included |
+| ports | benches/ports.sp, pa_core alone, extracted with resistance | sw_gate_r_ohm drv_gate_r_ohm stack_ron_ohm | about 2.3 minutes of one core for `signoff sim` at tt, resistance extraction included |
 | model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | about 20 s of one core a corner on the merged capacitance-only core (`signoff sim` at tt) |
 
 The tx and stability benches use the same fixture. RFIN is driven by a 2.45 GHz sine of 0 dBm
@@ -324,7 +342,7 @@ the extracted core's devices cannot be probed by name. The core bench ramps the 
 7 V in 20 ns through 1 ohm with the switch and driver off and the cascode gates at VDD, and
 divides the charge drawn by 7 V. The ports bench idles the core: both drains and the cascode gates at VDD,
 the 10 uA reference into bias through its Norton source, and the switch and driver gates held at
-the bias node's level. Each of sw_gate, drv_gate and vcasc gets 1 V of AC on its own source in
+the bias node's level. Each of sw_gate and drv_gate gets 1 V of AC on its own source in
 turn, with the other ports AC-grounded by theirs, and the real part of V / I at 2.45 GHz is its
 figure. stack_ron_ohm is 50 mV on the drain over the drain current, with the switch gate at
 its drive peak and the cascode gates at VDD. The drive peak is the corner's sw_peak in
