@@ -900,30 +900,6 @@ twice the present core, and more than the m4 gate planes over the cascode row (a
 could carry with a cap2m plate above them. The floorplan of the power-step core has to leave that
 room beside the segments.
 
-Cascode gate drivers
---------------------
-
-Each cascode gate has a driver of its own (cells/pa_gate_drivers.sp), all of thick-oxide
-g5v0d10v5 devices from VDD. An inverter on the logic input drives a pull-up pfet of 5 um for each
-cascode finger, which brings the gate to the supply within about 3 ns at ss_hot. The gate's
-decoupling, 0.52 pF a finger, returns to vdd. Turn-off goes through a park clamp, an nfet whose
-gate sits a resistor drop (50 uA through 8 kohm) above the segment gate. While the gate is high
-the clamp is hard on, and as the gate falls the clamp lets go about 0.4 V under its own
-gate-source voltage, so the gate parks below the cascode's threshold at every corner without a
-reference. With drv_on low a further nfet takes every gate to vss, and the clamps' bias currents
-stop.
-
-The first driver had a fast pull-down that ran until a sense inverter saw the gate pass the
-thick-oxide threshold, with the clamp to hold the level afterwards. Driving a 70 pF gate, the
-pull-down overshot by the delay of the sense path, and on a driver test at the largest segment
-(plain ngspice with signoff's start-up file, schematic) the gate came to rest at 0.06 V at
-ss_cold and 0.17 V at tt, from where the clamp's 10 uA needed microseconds to lift it. It also had
-18 devices a driver, and the whole-PA tx run took 10.5 s against 1.5 s without drivers. The clamp
-alone, made as wide as the pull-up and given a larger drop, turns the gate off fast enough and has
-seven devices a driver. On the same test (gate off after 40 ns on, levels 30 and 60 ns after the
-edge, and the time from 1.5 to 0.6 V):
-
-=======  ===========  ===========  ============
 Corner   Park, 30 ns  Park, 60 ns  1.5 to 0.6 V
 =======  ===========  ===========  ============
 tt       0.47 V       0.46 V       6.9 ns
@@ -954,7 +930,69 @@ ff_cold            15.40 dBm       15.38 dBm       -0.02 dB
 
 sw_vgd at ff_rchigh_hv_hot went from 1.825 to 1.834 V, and the largest gate ripple at tt is 0.06 V
 peak to peak.
+=======
+Segmented output cascode
+------------------------
 
+The output cascode is now drawn as the four segments of that sweep, with gates seg_gate0 to
+seg_gate3 of 24, 12, 22 and 134 fingers in turn-on order, and the driver cascode has its own gate,
+drv_cascode_gate. The two devices of 96 fingers are drawn as before. Segment 3 is the whole first
+device and the first 38 fingers of the second, and segments 2, 1 and 0 follow along the second
+device, so that the smallest ones sit next to the room at the right end of the row. Every segment
+has an even number of fingers, so each cut falls on a source strip. Only the gate rows, their m2
+bars and the m3 and m4 planes are cut (the planes 0.4 um apart over that strip), and the drain
+stripes, the drain sheet and the sw_x sheet are unchanged.
+
+With all five gates on vdd in pa_top, the segmented core reads as the single vcasc core did.
+Capacitance-only extraction, merged, against the core just before the cut:
+
+===================================  ==============  ==============
+Figure                               vcasc core      segmented core
+===================================  ==============  ==============
+drain to the cascode gates           213.7 fF        213.2 fF
+drain to sw_x                        185.1 fF        185.1 fF
+tx at tt, dBm / PAE %                13.982 / 45.95  13.984 / 45.96
+tx at ss_hot, dBm / PAE %            11.712 / 37.82  11.717 / 37.83
+ports at ss_hot, sw_gate_r           6.717 ohm       6.723 ohm
+ports at ss_hot, drv_gate_r          72.52 ohm       72.66 ohm
+ports at ss_hot, stack_ron           6.219 ohm       6.213 ohm
+===================================  ==============  ==============
+
+The switch gate peaks moved by 1 to 2 mV at every corner, and signoff/pa_core.toml takes the new
+sw_peak values, which the segmented core's ports figures use. At the old values they were 6.724,
+72.66 and 6.219 ohm. The vcasc_r row went with its port, and the ripple row of each segment gate
+replaces it once the gate drivers are drawn (review J2).
+
+The room right of the cascode row is 40 um wide and runs from the vss sheet to the top tap row,
+about 900 um2. That holds the five gate drivers but only a few pF of MIM, against the 40 to 100 pF
+found above (10,000 to 25,000 um2 stacked), so the cell will grow again when the decoupling is
+drawn. The gates are labelled halfway along their planes, which the drivers can reach on m5 over
+the other segments.
+
+Cascode gate drivers
+--------------------
+
+Each cascode gate has a driver of its own (cells/pa_gate_drivers.sp), all of thick-oxide
+g5v0d10v5 devices from VDD. An inverter on the logic input drives a pull-up pfet of 5 um for each
+cascode finger, which brings the gate to the supply within about 3 ns at ss_hot. The gate's
+decoupling, 0.52 pF a finger, returns to vdd. Turn-off goes through a park clamp, an nfet whose
+gate sits a resistor drop (50 uA through 8 kohm) above the segment gate. While the gate is high
+the clamp is hard on, and as the gate falls the clamp lets go about 0.4 V under its own
+gate-source voltage, so the gate parks below the cascode's threshold at every corner without a
+reference. With drv_on low a further nfet takes every gate to vss, and the clamps' bias currents
+stop.
+
+The first driver had a fast pull-down that ran until a sense inverter saw the gate pass the
+thick-oxide threshold, with the clamp to hold the level afterwards. Driving a 70 pF gate, the
+pull-down overshot by the delay of the sense path, and on a driver test at the largest segment
+(plain ngspice with signoff's start-up file, schematic) the gate came to rest at 0.06 V at
+ss_cold and 0.17 V at tt, from where the clamp's 10 uA needed microseconds to lift it. It also had
+18 devices a driver, and the whole-PA tx run took 10.5 s against 1.5 s without drivers. The clamp
+alone, made as wide as the pull-up and given a larger drop, turns the gate off fast enough and has
+seven devices a driver. On the same test (gate off after 40 ns on, levels 30 and 60 ns after the
+edge, and the time from 1.5 to 0.6 V):
+
+=======  ===========  ===========  =====
 Baseband model
 --------------
 
