@@ -13,7 +13,7 @@ xmsw sw_x sw_gate vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=280 mult=280
 
 * output cascode, 2 mm keeps the stack near 5 ohm at ss_hot
 * 192 fingers of 10.4 um in two devices of 96, cut into four segments with gates of their own for
-* the output power steps. Segment 3 holds the first device and 38 fingers of the second, and
+* the output power steps. Segment 3 holds the first device and 36 fingers of the second, and
 * segments 2, 1 and 0 follow along the second. Only segments 3 and 0 own a device end.
 * segment 0: 24 fingers on, the lowest step, 3.4 dB under the next at tt
 xmseg0 drain seg_gate0 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=24 mult=24
@@ -21,12 +21,12 @@ xmseg0 drain seg_gate0 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=24 m
 * segment 1: brings 36 fingers on, 3 dB under the top step at tt
 xmseg1 drain seg_gate1 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=12 mult=12
 + ad=1.508 as=1.508 pd=10.69 ps=10.69
-* segment 2: brings 58 fingers on, where ss_hot within 5 dB and ff_cold 1.5 dB down meet
-xmseg2 drain seg_gate2 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=22 mult=22
+* segment 2: brings 60 fingers on, where ss_hot within 5 dB and ff_cold 1.5 dB down meet
+xmseg2 drain seg_gate2 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=24 mult=24
 + ad=1.508 as=1.508 pd=10.69 ps=10.69
 * segment 3: the rest of the 2 mm, full power
-xmseg3 drain seg_gate3 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=134 mult=134
-+ ad=1.508 as=1.541761 pd=10.69 ps=10.929328
+xmseg3 drain seg_gate3 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=132 mult=132
++ ad=1.508 as=1.542273 pd=10.69 ps=10.932955
 
 * driver, about a tenth of the switch in the same fingers, saturates into the interstage tank
 * Its cascode is 10 fingers: 5 starved the drive at the slow corners, and 10 holds 10.5 dBm there

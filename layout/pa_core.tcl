@@ -12,7 +12,7 @@ set cascode_fingers 192
 set cascode_finger_width 10.4
 # output cascode segments in turn-on order, each an even number of fingers so that every cut
 # between two segments falls on a source strip
-set segment_fingers {24 12 22 134}
+set segment_fingers {24 12 24 132}
 set driver_cascode_fingers 10
 set driver_cascode_finger_width 10.4
 
