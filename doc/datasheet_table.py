@@ -10,7 +10,9 @@ from results_table import RunError, core_label
 
 RUN = "build/signoff/pa"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-LOGS = {"tx": "post.log", "stability": "run.log", "model": "command.log"}
+LOGS = {"tx": "post.log", "stability": "run.log", "model": "command.log", "ramp": "post.log", "off": "run.log",
+        "startup": "run.log"}
+STEPS = 4
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE_LINE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
@@ -147,13 +149,45 @@ def model_parameters(run):
     return lines
 
 
+def steps_table(run):
+    """Output power, PAE and DC power of each power step from the ramp bench, then the off current
+    and the start-up time, one column a corner, the crossed corners last."""
+    labels = netlist_labels(run)
+    corners = list(CORNERS) + crossed_corners(labels)
+    head = "| Step | Segments on | " + " | ".join(corners) + " |"
+    rule = "|---|---|" + "---|" * len(corners)
+    lines = [head, rule]
+    for step in reversed(range(STEPS)):
+        cells = []
+        for corner in corners:
+            pout = figure(run, "ramp", f"pout_step{step}_dbm", corner)
+            pae = figure(run, "ramp", f"pae_step{step}_pct", corner)
+            pdc = figure(run, "ramp", f"pdc_step{step}_mw", corner)
+            cells.append(f"{pout:.2f} / {pae:.1f} / {pdc:.1f}")
+        lines.append(f"| {step} | {step + 1} | " + " | ".join(cells) + " |")
+    lines += ["", "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for label, bench, name, places in (("Supply current, every input low (uA)", "off", "supply_off_ua", 3),
+                                       ("Start-up time from the reference edge (us)", "startup", "startup_us", 2)):
+        values = [f"{figure(run, bench, name, corner):.{places}f}" for corner in corners]
+        lines.append(f"| {label} | " + " | ".join(values) + " |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the datasheet's table of electrical characteristics.")
     parser.add_argument("--run", default=RUN, help=f"sign-off run folder (default {RUN})")
-    parser.add_argument("--model", action="store_true", help="print the fitted model parameters instead")
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--model", action="store_true", help="print the fitted model parameters instead")
+    choice.add_argument("--steps", action="store_true",
+                        help="print the power steps, the off current and the start-up time instead")
     args = parser.parse_args(argv)
     try:
-        lines = model_parameters(args.run) if args.model else table(args.run)
+        if args.model:
+            lines = model_parameters(args.run)
+        elif args.steps:
+            lines = steps_table(args.run)
+        else:
+            lines = table(args.run)
     except DatasheetError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

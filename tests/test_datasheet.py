@@ -80,3 +80,32 @@ def test_missing_file_fails(tmp_path, capsys):
 
     assert plot_datasheet.main(["--run", str(run), "--sweeps", str(tmp_path / "sweeps"), "--out", str(tmp_path)]) == 1
     assert "drive.csv: missing file" in capsys.readouterr().err
+
+
+def add_steps(root):
+    """Ramp, off and startup logs: step k gives 4 + 3 k dBm at tt and moves with the corner."""
+    for corner, offset in OFFSETS.items():
+        lines = ""
+        for step in range(4):
+            lines += (f"pout_step{step}_dbm = {4 + 3 * step + offset:g}\npae_step{step}_pct = {10 * step + 5:g}\n"
+                      f"pdc_step{step}_mw = {20 + 10 * step:g}\n")
+        write(root / "spec" / "ramp" / corner / "post.log", lines)
+        write(root / "spec" / "off" / corner / "run.log", f"supply_off_ua = {0.01 * (offset + 4):g}\n")
+        write(root / "spec" / "startup" / corner / "run.log", f"startup_us = {0.5 + 0.1 * offset:g}\n")
+    return root
+
+
+def test_steps_table(tmp_path):
+    lines = datasheet_table.steps_table(str(add_steps(make_run(tmp_path, 1.0))))
+    assert lines[0] == "| Step | Segments on | tt | ss_hot | ss_cold | ff_hot | ff_cold | " + CROSSED + " |"
+    assert row(lines, "3 ")[:4] == ["3", "4", "13.00 / 35.0 / 50.0", "12.00 / 35.0 / 50.0"]
+    assert row(lines, "0 ")[2] == "4.00 / 5.0 / 20.0"
+    assert row(lines, "Supply current")[1:3] == ["0.040", "0.030"]
+    assert row(lines, "Start-up time")[-1] == "0.80"
+
+
+def test_steps_table_missing_ramp_fails(tmp_path, capsys):
+    run = add_steps(make_run(tmp_path, 1.0))
+    write(run / "spec" / "ramp" / "ff_cold" / "post.log", "pout_step0_dbm = 1\n")
+    assert datasheet_table.main(["--run", str(run), "--steps"]) == 1
+    assert "ramp/ff_cold/post.log: no figure" in capsys.readouterr().err
