@@ -1020,14 +1020,19 @@ held-out error was 0.20 dB or less at all seven corners, and the next sign-off r
 The supply step first rose in 0.5 ns and rang the bond wire against pa_decap (about 460 MHz). The
 PA's own load leaves that resonance a Q of about 8, so DC power still moved 0.8 % between the two
 10-cycle windows 14 ns later, against the 0.5 % settling check. The step is now a ramp of 8.7 ns,
-four periods of that resonance, which then hardly rings, and is held for 40 ns.
+four periods of that resonance, which then hardly rings, and is held for 60 ns.
 
 Near its threshold the stage settles slowly, because the switch gate's mean voltage follows the
 drive through the 3 kohm feed and the bias node's 10 pF with a time constant of 30 to 60 ns. At
 -9 dBm and tt, output power still moved 0.049 dB between windows after 64 ns, so the first step is
 84 ns. With the 8-finger driver cascode the same step at ss_rclow_lv_hot still moved 0.053 dB
 after 84 ns, so the first step is now 120 ns. The -10 dBm start of ``make sweeps`` needs 160 ns. Under the model fault (below) the stage
-sits near threshold at 0 dBm, and its supply step needed the 40 ns hold.
+sits near threshold at 0 dBm, and its supply step needed a 40 ns hold. With the gate drivers in
+place, the patched PA at ss_rclow_lv_hot still moved 0.057 dB between the last two windows of that
+hold, so the model bench stopped there and signoff saw no failed row, only a run without a figure
+(``signoff run signoff/pa.toml``). On the patched deck run on to 120 ns, output power kept
+drifting down by 0.04 to 0.05 dB a window, and the last two windows of a 60 ns hold moved 0.040 dB,
+within the 0.05 dB bound, so the hold is now 60 ns.
 
 The model bench runs ngspice with a 4 ps step, against 2 ps in the tx bench, which brings one
 corner within about 3.5 minutes of one core. On the same tt staircase (plain ngspice, extracted
