@@ -21,12 +21,16 @@ xmseg0 drain seg_gate0 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=24 m
 * segment 1: brings 36 fingers on, 3 dB under the top step at tt
 xmseg1 drain seg_gate1 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=12 mult=12
 + ad=1.508 as=1.508 pd=10.69 ps=10.69
-* segment 2: brings 60 fingers on, where ss_hot within 5 dB and ff_cold 1.5 dB down meet
-xmseg2 drain seg_gate2 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=24 mult=24
+* segment 2: brings 59.6 fingers on, 23 full fingers and a trim finger of 6.2 um
+xmseg2 drain seg_gate2 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=23 mult=23
 + ad=1.508 as=1.508 pd=10.69 ps=10.69
+* The trim finger is 0.6 of a full one. With 59 fingers on, step 2 fell more than 5 dB under full
+* power at ss_hot, and with 60 less than 1.5 dB at ff_cold.
+xmtrim drain seg_gate2 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=6.2 l=0.5 m=1 mult=1
++ ad=1.798 as=1.798 pd=12.98 ps=12.98
 * segment 3: the rest of the 2 mm, full power
-xmseg3 drain seg_gate3 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=132 mult=132
-+ ad=1.508 as=1.542273 pd=10.69 ps=10.932955
+xmseg3 drain seg_gate3 sw_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=0.5 m=133 mult=133
++ ad=1.508 as=1.542015 pd=10.69 ps=10.931128
 
 * driver, about a tenth of the switch in the same fingers, saturates into the interstage tank
 * Its cascode is 10 fingers: 5 starved the drive at the slow corners, and 10 holds 10.5 dBm there

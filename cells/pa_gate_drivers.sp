@@ -58,6 +58,6 @@ xbias_en bias_supply en_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=1 mu
 xseg0 seg_on0 seg_gate0 bias_supply en_b vdd vss pa_gate_driver fingers=24
 xseg1 seg_on1 seg_gate1 bias_supply en_b vdd vss pa_gate_driver fingers=12
 xseg2 seg_on2 seg_gate2 bias_supply en_b vdd vss pa_gate_driver fingers=24
-xseg3 seg_on3 seg_gate3 bias_supply en_b vdd vss pa_gate_driver fingers=132
+xseg3 seg_on3 seg_gate3 bias_supply en_b vdd vss pa_gate_driver fingers=133
 xdrv drv_on drv_cascode_gate bias_supply en_b vdd vss pa_gate_driver fingers=10
 .ends pa_gate_drivers

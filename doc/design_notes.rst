@@ -969,6 +969,36 @@ found above (10,000 to 25,000 um2 stacked), so the cell will grow again when the
 drawn. The gates are labelled halfway along their planes, which the drivers can reach on m5 over
 the other segments.
 
+Trim finger on segment 2
+------------------------
+
+Step 2 (segments 0, 1 and 2 on) must fall at least 1.5 dB under full power at ff_cold and at most
+5 dB at ss_hot. With whole fingers on the ramp bench (``signoff sim signoff/pa.toml ramp`` with
+the gate drivers, merged capacitance-only core), each count misses one of the two corners:
+
+========================  ==============  ==============
+Fingers on at step 2      ss_hot          ff_cold
+========================  ==============  ==============
+58                        5.147 dB        1.608 dB
+59                        5.033 dB        1.548 dB
+60                        4.923 dB        1.492 dB
+59.6, drawn               4.952 dB        1.512 dB
+59.5, trial of 5.2 um     4.964 dB        1.517 dB
+========================  ==============  ==============
+
+Segment 2 is now 23 fingers and a trim device of one 6.2 um finger (0.6 of a 10.4 um finger,
+L 0.5, gate contacted at both ends), and segment 3 takes the other 133. The cut between segments
+3 and 2 falls on a drain strip, which splits the gate rows, bars and planes in the same way as a
+source strip does. The trim device stands at the right end of the cascode row, at the edge of the
+driver room, with its top level with the cascodes, so its drain joins the drain sheet as the
+fingers do. The sw_x sheet rises 4.2 um at the end of the row to meet its source. The trim gate
+plane reaches segment 2's over segments 1 and 0 on an m5 strap 1.6 um wide, with two via4 at segment
+2's end and one on the trim device, and the strap stays clear of the gate labels.
+
+The window is narrow, about 59.2 to 59.8 fingers. The drawn trim leaves 0.048 dB at ss_hot and
+0.012 dB at ff_cold, and a trim of 5.2 um (drawn on a copy, not kept) left 0.036 and 0.017 dB. At
+tt the steps fall by 3.11 to 3.43 dB, and tx at tt gives 13.94 dBm and 45.7 %.
+
 Cascode gate drivers
 --------------------
 

@@ -10,9 +10,10 @@ set driver_finger_width 2.5
 # the output cascode is two devices of half the fingers each, 1.01 mm at most apiece
 set cascode_fingers 192
 set cascode_finger_width 10.4
-# output cascode segments in turn-on order, each an even number of fingers so that every cut
-# between two segments falls on a source strip
-set segment_fingers {24 12 24 132}
+# output cascode segments in turn-on order
+set segment_fingers {24 12 23 133}
+# Segment 2 also owns a trim device of one 6.2 um finger, 0.6 of a full finger.
+set trim_width 6.2
 set driver_cascode_fingers 10
 set driver_cascode_finger_width 10.4
 
@@ -309,6 +310,8 @@ set cascode_device [generate sky130_fd_pr__nfet_g5v0d10v5 \
     {*}[format $thick $cascode_finger_width $thick_length [expr {$cascode_fingers / 2}]]]
 set driver_cascode_device [generate sky130_fd_pr__nfet_g5v0d10v5 \
     {*}[format $thick $driver_cascode_finger_width $thick_length $driver_cascode_fingers]]
+set trim_device [generate sky130_fd_pr__nfet_g5v0d10v5 \
+    {*}[format $thick $trim_width $thick_length 1]]
 
 proc width {device} {
     lassign [dict get $device diffusion] x0 y0 x1 y1
@@ -323,7 +326,8 @@ proc height {device} {
 # floorplan
 # Thin devices sit on one row above the vss sheet and thick ones on a row above the sw_x sheet.
 # The switch is split around the replica and its dummies, and the driver stands to its left.
-# Nothing is drawn in the driver room right of the rows, between the vss sheet and the top taps.
+# The trim device stands at the left edge of the driver room, level with the tops of the cascodes,
+# and nothing else is drawn in the room, between the vss sheet and the top taps.
 set thin_bottom [expr {$vss_height + $sheet_m1}]
 set thin_top [expr {$thin_bottom + max([height $switch_device], [height $driver_device])}]
 set thick_bottom [expr {$thin_top + $stack_gap}]
@@ -349,6 +353,8 @@ set sw_b [place switch_b $switch_device [expr {[dict get $dummy_b right] + $isla
 set x [expr {$main_centre - $cascode_width / 2}]
 set cas_a [place cascode_a $cascode_device $x $thick_bottom]
 set cas_b [place cascode_b $cascode_device [expr {[dict get $cas_a right] + $device_gap}] $thick_bottom]
+set trim_y [expr {[dict get $cas_b top] - [height $trim_device]}]
+set trim [place trim $trim_device [expr {[dict get $cas_b right] + $device_gap}] $trim_y]
 
 set main_right [expr {max([dict get $sw_b right], [dict get $cas_b right])}]
 set right_column [expr {$main_right + $driver_room + 2.0}]
@@ -445,7 +451,7 @@ dict lappend planes seg_gate3 [gates $cas_a [odd $cascode_strips] [even $cascode
 
 # Segment 3 holds cascode_a and the left end of cascode_b. Segments 2, 1 and 0 follow it along
 # cascode_b, so that the smallest stand next to the driver room. Neighbouring planes stop 0.2 um
-# either side of the source strip between them, because m3 and m4 need 0.3 um of space.
+# either side of the strip between them, because m3 and m4 need 0.3 um of space.
 set first [expr {[lindex $segment_fingers 3] - $cascode_half}]
 set spans [list 3 0 [expr {$first - 1}]]
 foreach segment {2 1 0} {
@@ -471,6 +477,18 @@ foreach {segment first last} $spans {
     dict lappend planes seg_gate$segment \
         [gate_span $cas_b $first $last [odd $strips] [even $strips] both $x0 $x1]
 }
+
+# Trim device on seg_gate2, joined by an m5 strap over segments 1 and 0. The strap lands on the
+# trim device's middle, clear of its via3 rows and of the gate labels.
+set trim_plane [gates $trim {1} {0} both]
+lassign [lindex [dict get $planes seg_gate2] 0] - - segment2_right
+set strap_y [expr {([dict get $trim bottom] + [dict get $trim top]) / 2}]
+set strap_y0 [expr {$strap_y - 0.8}]
+set strap_y1 [expr {$strap_y + 0.8}]
+rect m5 [expr {$segment2_right - 4.6}] $strap_y0 [expr {[lindex $trim_plane 2] + 0.2}] $strap_y1
+via_row via4 [expr {$segment2_right - 4.4}] [expr {$strap_y - 0.6}] [expr {$segment2_right - 0.2}] [expr {$strap_y + 0.6}] 2.0
+set x [expr {([lindex $trim_plane 0] + [lindex $trim_plane 2]) / 2}]
+rect via4 [expr {$x - 0.6}] [expr {$strap_y - 0.6}] [expr {$x + 0.6}] [expr {$strap_y + 0.6}]
 
 # segment 3's two planes and bottom bars joined across the gap between the devices
 set x0 [expr {[dict get $cas_a right] - 0.5}]
@@ -513,11 +531,14 @@ tag sw_x m1 [expr {$s - 0.1}] $label_y0 [expr {$s + 0.1}] $label_y1
 set s [strip $dcas 0]
 tag drv_x m1 [expr {$s - 0.1}] $label_y0 [expr {$s + 0.1}] $label_y1
 
-# sw_x sheet: switch drains to cascode sources
+# sw_x sheet: switch drains to cascode sources, rising at the right end to the trim device
 # tests/faults/fault_layout.patch deletes this block, so remake the patch when it changes.
 set x0 [expr {min([dict get $sw_a left], [dict get $cas_a left]) - 0.3}]
 set x1 [expr {max([dict get $sw_b right], [dict get $cas_b right]) + 0.3}]
 sheet {m1 m2} $x0 $x1 $gap_y0 $gap_y1 {below above}
+set x0 $x1
+set x1 [expr {[dict get $trim right] + 0.3}]
+sheet {m1 m2} $x0 $x1 $gap_y0 [expr {[dict get $trim bottom] - $sheet_m1}] {below above}
 
 # drv_x sheet
 set x0 [expr {min([dict get $drv left], [dict get $dcas left]) - 0.3}]
@@ -528,7 +549,7 @@ sheet {m1 m2} $x0 $x1 $gap_y0 $gap_y1 {below above}
 set y0 [expr {[dict get $cas_a top] + $sheet_m1}]
 set y1 [expr {$y0 + $drain_height}]
 set x0 [expr {[dict get $cas_a left] - 0.3}]
-set x1 [expr {[dict get $cas_b right] + 0.3}]
+set x1 [expr {[dict get $trim right] + 0.3}]
 sheet {m1 m2 m3 m4} $x0 $x1 $y0 $y1 below
 set drain_x [expr {([dict get $cas_a right] + [dict get $cas_b left]) / 2}]
 tag drain m4 [expr {$drain_x - 0.5}] [expr {$y1 - 1.0}] [expr {$drain_x + 0.5}] $y1

@@ -89,14 +89,16 @@ drawn.
 |---|---|---|
 | seg_gate0 | 24 | right end of the second device, next to the driver room |
 | seg_gate1 | 12 | second device, left of segment 0 |
-| seg_gate2 | 22 | second device, left of segment 1 |
-| seg_gate3 | 134 | the whole first device and the first 38 fingers of the second |
+| seg_gate2 | 23 and a trim finger of 6.2 um | second device, left of segment 1, and the trim device at the right end of the row |
+| seg_gate3 | 133 | the whole first device and the first 37 fingers of the second |
 | drv_cascode_gate | 10 | driver cascode |
 
-The 40 um right of the cascode row, between the vss sheet and the top tap row, is left empty for
-the segment gate drivers and their decoupling.
+The trim device gives step 2 the 59.6 fingers that meet both of its corners (doc/design_notes.rst,
+Trim finger on segment 2). It stands at the left edge of the 40 um right of the cascode row, and
+the rest of that room, between the vss sheet and the top tap row, is left empty for the segment
+gate drivers and their decoupling.
 
-Magic's capacitance-only extraction gives one device a finger (514 devices). `make merged` runs
+Magic's capacitance-only extraction gives one device a finger (517 devices). `make merged` runs
 scripts/merge_fingers.py on it and writes build/merged/pa_core.spice, in which identical parallel
 fingers are one instance with `m` and `mult` equal to their count and every capacitor is Magic's.
 signoff/pa.toml gives pa_core that netlist as `extracted`, and signoff checks it against the
