@@ -900,37 +900,6 @@ twice the present core, and more than the m4 gate planes over the cascode row (a
 could carry with a cap2m plate above them. The floorplan of the power-step core has to leave that
 room beside the segments.
 
-Corner   Park, 30 ns  Park, 60 ns  1.5 to 0.6 V
-=======  ===========  ===========  ============
-tt       0.47 V       0.46 V       6.9 ns
-ss_hot   0.54 V       0.51 V       14.4 ns
-ss_cold  0.71 V       0.70 V       parks above
-ff_hot   0.27 V       0.26 V       4.1 ns
-ff_cold  0.41 V       0.42 V       3.7 ns
-=======  ===========  ===========  ============
-
-At ss_cold the gate has already passed the cascode's threshold (about 0.95 V there) within a few
-ns, and the slow part of the fall is the approach to the park level. Every fall takes ten carrier
-cycles or more, so the drain peak decays while a segment leaves. The whole-PA tx run with these
-drivers takes 7.5 s.
-
-The decoupling was sized against gates tied to vdd on the same kind of scratch runs as the sweep
-above (merged capacitance-only core, its cascode split by hand into the segments, tx deck at full
-power). With 0.52 pF a finger, about 106 pF in all, the segmented gates cost:
-
-=================  ==============  ==============  ========
-Corner             Gates on vdd    Gate drivers    Change
-=================  ==============  ==============  ========
-tt                 13.98 dBm       13.95 dBm       -0.03 dB
-ss_hot             11.71 dBm       11.61 dBm       -0.10 dB
-ss_rclow_lv_hot    11.47 dBm       11.36 dBm       -0.11 dB
-ff_rchigh_hv_hot   14.84 dBm       14.81 dBm       -0.03 dB
-ff_cold            15.40 dBm       15.38 dBm       -0.02 dB
-=================  ==============  ==============  ========
-
-sw_vgd at ff_rchigh_hv_hot went from 1.825 to 1.834 V, and the largest gate ripple at tt is 0.06 V
-peak to peak.
-=======
 Segmented output cascode
 ------------------------
 
@@ -1022,7 +991,38 @@ alone, made as wide as the pull-up and given a larger drop, turns the gate off f
 seven devices a driver. On the same test (gate off after 40 ns on, levels 30 and 60 ns after the
 edge, and the time from 1.5 to 0.6 V):
 
-=======  ===========  ===========  =====
+=======  ===========  ===========  ============
+Corner   Park, 30 ns  Park, 60 ns  1.5 to 0.6 V
+=======  ===========  ===========  ============
+tt       0.47 V       0.46 V       6.9 ns
+ss_hot   0.54 V       0.51 V       14.4 ns
+ss_cold  0.71 V       0.70 V       parks above
+ff_hot   0.27 V       0.26 V       4.1 ns
+ff_cold  0.41 V       0.42 V       3.7 ns
+=======  ===========  ===========  ============
+
+At ss_cold the gate has already passed the cascode's threshold (about 0.95 V there) within a few
+ns, and the slow part of the fall is the approach to the park level. Every fall takes ten carrier
+cycles or more, so the drain peak decays while a segment leaves. The whole-PA tx run with these
+drivers takes 7.5 s.
+
+The decoupling was sized against gates tied to vdd on the same kind of scratch runs as the sweep
+above (merged capacitance-only core, its cascode split by hand into the segments, tx deck at full
+power). With 0.52 pF a finger, about 106 pF in all, the segmented gates cost:
+
+=================  ==============  ==============  ========
+Corner             Gates on vdd    Gate drivers    Change
+=================  ==============  ==============  ========
+tt                 13.98 dBm       13.95 dBm       -0.03 dB
+ss_hot             11.71 dBm       11.61 dBm       -0.10 dB
+ss_rclow_lv_hot    11.47 dBm       11.36 dBm       -0.11 dB
+ff_rchigh_hv_hot   14.84 dBm       14.81 dBm       -0.03 dB
+ff_cold            15.40 dBm       15.38 dBm       -0.02 dB
+=================  ==============  ==============  ========
+
+sw_vgd at ff_rchigh_hv_hot went from 1.825 to 1.834 V, and the largest gate ripple at tt is 0.06 V
+peak to peak.
+
 Baseband model
 --------------
 
