@@ -23,7 +23,8 @@ def row(lines, name):
 def test_mixed_run_labelled_from_report():
     lines = results_table.table(case("mixed"))
     assert lines[2].startswith("| function_tt |")
-    assert lines[-1].startswith("| model_pout |")
+    assert lines[-1].startswith("| startup |")
+    assert row(lines, "startup")[6] == "not measured"
     assert row(lines, "pout")[2:7] == ["13.98", "10.41", "ss_rclow_lv_hot", "0.408",
                                        "met, extracted core (capacitance only)"]
     assert row(lines, "model_agreement")[6] == "met, model fitted on the extracted core (capacitance only)"
@@ -43,6 +44,7 @@ def test_resistance_column():
     assert row(lines, "sw_vgd")[7] == "1.934 at ff_rchigh_hv_hot"
     assert row(lines, "cascode_vdg")[7] == "3.02 at ff_rchigh_hv_hot"
     assert row(lines, "gain")[7] == ""
+    assert row(lines, "gate_ripple")[7] == "0.0934 at ff_rchigh_hv_hot"
 
 
 def test_capacitance_run_as_resistance_run_fails():
