@@ -39,18 +39,21 @@ characteristics, the curves and how to use the model.
           L-match with a 2.57 nH + 0.43 pF H2 trap as its shunt arm, 2.2 nH series coil,
           10 kohm DC return ─► RFOUT (50 ohm)
 
- VDD ─► pa_decap (120 pF), cascode gates tied to VDD inside pa_top
+ VDD ─► pa_decap (120 pF)
+ DRV_ON, SEG_ON0..3 ─► pa_gate_drivers ─► drv_cascode_gate, seg_gate0..3 (each with its own
+                       decoupling to VDD), and DRV_ON switches the output network's dividers
 ```
 
 | Block | File | Ports |
 |---|---|---|
-| pa_top | cells/pa_top.sp | rfin rfout vdd vss iref |
+| pa_top | cells/pa_top.sp | rfin rfout vdd vss iref drv_on seg_on0 seg_on1 seg_on2 seg_on3 |
 | pa_input_match | cells/pa_input_match.sp | rfin drv_gate bias vss |
 | pa_core | cells/pa_core.sp, drawn by layout/pa_core.tcl, merged netlist by scripts/merge_fingers.py | drv_gate drv_drain sw_gate drain seg_gate0 seg_gate1 seg_gate2 seg_gate3 drv_cascode_gate bias drv_x sw_x vss |
 | pa_interstage | cells/pa_interstage.sp | drv_drain sw_gate vdd vss |
 | pa_bias | cells/pa_bias.sp | iref bias sw_gate vss |
-| pa_output_network | cells/pa_output_network.sp | drain rfout vdd vss |
+| pa_output_network | cells/pa_output_network.sp | drain rfout vdd vss enable |
 | pa_decap | cells/pa_decap.sp | vdd vss |
+| pa_gate_drivers | cells/pa_gate_drivers.sp | drv_on seg_on0 seg_on1 seg_on2 seg_on3 drv_cascode_gate seg_gate0 seg_gate1 seg_gate2 seg_gate3 vdd vss |
 | coil | cells/coil.sp | a b, parameter l (series loss 2 pi f0 L / 15) |
 
 The bias is a mirror. The replica in pa_core is two 2.5 um fingers of the switch, diode-connected
@@ -82,8 +85,8 @@ run time (doc/design_notes.rst, Folded core). doc/pa_core_layout.png is written 
 The output cascode is cut into four segments for the output power steps, each with a gate net of
 its own, and the driver cascode has its own gate too. Every segment shares the drain and sw_x
 stripes, so the drain sees the same capacitance whichever segments are on. Each gate is labelled
-once on its m4 plane, halfway along it. pa_top ties all five gates to vdd until their drivers are
-drawn.
+once on its m4 plane, halfway along it. In pa_top each gate is driven by its own driver in
+pa_gate_drivers (Power steps and power-down, below).
 
 | Gate | Fingers | Placed |
 |---|---|---|
