@@ -28,7 +28,9 @@ Verilog-A model.
                     pa_output_network: feed coil, shunt MIM, series resonator,
                     L-match with an H2 trap, DC return ─► RFOUT (50 ohm)
 
- VDD ─► pa_decap (120 pF), cascode gates tied to VDD inside pa_top
+ VDD ─► pa_decap (120 pF)
+ DRV_ON, SEG_ON0..3 ─► pa_gate_drivers ─► driver cascode gate and the four output cascode
+                       segment gates, each decoupled to VDD
 ```
 
 The top level is the subcircuit `pa_top` in cells/pa_top.sp. The blocks are hand-written SPICE
@@ -44,6 +46,8 @@ models with a Q of 15 (cells/coil.sp) and are placed outside the drawn core.
 | vdd | supply | 1.62 to 1.98 V, through a bond wire of about 1 nH and 0.2 ohm |
 | vss | ground | ground and substrate |
 | iref | input | 10 uA reference current sunk from a high-impedance source at vdd (5 Mohm, 50 fF in the benches) |
+| drv_on | input | 1.8 V logic, high turns on the driver cascode and enables the segment drivers and the output dividers |
+| seg_on0 to seg_on3 | input | 1.8 V logic, high turns on output cascode segment 0 to 3, a thermometer code from seg_on0 |
 
 ## Operating conditions
 
@@ -128,6 +132,65 @@ The drain rings down to about 1.01 V, not to zero, when the switch takes the cur
 2 mm cascode carries about three times the class E shunt capacitance. The drain peaks at 2.4 times
 the supply. The switch gate swings from about -0.43 to 1.52 V around its near-threshold bias, and
 the switch drain (sw_x) peaks at 0.90 V.
+
+## Power steps and power-down
+
+The output cascode is cut into four segments whose drains all stay on the drain, so the tuning is
+the same at every step and only the stack's on-resistance changes. Step n has segments 0 to n on,
+and step 3 is full power, where every row of the electrical characteristics holds. Each cascode gate
+has its own driver of thick-oxide devices with its own decoupling to VDD (0.52 pF a cascode finger,
+about 106 pF in all). An on gate sits at the supply. An off gate parks 0.3 to 0.7 V above vss,
+below the cascode's threshold at every corner, while the drain may still swing, and drv_on low takes
+every gate to vss.
+
+| Segment | Input | Fingers of 10.4 um | On at steps |
+|---|---|---|---|
+| 0 | seg_on0 | 24 | 0 to 3 |
+| 1 | seg_on1 | 12 | 1 to 3 |
+| 2 | seg_on2 | 23 and a 6.2 um trim finger | 2 to 3 |
+| 3 | seg_on3 | 133 | 3 |
+
+The inputs must be sequenced by the controller:
+
+- Raise drv_on first, then seg_on0 to seg_on3 in turn, one a dwell of 31.25 ns or more, up to the
+  step wanted. Lower them in the reverse order and lower drv_on last.
+- seg_on0 to seg_on3 may be high only while drv_on is high. With drv_on low, a segment's pull-up
+  would fight the power-down pull-down.
+- The reference current may stay on between bursts. The bias then stays up, and each step settles
+  within its dwell on the ramp bench.
+
+Each turn-off is slowed to 4 to 14 ns, ten carrier cycles or more, so that the drain peak decays
+while a segment leaves and an off segment's drain-gate voltage stays within 5.5 V (4.42 V at most
+over the ramp at every corner). A drop of every input at once, as a reset would cause, goes through
+the same slowed turn-offs, but it has not been simulated.
+
+The table is printed by `python3 doc/datasheet_table.py --steps` from the sign-off run of the last
+clean-clone CI (ramp, off and startup benches, extracted core with capacitance only). Each cell is
+output power in dBm, PAE in % and DC power in mW, at 0 dBm available, in the settled last 10
+carrier cycles of each 31.25 ns dwell of the ramp bench.
+
+| Step | Segments on | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_rclow_lv_hot | ff_rchigh_hv_hot |
+|---|---|---|---|---|---|---|---|---|
+| 3 | 4 | 14.00 / 45.7 / 54.0 | 11.69 / 37.4 / 37.9 | 13.13 / 45.9 / 43.6 | 14.44 / 44.2 / 62.2 | 15.44 / 49.1 / 70.5 | 11.48 / 39.3 / 35.0 | 14.88 / 43.7 / 69.1 |
+| 2 | 3 | 10.89 / 27.3 / 43.4 | 6.73 / 15.6 / 26.7 | 8.67 / 21.3 / 32.0 | 12.15 / 31.1 / 51.7 | 13.92 / 40.4 / 60.3 | 7.02 / 18.9 / 25.1 | 12.19 / 27.9 / 57.3 |
+| 1 | 2 | 7.71 / 15.5 / 35.4 | 2.99 / 6.8 / 21.2 | 4.94 / 10.4 / 24.8 | 9.45 / 19.3 / 44.0 | 11.43 / 25.9 / 52.2 | 3.39 / 9.4 / 19.9 | 9.20 / 16.1 / 48.1 |
+| 0 | 1 | 4.28 / 7.8 / 28.8 | -0.69 / 1.8 / 17.5 | 1.30 / 4.0 / 19.9 | 6.34 / 10.9 / 36.7 | 8.54 / 15.6 / 43.8 | -0.20 / 4.0 / 16.3 | 5.91 / 8.4 / 39.8 |
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_rclow_lv_hot | ff_rchigh_hv_hot |
+|---|---|---|---|---|---|---|---|
+| Supply current, every input low (uA) | 0.028 | 0.104 | 0.058 | 0.120 | 0.006 | 0.026 | 0.276 |
+| Start-up time from the reference edge (us) | 0.44 | 0.57 | 0.44 | 0.45 | 0.33 | 0.46 | 0.56 |
+
+The steps fall by 3.1 to 3.4 dB at tt. Step 2's drop from full power is the tightest: at ff_cold
+the load line holds the output and at ss_hot the stack's on-resistance does, so the window between
+1.5 dB at ff_cold and 5 dB at ss_hot is about half a finger wide (doc/design_notes.rst, Trim
+finger on segment 2).
+
+With every input low after a ramp-down, and the drive and the reference still on, the supply pin
+draws the current in the second table, leakage alone, because the cascodes, the driver cascode,
+the output network's midpoint dividers and the park clamps' bias are all off. The start-up time is
+from the reference current's edge, with drv_on and every segment on and no drive, until the idle
+current stays within 5 % of its final value.
 
 ## Layout
 
