@@ -8,7 +8,7 @@ then run with the core's resistance extracted, and the plan for the resistance, 
 the controller was reviewed (G1 to G4, H2 for the resistance). The core drawn for resistance was
 reviewed from its sign-off runs (I1 and I2 for the netlists, I3 to I5 for its resistance), and
 the updated plan for the resistance, the power steps and the controller again by hand (J1, J5 for
-the resistance). The tables keep each finding, what
+the resistance, H1, H3, H4 and J2 to J4 for the power steps). The tables keep each finding, what
 was done about it, and the run or test that now covers it.
 
 Figures in the R and M rows come from ``signoff run signoff/pa.toml`` on the first cut's schematic
@@ -354,17 +354,6 @@ at 28 ns.
        runs ff_hot and ff_cold with resistance as a record (13.55 and 14.80 dBm, sw_vgd 1.55 and
        1.62 V, every row met). The README gives each configuration's time in CI
      - ``make rc-fast``; CI's time in the README
-   * - J2
-     - the segment gates of the power-step mode lose their AC ground
-     - high
-     - not built yet: the core is drawn in four segments with gates of their own, all tied to
-       vdd in pa_top, and leaves 40 um right of the cascode row for the drivers and their
-       decoupling (design notes, Segmented output cascode). The power steps stay in
-       signoff/pending as output_power_steps. A first sweep on a segmented copy of the core
-       shows that 40 pF holds the loss to 0.1 dB at tt and the fast corners but costs 0.25 to
-       0.31 dB at ss_hot, which needs about 100 pF (design notes, Power steps: first sweep of
-       the cascode width)
-     - none yet; signoff/pending (output_power_steps)
    * - J5
      - more switch drive can pass stack_ron with the wiring still over budget
      - low
@@ -374,3 +363,68 @@ at 28 ns.
        driver cascode, where it was 6.03 ohm before the first change. The row stays missed
        (6.22 ohm at ss_hot) and listed
      - row stack_ron of signoff/pa_core.toml; the loss table for the wiring itself
+
+Power steps and power-down
+--------------------------
+
+Figures in these rows come from ``signoff run signoff/pa.toml`` in the last clean-clone CI run
+(ramp, off, startup, tx and stability benches at the seven corners, merged capacitance-only core,
+gate drivers as their schematic), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - an off segment's drain-gate voltage reaches the drain peak during a ramp-down
+     - high
+     - every cascode gate has its own driver of g5v0d10v5 devices. An off gate parks 0.3 to 0.7 V
+       above vss through a clamp whose gate sits a resistor drop above it, and its fall takes 4 to
+       14 ns, ten carrier cycles or more (design notes, Cascode gate drivers). Over the whole
+       ramp, up through the four steps and down again, every segment's drain-gate voltage stays
+       at 4.42 V or less and the drivers' nodes within 2.13 V of each other and the rails
+     - rows segment_vdg and gate_driver_v of the ramp bench
+   * - H3
+     - a 2 to 4 dB step window cannot hold at both slow and fast corners
+     - medium
+     - the widths come from a sweep at tt, ss_hot and ff_cold on the merged core and then from
+       the ramp bench itself. Step 2's drop from full power meets 5 dB at ss_hot and 1.5 dB at
+       ff_cold only between about 59.2 and 59.8 fingers, so segment 2 carries a trim finger of
+       6.2 um beside its 23 (design notes, Trim finger on segment 2). Every step falls by 1.51
+       to 4.95 dB at every corner and by 3.11 to 3.43 dB at tt, with 0.012 dB to spare at
+       ff_cold
+     - rows step_drop_min, step_drop_max, step_drop_min_tt and step_drop_max_tt
+   * - H4
+     - the bias takes longer than the controller's wait at ss_cold
+     - medium
+     - the bias stays up while the reference flows, and power-down turns off the cascodes, the
+       driver cascode, the park clamps' bias and the output network's dividers instead. The idle
+       current settles within 5 % 0.33 to 0.57 us after the reference's edge at every corner
+     - row startup of the startup bench
+   * - J2
+     - the segment gates lose their AC ground
+     - high
+     - each gate's decoupling returns to vdd and is sized at 0.52 pF a cascode finger, about
+       106 pF in all, because 40 pF cost 0.31 dB at ss_hot. The segmented gates cost 0.02 to
+       0.11 dB at full power against gates tied to vdd (design notes, Cascode gate drivers), and
+       every gate's ripple at full power is 0.088 V peak to peak or less
+     - row gate_ripple of signoff/pa.toml and signoff/pa_rc.toml
+   * - J3
+     - parked cascode gates leak in power-down
+     - medium
+     - with drv_on low every gate goes to vss, and the supply pin draws 0.28 uA or less at every
+       corner with the drive and the reference still on
+     - row supply_off of the off bench
+   * - J4
+     - a thermometer from the smallest segment cannot give 3 dB steps
+     - medium
+     - the segments turn on in the order of the step powers (24, 12, 23 and a trim finger, then
+       133 fingers), not of their sizes. The planted fault fault_segment_order exchanges the two
+       first segments' gates in pa_top, and the lowest step then falls 9.7 to 11.3 dB under the
+       next
+     - fault_segment_order, caught by step_drop_max
