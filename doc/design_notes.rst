@@ -1023,6 +1023,17 @@ ff_cold            15.40 dBm       15.38 dBm       -0.02 dB
 sw_vgd at ff_rchigh_hv_hot went from 1.825 to 1.834 V, and the largest gate ripple at tt is 0.06 V
 peak to peak.
 
+Core limits after the gate drivers
+----------------------------------
+
+With the gate drivers in place the switch gate's settled peak fell by about 9 mV at every corner
+(tx bench of ``signoff run signoff/pa.toml``, sw_gate_peak 1.517 V at tt, 1.345 V at ss_hot), so
+signoff/pa_core.toml takes those values as sw_peak and its resistance limits were derived again
+(review J5). The ports bench on the capacitance-only extraction at the five corners (a copy of
+signoff/pa_core.toml with parasitics "c", ``signoff sim`` at each corner) gives the devices' own
+parts as 6.33 ohm at sw_gate (ff_hot), 67.93 ohm at drv_gate (ss_hot) and 5.16 ohm in the stack
+(ss_hot), so the limits are now 6.93, 73.93 and 5.41 ohm.
+
 Baseband model
 --------------
 
