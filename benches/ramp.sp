@@ -28,7 +28,9 @@ vseg_on3 seg_on3 0 pwl(0 0 {6*dwell} 0 {6*dwell+edge} {vdd} {7*dwell} {vdd} {7*d
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vpinmeter) v(vsrc) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias) v(xdut.seg_gate0) v(xdut.seg_gate1) v(xdut.seg_gate2) v(xdut.seg_gate3) v(xdut.drv_cascode_gate) v(xdut.xgates.xseg0.drive) v(xdut.xgates.xseg1.drive) v(xdut.xgates.xseg2.drive) v(xdut.xgates.xseg3.drive) v(xdut.xgates.xdrv.drive) v(xdut.xgates.xseg0.clamp_gate) v(xdut.xgates.xseg1.clamp_gate) v(xdut.xgates.xseg2.clamp_gate) v(xdut.xgates.xseg3.clamp_gate) v(xdut.xgates.xdrv.clamp_gate)
+* The drivers' inner nets take their extracted, flat names (xseg0_drive), since signoff renames
+* probes into an extracted cell only one level below the deck.
+save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vpinmeter) v(vsrc) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias) v(xdut.seg_gate0) v(xdut.seg_gate1) v(xdut.seg_gate2) v(xdut.seg_gate3) v(xdut.drv_cascode_gate) v(xdut.xgates.xseg0_drive) v(xdut.xgates.xseg1_drive) v(xdut.xgates.xseg2_drive) v(xdut.xgates.xseg3_drive) v(xdut.xgates.xdrv_drive) v(xdut.xgates.xseg0_clamp_gate) v(xdut.xgates.xseg1_clamp_gate) v(xdut.xgates.xseg2_clamp_gate) v(xdut.xgates.xseg3_clamp_gate) v(xdut.xgates.xdrv_clamp_gate)
 tran 4p 375n 0 4p
 let v_rfin = v(rfin)
 let i_rfin = i(vinmeter)
@@ -48,16 +50,16 @@ let v_seg_gate1 = v(xdut.seg_gate1)
 let v_seg_gate2 = v(xdut.seg_gate2)
 let v_seg_gate3 = v(xdut.seg_gate3)
 let v_drv_cascode_gate = v(xdut.drv_cascode_gate)
-let driver_seg0_drive = v(xdut.xgates.xseg0.drive)
-let driver_seg1_drive = v(xdut.xgates.xseg1.drive)
-let driver_seg2_drive = v(xdut.xgates.xseg2.drive)
-let driver_seg3_drive = v(xdut.xgates.xseg3.drive)
-let driver_drv_drive = v(xdut.xgates.xdrv.drive)
-let driver_seg0_clamp = v(xdut.xgates.xseg0.clamp_gate)
-let driver_seg1_clamp = v(xdut.xgates.xseg1.clamp_gate)
-let driver_seg2_clamp = v(xdut.xgates.xseg2.clamp_gate)
-let driver_seg3_clamp = v(xdut.xgates.xseg3.clamp_gate)
-let driver_drv_clamp = v(xdut.xgates.xdrv.clamp_gate)
+let driver_seg0_drive = v(xdut.xgates.xseg0_drive)
+let driver_seg1_drive = v(xdut.xgates.xseg1_drive)
+let driver_seg2_drive = v(xdut.xgates.xseg2_drive)
+let driver_seg3_drive = v(xdut.xgates.xseg3_drive)
+let driver_drv_drive = v(xdut.xgates.xdrv_drive)
+let driver_seg0_clamp = v(xdut.xgates.xseg0_clamp_gate)
+let driver_seg1_clamp = v(xdut.xgates.xseg1_clamp_gate)
+let driver_seg2_clamp = v(xdut.xgates.xseg2_clamp_gate)
+let driver_seg3_clamp = v(xdut.xgates.xseg3_clamp_gate)
+let driver_drv_clamp = v(xdut.xgates.xdrv_clamp_gate)
 let mim_shunt_top = v(xdut.drain) - v(xdut.xout.shunt_mid)
 let mim_shunt_bottom = v(xdut.xout.shunt_mid)
 let mim_res_top = v(xdut.xout.res_in) - v(xdut.xout.res_mid)

@@ -900,6 +900,75 @@ twice the present core, and more than the m4 gate planes over the cascode row (a
 could carry with a cap2m plate above them. The floorplan of the power-step core has to leave that
 room beside the segments.
 
+
+Drawn gate drivers
+------------------
+
+layout/pa_gate_drivers.tcl draws the five drivers side by side, each over its own decoupling,
+with the shared enable at the left end (``make layout-drivers``). The cell measures 484.3 by
+105.4 um, 51,070 um2. The decoupling takes the lower 77.1 um of every block, about 36,700 um2,
+and the drivers a band of 28.4 um across the top, about 13,700 um2. Under the shared enable
+620 um2 are left empty.
+
+The decoupling is stacked. Each cascode finger gets a cap_mim_m3_1 between an m3 plate (vdd) and
+an m4 plate (gate) and, over it, a cap_mim_m3_2 between the m4 plate and an m5 sheet (vdd), both
+11.33 um squares, which keeps the 0.53 pF a finger at tt of the 16.1 um single squares in half
+the area. Every block's squares share one m3 plate, one m4 plate and the m5 sheet, so the squares
+are painted rather than generated: the generator gives each square a bottom plate and a side
+contact of its own. The gate port is the m4 plate's bottom edge, where the block meets its
+segment. The m3 plate reaches the m5 sheet through strips of via3 and via4 at both sides of each
+block, and the m5 sheet covers the whole cell and carries the vdd port along its top edge. Each
+block is six squares high, 12.33 um apart, filled column by column, so seg3 is 23 columns wide
+and five of its places are empty.
+
+The devices keep their widths in 5 um fingers (the inverter's 10 um pfet is two). res_high_po is
+drawn only in the kit's fixed widths, so rbias and rpark became 0.69 um wide, 12.5 um for each
+half of rbias and 12.9 um for rpark, which keep 13.07 and 6.72 kohm at tt. The model of that
+width sits lower at the voltage across rpark, and an off segment's gate parks 7 to 9 mV higher
+than before (0.456 against 0.448 V for seg3 at tt, 0.263 against 0.255 V at ff_hot).
+
+signoff/pa_gate_drivers.toml extracts the cell with resistance and runs benches/gate_drivers.sp,
+which puts 1 A of AC current at 2.45 GHz into one gate port at a time with every driver on. The
+figures below are capacitance and series resistance, extracted against schematic (``signoff run
+signoff/pa_gate_drivers.toml``, schematic by ``signoff sim --schematic``):
+
+========  ===================  ===================  ===================  ===================
+Corner    seg_gate3            seg_gate0            seg_gate2            drv_cascode_gate
+========  ===================  ===================  ===================  ===================
+tt        74.55 / 71.05 pF     13.52 / 12.83 pF     12.96 / 12.29 pF     5.74 / 5.35 pF
+          0.078 / 0.039 ohm    0.230 / 0.219 ohm    0.220 / 0.229 ohm    0.486 / 0.535 ohm
+ss_hot    83.90 / 80.36 pF     15.21 / 14.51 pF     14.58 / 13.90 pF     6.44 / 6.05 pF
+          0.065 / 0.021 ohm    0.151 / 0.119 ohm    0.137 / 0.124 ohm    0.301 / 0.292 ohm
+ss_cold   83.89 / 80.37 pF     15.20 / 14.51 pF     14.58 / 13.90 pF     6.44 / 6.05 pF
+          0.067 / 0.024 ohm    0.164 / 0.135 ohm    0.151 / 0.141 ohm    0.332 / 0.332 ohm
+ff_hot    65.82 / 62.36 pF     11.94 / 11.26 pF     11.45 / 10.79 pF     5.09 / 4.70 pF
+          0.091 / 0.058 ohm    0.311 / 0.324 ohm    0.304 / 0.339 ohm    0.673 / 0.790 ohm
+ff_cold   65.87 / 62.50 pF     11.96 / 11.28 pF     11.47 / 10.81 pF     5.09 / 4.71 pF
+          0.102 / 0.076 ohm    0.382 / 0.424 ohm    0.378 / 0.443 ohm    0.838 / 1.026 ohm
+========  ===================  ===================  ===================  ===================
+
+seg_gate1 reads 6.85 / 6.42 pF and 0.398 / 0.444 ohm at tt. The extraction adds about 5 % of
+capacitance everywhere, mostly the m4 plate's coupling to m3 and m5 between the squares. Most of
+the series resistance is not in the wiring: the pull-up is on and sits in parallel with the
+decoupling, which shows as X^2 / R_on in the real part, highest at ff_cold where the decoupling is
+smallest and the pull-up strongest. Where the extraction adds capacitance that share falls, so the
+small segments read lower extracted than as schematics. At seg_gate3 the plates and vias add 0.03
+to 0.04 ohm. With every extracted resistor of one net scaled by 0.01 on a copy of the tt deck,
+seg_gate3 read 0.078 ohm as drawn, 0.055 ohm with the gate plate's scaled, 0.059 ohm with vdd's and
+0.037 ohm with both, so the gate plate and the vdd return take about half each. The port
+reactance there is 0.87 ohm at tt.
+
+The rows hold capacitance at 95 % of the schematic's at the corners of each MIM model, and series
+resistance at the schematic's highest figure plus a tenth of the port's reactance at the ff
+corners, 0.18 ohm for seg_gate3.
+
+The whole-PA configuration with resistance (signoff/rc/whole_pa.toml) takes the drivers merged and
+capacitance-only. A 28 ns transient of the drivers alone, every gate driven by a 2.45 GHz current
+(30 mA into seg_gate3), took 179 s of one core on the resistance-extracted netlist (about 16,000
+resistors) and 4.3 s on the merged one, with KLU, and seg_gate3's ripple read 52.6 mV against
+52.2 mV. Beside the core's 17 minutes that would be at least three minutes more a run for 0.6 % of
+ripple.
+
 Baseband model
 --------------
 

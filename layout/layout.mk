@@ -1,10 +1,10 @@
-# drawn core, from the kit's device generators in Magic
+# drawn core and gate drivers, from the kit's device generators in Magic
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 PYTHON ?= python3
 
-.PHONY: layout layout-png
+.PHONY: layout layout-drivers layout-png
 
 # Always redrawn (about 2 s), so a copy with a patched script never keeps an old GDS.
 # Magic reads stdin after a Tcl error, so /dev/null ends it, and the missing GDS fails the target.
@@ -13,13 +13,22 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl < /dev/null
 	test -s build/layout/pa_core.gds
 
+layout-drivers:
+	rm -f build/layout/pa_gate_drivers.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_gate_drivers.tcl < /dev/null
+	test -s build/layout/pa_gate_drivers.gds
+
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py --gds build/layout/pa_core.gds --out doc/pa_core_layout.png
 
-# Capacitance-only netlist of the core with its identical parallel fingers merged, for signoff/pa.toml.
-# An empty core_netlist leaves signoff its own extraction, which is the source of the merge.
+# Capacitance-only netlists of the core and the gate drivers with their identical parallel fingers
+# and MIM units merged, for signoff/pa.toml. Empty netlist names leave signoff its own extraction,
+# which is the source of the merge.
 .PHONY: merged
-merged: layout
-	signoff extract -D core_netlist= signoff/pa.toml pa_core --out build/extract-c --to build/extract-c
+merged: layout layout-drivers
+	signoff extract -D core_netlist= -D drivers_netlist= signoff/pa.toml pa_core pa_gate_drivers \
+	  --out build/extract-c --to build/extract-c
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_fingers.py build/extract-c/pa_core.spice build/merged/pa_core.spice
+	$(PYTHON) scripts/merge_fingers.py build/extract-c/pa_gate_drivers.spice \
+	  build/merged/pa_gate_drivers.spice

@@ -1,13 +1,13 @@
-"""Merge identical parallel fingers of Magic's capacitance-only extraction into one instance each."""
+"""Merge identical parallel fingers and MIM units of Magic's capacitance-only extraction into one
+instance each."""
 import argparse
 import re
 import sys
 from collections import OrderedDict
 
-# Fingers whose drain and source are swapped are the same device once their junctions swap too.
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 PARAMETER = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
-MULTIPLIERS = {"m", "mult", "nf"}
+MULTIPLIERS = {"m", "mult", "mf", "nf"}
 
 
 class NetlistError(Exception):
@@ -15,15 +15,18 @@ class NetlistError(Exception):
 
 
 class Finger:
+    """One instance line: a transistor finger, a MIM unit or a resistor."""
+
     def __init__(self, line, number):
         fields = line.split()
-        if len(fields) < 7:
-            raise NetlistError(f"line {number}: a transistor needs four nets, a model and w, l: {line!r}")
+        first = next((k for k, field in enumerate(fields) if "=" in field), len(fields))
+        if first < 4:
+            raise NetlistError(f"line {number}: an instance needs two nets and a model: {line!r}")
         self.name = fields[0]
-        self.drain, self.gate, self.source, self.bulk = fields[1:5]
-        self.model = fields[5]
+        self.nets = fields[1:first - 1]
+        self.model = fields[first - 1]
         self.parameters = OrderedDict()
-        for field in fields[6:]:
+        for field in fields[first:]:
             match = PARAMETER.match(field)
             if not match:
                 raise NetlistError(f"line {number}: cannot read {field!r} in {line!r}")
@@ -31,29 +34,42 @@ class Finger:
             if key in self.parameters:
                 raise NetlistError(f"line {number}: {key} given twice")
             self.parameters[key] = match.group(2)
-        for key in ("w", "l"):
-            if key not in self.parameters:
-                raise NetlistError(f"line {number}: no {key} in {line!r}")
+        if self.is_transistor():
+            if len(self.nets) != 4:
+                raise NetlistError(f"line {number}: a transistor needs four nets: {line!r}")
+            for key in ("w", "l"):
+                if key not in self.parameters:
+                    raise NetlistError(f"line {number}: no {key} in {line!r}")
+        elif len(self.nets) == 4:
+            raise NetlistError(f"line {number}: a four-terminal {self.model} is not a transistor")
+
+    def is_transistor(self):
+        return "fet" in self.model
 
     def is_dummy(self):
-        return len({self.drain, self.gate, self.source}) == 1
+        if self.is_transistor():
+            return len(set(self.nets[:3])) == 1
+        return len(set(self.nets)) == 1
 
     def can_merge(self):
         return not self.is_dummy() and not MULTIPLIERS & set(self.parameters)
 
     def key(self):
-        drain, source = self.drain, self.source
+        nets = list(self.nets)
         parameters = dict(self.parameters)
-        if source < drain:
-            drain, source = source, drain
+        # Fingers whose drain and source are swapped are the same device once their junctions swap too.
+        if self.is_transistor() and nets[2] < nets[0]:
+            nets[0], nets[2] = nets[2], nets[0]
             parameters = {SWAPPED.get(key, key): value for key, value in parameters.items()}
-        return (drain, self.gate, source, self.bulk, self.model, tuple(sorted(parameters.items())))
+        return (tuple(nets), self.model, tuple(sorted(parameters.items())))
 
     def line(self, count=1):
-        words = [self.name, self.drain, self.gate, self.source, self.bulk, self.model]
+        words = [self.name, *self.nets, self.model]
         words += [f"{key}={value}" for key, value in self.parameters.items()]
         if count > 1:
-            words += [f"m={count}", f"mult={count}"]
+            # the MIM models scale their mismatch with mf, the others with mult
+            spread = "mf" if "cap_mim" in self.model else "mult"
+            words += [f"m={count}", f"{spread}={count}"]
         return " ".join(words)
 
 
@@ -150,7 +166,7 @@ def main(argv=None):
     with open(args.target, "w") as handle:
         handle.write(f"* merged from {args.source} by scripts/merge_fingers.py\n")
         handle.write(merged)
-    print(f"merge_fingers: {before} transistors into {after} instances, {args.target}")
+    print(f"merge_fingers: {before} devices into {after} instances, {args.target}")
     return 0
 
 

@@ -108,3 +108,40 @@ def test_writes_the_merged_file(tmp_path):
     target = tmp_path / "merged.spice"
     assert merge_fingers.main([os.path.join(CASES, "fingers.spice"), str(target)]) == 0
     assert "m=4 mult=4" in target.read_text()
+
+
+@pytest.fixture(scope="module")
+def units():
+    return merge_fingers.merge(read("units.spice"))
+
+
+def lines_by_name(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+
+
+def test_mim_units_merged_with_m_and_mf(units):
+    found = lines_by_name(units[0])
+    assert found["X0"][1:4] == ["gate", "vdd", "sky130_fd_pr__cap_mim_m3_1"]
+    assert "m=2" in found["X0"] and "mf=2" in found["X0"]
+    assert found["X2"][1:4] == ["vdd", "gate", "sky130_fd_pr__cap_mim_m3_2"]
+    assert "m=2" in found["X2"]
+    for name in ("X1", "X3"):
+        assert name not in found
+
+
+def test_mim_plates_never_swapped(units):
+    found = lines_by_name(units[0])
+    assert found["X4"][1:3] == ["vdd", "gate"]
+    assert "m=2" not in found["X4"]
+
+
+def test_other_sizes_and_resistors_kept(units):
+    found = lines_by_name(units[0])
+    for name in ("X5", "X6", "X7"):
+        assert not any(word.startswith("m=") for word in found[name])
+    assert found["X6"][1:5] == ["gate", "park", "vss", "sky130_fd_pr__res_high_po_0p69"]
+
+
+def test_counts_with_units(units):
+    text, before, after = units
+    assert (before, after) == (10, 7)

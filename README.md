@@ -47,6 +47,7 @@ characteristics, the curves and how to use the model.
 | pa_top | cells/pa_top.sp | rfin rfout vdd vss iref |
 | pa_input_match | cells/pa_input_match.sp | rfin drv_gate bias vss |
 | pa_core | cells/pa_core.sp, drawn by layout/pa_core.tcl, merged netlist by scripts/merge_fingers.py | drv_gate drv_drain sw_gate drain vcasc bias drv_x sw_x vss |
+| pa_gate_drivers | cells/pa_gate_drivers.sp, drawn by layout/pa_gate_drivers.tcl, merged netlist by scripts/merge_fingers.py | drv_on seg_on0 seg_on1 seg_on2 seg_on3 drv_cascode_gate seg_gate0 seg_gate1 seg_gate2 seg_gate3 vdd vss |
 | pa_interstage | cells/pa_interstage.sp | drv_drain sw_gate vdd vss |
 | pa_bias | cells/pa_bias.sp | iref bias sw_gate vss |
 | pa_output_network | cells/pa_output_network.sp | drain rfout vdd vss |
@@ -87,6 +88,17 @@ schematic and Magic's capacitance. It reads the same figures to every printed di
 bench in about 1.5 s of one core instead of 125 s (doc/design_notes.rst, Merged capacitance-only
 netlist). The schematic writes each device the same way, one finger's w with `m` and `mult`, so
 that schematic and extraction differ by the wiring alone.
+
+pa_gate_drivers is drawn by layout/pa_gate_drivers.tcl (`make layout-drivers`, which writes
+build/layout/pa_gate_drivers.gds) and measures 484.3 by 105.4 um. Each of the five drivers stands
+over its own decoupling, so that the block can be placed beside its cascode segment, and its gate
+port is the bottom edge of the decoupling's m4 plate. The decoupling is stacked MIM, a
+cap_mim_m3_1 under a cap_mim_m3_2 of the same 11.33 um square for each cascode finger, between
+vdd plates on m3 and m5 and the gate plate on m4. It takes about 36,700 um2 and the drivers'
+band across the top about 13,700 um2. `make merged` merges its fingers and MIM squares too
+(build/merged/pa_gate_drivers.spice, 1098 devices in 89 instances), and signoff/pa.toml and
+signoff/rc/whole_pa.toml take that netlist. doc/design_notes.rst (Drawn gate drivers) has the
+floorplan and the figures.
 
 ## Results
 
@@ -197,8 +209,8 @@ make test    # the unit tests of pa_measure, the model fit and the datasheet scr
 ```
 
 Both create a Python virtual environment in build/venv from requirements.txt (NumPy, pytest and
-matplotlib) on first use. `make merged` draws the core and writes its merged capacitance-only
-netlist. `make signoff` does that, compiles the model and runs the whole sign-off of
+matplotlib) on first use. `make merged` draws the core and the gate drivers and writes their
+merged capacitance-only netlists. `make signoff` does that, compiles the model and runs the whole sign-off of
 signoff/pa.toml, `make signoff CONFIG=signoff/pa_core.toml` that of the drawn core, and `make
 signoff CONFIG=signoff/pa_rc.toml` the whole PA on the resistance-extracted core. `make model`
 compiles model/pa_env.va into build/model/pa_env.osdi. `make corners` runs the tx bench at each
@@ -234,7 +246,10 @@ means that everything that failed is listed in signoff/pending, which holds ever
 every part not yet built. The locked limits are copied into signoff/pa.limits.toml and included by
 signoff/pa.toml, which adds the project's own rows on thin-oxide gate-drain voltage (sw_vgd,
 drv_vgd) and MIM plate voltage (mim_v). signoff/pa_core.toml judges the drawn core alone, extracted
-with resistance, with the five corners of the locked file.
+with resistance, with the five corners of the locked file, and signoff/pa_gate_drivers.toml does
+the same for the drawn gate drivers. Its rows hold the capacitance from each gate port to vdd at
+95 % of the schematic's, and the series resistance at the schematic's highest figure plus a tenth
+of the port's reactance.
 
 signoff/pa_rc.toml runs the tx bench on the whole PA with pa_core extracted with resistance, at tt,
 ss_hot, ss_cold and the two kept crossings, and holds pout, pae, sw_vgd and cascode_vdg to the
@@ -280,7 +295,7 @@ fault_gate_contacts draws the switch gates with the generator's one-end contacts
 fail the row sw_gate_r of pa_core. In the CI run it gives 6.96 to 7.74 ohm over the five corners
 against the 6.94 ohm row.
 
-`.ci/run` runs the tests, then the three configurations in signoff/ side by side, prints their logs,
+`.ci/run` runs the tests, then every configuration in signoff/ side by side, prints their logs,
 the tt output power of both extractions (`scripts/extraction_delta.py`) and signoff/pending. It
 fails on a failed test, on a run that does not end in `SIGNOFF PASS` or `SIGNOFF OPEN`, and on an
 extraction difference over 0.3 dB unless signoff/pending lists it as extraction_delta.
@@ -293,6 +308,7 @@ extraction difference over 0.3 dB unless signoff/pending lists it as extraction_
 | stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier | under 1 s of one core (deck of the sign-off run at tt) |
 | core | benches/core.sp, pa_core alone, extracted with resistance | drain_charge_pf | about 3 minutes of one core for `signoff sim` at tt, resistance extraction included |
 | ports | benches/ports.sp, pa_core alone, extracted with resistance | sw_gate_r_ohm drv_gate_r_ohm vcasc_r_ohm stack_ron_ohm | about 2.3 minutes of one core for `signoff sim` at tt, resistance extraction included |
+| gate_drivers | benches/gate_drivers.sp, pa_gate_drivers alone, extracted with resistance | drv_decap_pf drv_esr_ohm, and the same for seg0 to seg3 (seg3_decap_pf seg3_esr_ohm) | about 70 s for the extraction and 23 s of one core for the run at one corner |
 | model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | about 20 s of one core a corner on the merged capacitance-only core (`signoff sim` at tt) |
 
 The tx and stability benches use the same fixture. RFIN is driven by a 2.45 GHz sine of 0 dBm
@@ -322,7 +338,9 @@ its run folder.
 The stability bench takes gm/Id from a second operating point with the reference 2 % higher, since
 the extracted core's devices cannot be probed by name. The core bench ramps the drain from 0 to
 7 V in 20 ns through 1 ohm with the switch and driver off and the cascode gates at VDD, and
-divides the charge drawn by 7 V. The ports bench idles the core: both drains and the cascode gates at VDD,
+divides the charge drawn by 7 V. The gate_drivers bench holds vdd, drv_on and every seg_on at the
+supply and puts 1 A of AC current at 2.45 GHz into one gate port at a time, so the port's voltage
+is its impedance Z to vdd: capacitance is -1 / (2 pi f Im Z) and series resistance Re Z. The ports bench idles the core: both drains and the cascode gates at VDD,
 the 10 uA reference into bias through its Norton source, and the switch and driver gates held at
 the bias node's level. Each of sw_gate, drv_gate and vcasc gets 1 V of AC on its own source in
 turn, with the other ports AC-grounded by theirs, and the real part of V / I at 2.45 GHz is its
