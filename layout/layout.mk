@@ -18,8 +18,10 @@ layout-drivers:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_gate_drivers.tcl < /dev/null
 	test -s build/layout/pa_gate_drivers.gds
 
-layout-png: layout
+layout-png: layout layout-drivers
 	$(PYTHON_EXE) layout/plot_layout.py --gds build/layout/pa_core.gds --out doc/pa_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py --gds build/layout/pa_gate_drivers.gds \
+	  --out doc/pa_gate_drivers_layout.png --width 1000
 
 # Capacitance-only netlists of the core and the gate drivers with their identical parallel fingers
 # and MIM units merged, for signoff/pa.toml. Empty netlist names leave signoff its own extraction,

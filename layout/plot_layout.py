@@ -1,4 +1,4 @@
-"""Draws build/layout/pa_core.gds as a PNG for the documents."""
+"""Draws a drawn cell's GDS as a PNG for the documents."""
 
 import argparse
 
@@ -13,6 +13,8 @@ LAYERS = [
     (66, 20, 0xd03030, 0),   # poly
     (68, 20, 0x3050e0, 5),   # met1
     (69, 20, 0xc040c0, 9),   # met2
+    (89, 44, 0xe08020, 1),   # MIM, m3 to m4
+    (97, 44, 0x208080, 1),   # MIM, m4 to m5
     (68, 5, 0x000000, 1),    # met1 labels
     (69, 5, 0x000000, 1),    # met2 labels
 ]
