@@ -121,6 +121,12 @@ band across the top about 13,700 um2. `make merged` merges its fingers and MIM s
 signoff/rc/whole_pa.toml take that netlist. doc/design_notes.rst (Drawn gate drivers) has the
 floorplan and the figures.
 
+![pa_gate_drivers layout](doc/pa_gate_drivers_layout.png)
+
+The drivers are a cell of their own and are not yet placed beside pa_core. In every whole-PA run
+pa_top joins each driver's gate port to its segment's gate label with an ideal wire, so the metal
+between them is neither drawn nor extracted, and signoff/pending lists the placement.
+
 ## Results
 
 Every figure below comes from the last clean-clone run of `.ci/run`, in which `signoff run
