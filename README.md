@@ -225,6 +225,44 @@ records stand in doc/out_of_reach beside the drain charge row's, which is out of
 cascode fingers meet the vcasc budget, but at 6.5 um they cost the whole PA 0.13 to 0.17 dB and
 pushed sw_gate_r over its row (doc/design_notes.rst, Cascode of 6.5 um fingers).
 
+## Power steps and power-down
+
+The IP has four output power steps and a power-down, beyond the specification's table, which binds
+at full power (step 3). Step n turns on cascode segments 0 to n (24, 12, 23 and a 6.2 um trim,
+and 133 fingers), which all share the drain, so the tuning holds at every step. Each cascode gate
+has a driver of its own in pa_gate_drivers: an inverter, a pull-up to VDD, a park clamp that holds
+an off gate 0.3 to 0.7 V above vss while the drain may still swing, and a power-down pull-down to
+vss, with 0.53 pF of decoupling to VDD for each cascode finger (doc/design_notes.rst, Cascode gate
+drivers). drv_on turns on the driver cascode and enables the segment drivers, the park clamps'
+bias and the output network's midpoint dividers. The controller must raise drv_on first, then
+seg_on0 to seg_on3 one a dwell of 31.25 ns or more, and lower them in reverse, drv_on last. The
+datasheet gives the sequencing rules.
+
+The ramp bench steps the segments up and down with real edges, one 31.25 ns dwell a step, and then
+lowers drv_on. Output power in dBm, PAE in % and DC power in mW in the last 10 settled carrier
+cycles of each dwell, then the supply current with every input low after a ramp-down (off bench)
+and the start-up time from the reference current's edge (startup bench), printed by
+`python3 doc/datasheet_table.py --steps` from `signoff run signoff/pa.toml` of the last clean-clone
+CI (extracted core and gate drivers, capacitance only):
+
+| Step | Segments on | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_rclow_lv_hot | ff_rchigh_hv_hot |
+|---|---|---|---|---|---|---|---|---|
+| 3 | 4 | 14.00 / 45.7 / 54.0 | 11.69 / 37.4 / 37.9 | 13.13 / 45.9 / 43.6 | 14.44 / 44.2 / 62.2 | 15.44 / 49.1 / 70.5 | 11.48 / 39.3 / 35.0 | 14.88 / 43.7 / 69.1 |
+| 2 | 3 | 10.89 / 27.3 / 43.4 | 6.73 / 15.6 / 26.7 | 8.67 / 21.3 / 32.0 | 12.15 / 31.1 / 51.7 | 13.92 / 40.4 / 60.3 | 7.02 / 18.9 / 25.1 | 12.19 / 27.9 / 57.3 |
+| 1 | 2 | 7.71 / 15.5 / 35.4 | 2.99 / 6.8 / 21.2 | 4.94 / 10.4 / 24.8 | 9.45 / 19.3 / 44.0 | 11.43 / 25.9 / 52.2 | 3.39 / 9.4 / 19.9 | 9.20 / 16.1 / 48.1 |
+| 0 | 1 | 4.28 / 7.8 / 28.8 | -0.69 / 1.8 / 17.5 | 1.30 / 4.0 / 19.9 | 6.34 / 10.9 / 36.7 | 8.54 / 15.6 / 43.8 | -0.20 / 4.0 / 16.3 | 5.91 / 8.4 / 39.8 |
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_rclow_lv_hot | ff_rchigh_hv_hot |
+|---|---|---|---|---|---|---|---|
+| Supply current, every input low (uA) | 0.028 | 0.104 | 0.058 | 0.120 | 0.006 | 0.026 | 0.276 |
+| Start-up time from the reference edge (us) | 0.44 | 0.57 | 0.44 | 0.45 | 0.33 | 0.46 | 0.56 |
+
+The steps are 3.1 to 3.4 dB apart at tt. Step 2's drop from full power has the least margin: it must
+be at most 5 dB at ss_hot and at least 1.5 dB at ff_cold, which about half a finger of segment 2
+meets, so the segment carries a trim finger (doc/design_notes.rst, Trim finger on segment 2). The
+rows of the mode, their worst corners and margins are in the results table above (step_drop_min to
+startup).
+
 ## Getting started
 
 On a fresh machine with the EDA tools of this workplace (ngspice 45, Magic, OpenVAF, KLayout's
@@ -332,12 +370,15 @@ extraction difference over 0.3 dB unless signoff/pending lists it as extraction_
 
 | Bench | Deck | Figures | Time at one corner |
 |---|---|---|---|
-| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio sw_gate_peak | about 1.5 s of one core with the merged capacitance-only core and 17 to 18 minutes with resistance (KLU, 28 ns), plus about 2 s for pa_measure |
-| stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier | under 1 s of one core (deck of the sign-off run at tt) |
+| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio sw_gate_peak gate_ripple_pp | about 8 s of one core with the merged capacitance-only core and gate drivers and 17 to 18 minutes with resistance (KLU, 28 ns), plus about 2 s for pa_measure |
+| stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier mu_min_step2 mu_min_step1 mu_min_step0 mu_min_steps | about 1 s of one core (deck of the sign-off run at tt) |
 | core | benches/core.sp, pa_core alone, extracted with resistance | drain_charge_pf | about 3 minutes of one core for `signoff sim` at tt, resistance extraction included |
 | ports | benches/ports.sp, pa_core alone, extracted with resistance | sw_gate_r_ohm drv_gate_r_ohm stack_ron_ohm | about 2.3 minutes of one core for `signoff sim` at tt, resistance extraction included |
 | gate_drivers | benches/gate_drivers.sp, pa_gate_drivers alone, extracted with resistance | drv_decap_pf drv_esr_ohm, and the same for seg0 to seg3 (seg3_decap_pf seg3_esr_ohm) | about 70 s for the extraction and 23 s of one core for the run at one corner |
 | model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | about 20 s of one core a corner on the merged capacitance-only core (`signoff sim` at tt) |
+| ramp | benches/ramp.sp, then `python3 -m pa_measure ramp` | pout_step0_dbm to pout_step3_dbm with pae_step*_pct and pdc_step*_mw, pout_step2_down_dbm to pout_step0_down_dbm, step_drop_min_db step_drop_max_db step_settle_db pout_all_off_dbm switch_vds_peak cascode_vds_peak segment_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak driver_v_peak | about 2.3 minutes of one core (`signoff sim` at tt) |
+| off | benches/off.sp | supply_off_ua supply_drift_ua seg_gate3_off_v | about 45 s of one core |
+| startup | benches/startup.sp | startup_us idle_ma idle_drift_pct | about 2 s of one core |
 
 The tx and stability benches use the same fixture. RFIN is driven by a 2.45 GHz sine of 0 dBm
 available behind 50 ohm whose amplitude ramps up over 2 ns, RFOUT is loaded by 50 ohm, each RF pad
@@ -352,6 +393,22 @@ over the whole run, drive ramp included. drain_turnon_v is the drain voltage whe
 through half its off level in the last cycle, which is when the switch takes the current, and
 drain_peak_ratio is the drain peak over the mean supply in the settled window. sw_gate_peak is the
 switch gate's highest voltage in the settled window, which signoff/pa_core.toml takes as sw_peak.
+The tx bench holds drv_on and every seg_on at the supply (full power), and gate_ripple_pp is the
+largest peak-to-peak swing of the five cascode gates in the settled window.
+
+The ramp bench uses the same fixture and drive. drv_on rises at 2 dwells of 31.25 ns, seg_on0 to
+seg_on3 rise one a dwell from 3 dwells on, fall again in reverse from 7 dwells, and drv_on falls at
+11 dwells; the run ends at 12 (375 ns), and every edge takes 0.2 ns. pa_measure takes each step's
+figures over the last 10 carrier cycles of its dwell, on the way up and down, and fails the run if
+a step's output power moved by more than 0.05 dB from the 10 cycles before. The step drops are
+taken on the way up. Every stress peak is taken over the whole run, and driver_v_peak is the
+largest voltage between any two of the cascode gates, the drivers' inner nodes that the deck
+saves, vdd and vss. The off bench starts at full power, lowers one segment a dwell from 2 dwells
+and drv_on at 6 dwells, and averages the supply pin current from 700 to 800 ns at a 20 ps step.
+The startup bench has no drive, every logic input high, and the 10 uA reference stepping on at
+100 ns in 1 ns; startup_us is the last time the supply pin current leaves 5 % of its final value
+(the mean over the last of 8 us) after that edge. The stability bench also gives mu at the three
+lower steps, turning the segments off from the last.
 
 The model bench runs the PA in the tx fixture (benches/pa_fixture.sp) four times at the corner. A
 drive staircase steps through -9, -6, -3, 0 and +3 dBm available (120 ns for the first step, 28 ns
