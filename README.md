@@ -398,7 +398,7 @@ largest peak-to-peak swing of the five cascode gates in the settled window.
 
 The ramp bench uses the same fixture and drive. drv_on rises at 2 dwells of 31.25 ns, seg_on0 to
 seg_on3 rise one a dwell from 3 dwells on, fall again in reverse from 7 dwells, and drv_on falls at
-11 dwells; the run ends at 12 (375 ns), and every edge takes 0.2 ns. pa_measure takes each step's
+11 dwells. The run ends at 12 (375 ns), and every edge takes 0.2 ns. pa_measure takes each step's
 figures over the last 10 carrier cycles of its dwell, on the way up and down, and fails the run if
 a step's output power moved by more than 0.05 dB from the 10 cycles before. The step drops are
 taken on the way up. Every stress peak is taken over the whole run, and driver_v_peak is the
