@@ -9,19 +9,17 @@ from .tx import MeasureError, measure
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m pa_measure")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    tx = sub.add_parser("tx", help="figures of a driven transient run")
-    tx.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                    help="run directory (default: $SIGNOFF_DIR)")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run directory (default: $SIGNOFF_DIR)")
+    common.add_argument("--f0", type=float, default=2.45e9, help="carrier frequency, Hz")
+    tx = sub.add_parser("tx", parents=[common], help="figures of a driven transient run")
     tx.add_argument("--file", default="tx.dat", help="wrdata file in --dir")
-    tx.add_argument("--f0", type=float, default=2.45e9, help="carrier frequency, Hz")
     tx.add_argument("--stop", type=float, default=60e-9, help="transient stop time, s")
     tx.add_argument("--available-dbm", type=float, default=0.0,
                     help="available source power, dBm")
-    rp = sub.add_parser("ramp", help="figures of the power-step ramp")
-    rp.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                    help="run directory (default: $SIGNOFF_DIR)")
+    rp = sub.add_parser("ramp", parents=[common], help="figures of the power-step ramp")
     rp.add_argument("--file", default="ramp.dat", help="wrdata file in --dir")
-    rp.add_argument("--f0", type=float, default=2.45e9, help="carrier frequency, Hz")
     rp.add_argument("--dwell", type=float, default=31.25e-9, help="dwell of one step, s")
     args = ap.parse_args(argv)
 

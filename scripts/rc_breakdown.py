@@ -328,6 +328,16 @@ def report(corner, command, commit, date, netlist, figures, capacitance_dbm, wal
     return "\n".join(lines) + "\n"
 
 
+def write_record(folder, corner, text, tool):
+    """The record as doc folder/corner.md, echoed to standard output."""
+    os.makedirs(os.path.join(ROOT, folder), exist_ok=True)
+    path = os.path.join(ROOT, folder, f"{corner}.md")
+    with open(path, "w") as handle:
+        handle.write(text)
+    sys.stdout.write(text)
+    print(f"{tool}: wrote {os.path.relpath(path, ROOT)}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(description=__doc__)
@@ -390,12 +400,7 @@ def main(argv=None):
     command = shlex.join(["python3", "scripts/rc_breakdown.py"] + argv)
     text = report(args.corner, command, commit, datetime.date.today().isoformat(), netlist, figures,
                   capacitance_dbm, wall_minutes, jobs)
-    os.makedirs(os.path.join(ROOT, DOC), exist_ok=True)
-    path = os.path.join(ROOT, DOC, f"{args.corner}.md")
-    with open(path, "w") as handle:
-        handle.write(text)
-    sys.stdout.write(text)
-    print(f"rc_breakdown: wrote {os.path.relpath(path, ROOT)}")
+    write_record(DOC, args.corner, text, "rc_breakdown")
     return 0
 
 

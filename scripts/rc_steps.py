@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from rc_breakdown import (BreakdownError, bench_settings, commit_label, free_cores,  # noqa: E402
-                          run_all, signoff_deck)
+                          run_all, signoff_deck, write_record)
 
 CONFIGS = {"resistance": "signoff/pa_rc.toml", "capacitance": "signoff/pa.toml"}
 CORNER = "tt"
@@ -112,12 +112,7 @@ def main(argv=None):
 
     command = shlex.join(["python3", "scripts/rc_steps.py"] + argv)
     text = report(args.corner, command, commit, datetime.date.today().isoformat(), figures, wall_minutes, jobs)
-    os.makedirs(os.path.join(ROOT, DOC), exist_ok=True)
-    path = os.path.join(ROOT, DOC, f"{args.corner}.md")
-    with open(path, "w") as handle:
-        handle.write(text)
-    sys.stdout.write(text)
-    print(f"rc_steps: wrote {os.path.relpath(path, ROOT)}")
+    write_record(DOC, args.corner, text, "rc_steps")
     return 0
 
 

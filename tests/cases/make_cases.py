@@ -8,6 +8,20 @@ F0 = 2.45e9
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
+def stage_nodes(t, s, gate):
+    """Drain, switch and driver nodes swinging with s, and every cascode gate held at `gate`."""
+    nodes = {
+        "v_drain": 2.0 + 2.5 * s,
+        "v_sw_x": 0.9 + 0.8 * s,
+        "v_sw_gate": 0.9 - 0.9 * s,
+        "v_drv_gate": 0.9 + 0.5 * s,
+        "v_drv_x": 0.9 - 0.7 * s,
+    }
+    for name in ["v_seg_gate0", "v_seg_gate1", "v_seg_gate2", "v_seg_gate3", "v_drv_cascode_gate"]:
+        nodes[name] = np.full_like(t, gate)
+    return nodes
+
+
 def synth(duration, ppp=64, seed=1, f0=F0, pout_dbm=10.0, h2_dbc=-35.0,
           pin_dbm=0.0, pdc_mw=20.0, vdd=1.8, iref=10e-6, mims=2,
           prev_pout_db=0.0, prev_pdc_scale=1.0, ramp_periods=5):
@@ -48,14 +62,8 @@ def synth(duration, ppp=64, seed=1, f0=F0, pout_dbm=10.0, h2_dbc=-35.0,
         "v_rfout": v_out, "i_load": v_out / 50,
         "v_vdd": v_vdd, "i_vdd": i_vdd,
         "v_supply": np.full_like(t, vdd), "i_iref": np.full_like(t, iref),
-        "v_drain": 2.0 + 2.5 * s,
-        "v_sw_x": 0.9 + 0.8 * s,
-        "v_sw_gate": 0.9 - 0.9 * s,
-        "v_drv_gate": 0.9 + 0.5 * s,
-        "v_drv_x": 0.9 - 0.7 * s,
     }
-    for name in ["v_seg_gate0", "v_seg_gate1", "v_seg_gate2", "v_seg_gate3", "v_drv_cascode_gate"]:
-        cols[name] = np.full_like(t, 3.3)
+    cols.update(stage_nodes(t, s, 3.3))
     for k in range(mims):
         cols[f"mim_c{k}"] = (1.2 - 0.4 * k) * np.sin(w * t + k)
     return cols
@@ -89,14 +97,8 @@ def synth_ramp(dwell, powers_dbm, pdc_mw, ppp=64, f0=F0, vdd=1.8, settle_db=None
         "v_rfout": v_out, "i_load": v_out / 50,
         "v_vdd": np.full_like(t, vdd), "i_vdd": idc,
         "v_supply": np.full_like(t, vdd), "i_iref": np.zeros_like(t),
-        "v_drain": 2.0 + 2.5 * s,
-        "v_sw_x": 0.9 + 0.8 * s,
-        "v_sw_gate": 0.9 - 0.9 * s,
-        "v_drv_gate": 0.9 + 0.5 * s,
-        "v_drv_x": 0.9 - 0.7 * s,
     }
-    for name in ["v_seg_gate0", "v_seg_gate1", "v_seg_gate2", "v_seg_gate3", "v_drv_cascode_gate"]:
-        cols[name] = np.full_like(t, vdd)
+    cols.update(stage_nodes(t, s, vdd))
     cols["driver_seg0_drive"] = np.zeros_like(t)
     cols["mim_c0"] = 1.2 * s
     return cols
