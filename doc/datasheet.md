@@ -197,10 +197,18 @@ current stays within 5 % of its final value.
 ![pa_core layout](pa_core_layout.png)
 
 pa_core (switch, cascodes, driver and replica) is drawn in Magic from the PDK's device generators
-by layout/pa_core.tcl and occupies 4699 um2 (pa_core sign-off run of the last CI). Every gate is contacted at both
+by layout/pa_core.tcl and occupies 5775 um2 (pa_core sign-off run of the last CI). Every gate is contacted at both
 ends and every stripe is strapped in metal. It passes DRC and LVS. The main sign-off simulates its
 capacitance-only extraction, and signoff/pa_rc.toml the whole PA with its resistance extracted too. The coils, MIMs and poly resistors of the
 other blocks are not drawn.
+
+![pa_gate_drivers layout](pa_gate_drivers_layout.png)
+
+pa_gate_drivers, the five cascode gate drivers with their stacked MIM decoupling, is drawn by
+layout/pa_gate_drivers.tcl in 484.3 by 105.4 um, most of it decoupling. It passes DRC and LVS, and
+signoff/pa_gate_drivers.toml holds each gate's decoupling and series resistance with the cell
+extracted with resistance. It is not yet placed beside pa_core, so the wires from the drivers to
+the segment gates are ideal in the whole-PA runs.
 
 ## Verilog-A model
 
@@ -278,9 +286,14 @@ memory, phase (AM-PM) or harmonics.
 - With the core's resistance extracted (signoff/pa_rc.toml), every row holds at its five corners,
   but output power is 13.32 dBm at tt (pa_rc run of the last clean-clone CI), 0.66 dB under the capacitance-only figure against the
   0.3 dB aimed at, and 10.64 dBm at the slow crossing ss_rclow_lv_hot. Five net groups of the core
-  each cost more than the 0.1 dB aimed at there (doc/rc_breakdown), and the cascode gate and the
-  stack carry more wiring resistance than their budgets (rows vcasc_r and stack_ron of
-  signoff/pa_core.toml). All are listed in signoff/pending.
+  each cost more than the 0.1 dB aimed at there (doc/rc_breakdown), and the stack carries more
+  wiring resistance than its budget (row stack_ron of signoff/pa_core.toml). All are listed in
+  signoff/pending.
+- The gate drivers are drawn as a cell of their own and not yet placed beside pa_core (listed in
+  signoff/pending).
+- Step 2's drop from full power holds its 1.5 dB bound at ff_cold by 0.012 dB and its 5 dB bound
+  at ss_hot by 0.048 dB, so the step widths leave almost no room for process spread beyond the
+  corners.
 - The stretch goal of 3 dB output power spread across corners is missed: 3.69 dB over the five
   corners and 3.93 dB with the crossed corners (sign-off run, extracted core). It gates nothing.
 - The curves above are at tt alone, on the capacitance-only core. No sweep has been run with the
