@@ -311,7 +311,9 @@ corners and the mismatch samples. Only a last line of `SIGNOFF PASS` is signed o
 means that everything that failed is listed in signoff/pending, which holds every unmet row and
 every part not yet built. The locked limits are copied into signoff/pa.limits.toml and included by
 signoff/pa.toml, which adds the project's own rows on thin-oxide gate-drain voltage (sw_vgd,
-drv_vgd) and MIM plate voltage (mim_v). signoff/pa_core.toml judges the drawn core alone, extracted
+drv_vgd), MIM plate voltage (mim_v), the model's own output power (model_pout), and the power-step
+mode: the step drops, every stress peak over the ramp, the gate ripple, mu at every step, the
+supply current with every input low and the start-up time. signoff/pa_core.toml judges the drawn core alone, extracted
 with resistance, with the five corners of the locked file, and signoff/pa_gate_drivers.toml does
 the same for the drawn gate drivers. Its rows hold the capacitance from each gate port to vdd at
 95 % of the schematic's, and the series resistance at the schematic's highest figure plus a tenth
@@ -349,17 +351,19 @@ The resistance-extracted runs set CI's time. The CI before this change took 27 m
 all three configurations at one priority and the resistance-extracted runs at 36 ns, and before
 the merged netlist it took 47 minutes, with the model bench alone at about 27 minutes a corner.
 
-Four planted faults are patches under tests/faults/ that signoff applies to a copy. Each fault of
-signoff/pa.toml remakes the merged netlist in its copy. fault_h2 enters the trap coil in
+Five planted faults are patches under tests/faults/ that signoff applies to a copy. Each fault of
+signoff/pa.toml remakes the merged netlists in its copy. fault_h2 enters the trap coil in
 picohenry and must fail the h2 row. In the CI run it gives -19.2 to -15.1 dBc at all seven
 corners (extracted core). fault_model transposes two digits of the interstage coupling MIM's
 width (14.08 um for 41.08 um) and must fail model_pout. In the CI run the model fitted to the
-patched transistors gives 6.39 dBm at ss_hot, 6.50 dBm at ff_hot and -3.49 dBm at
-ss_rclow_lv_hot, and 10.14 dBm at tt, where the 10-finger driver cascode keeps it up. fault_layout leaves the sheet between the switch drains
-and the cascode sources out of the layout script and must fail LVS of pa_core, which it does.
-fault_gate_contacts draws the switch gates with the generator's one-end contacts only and must
-fail the row sw_gate_r of pa_core. In the CI run it gives 6.96 to 7.74 ohm over the five corners
-against the 6.94 ohm row.
+patched transistors gives 6.02 dBm at ss_hot, 6.16 dBm at ff_hot, -4.10 dBm at ss_rclow_lv_hot and
+9.79 dBm at tt. fault_segment_order exchanges seg_gate0 and seg_gate1 where pa_top wires the gate
+drivers to the core, a bus-order slip that the core's LVS cannot see, and must fail step_drop_max.
+In the CI run the lowest step then falls 9.7 to 11.3 dB under the next at all seven corners.
+fault_layout leaves the sheet between the switch drains and the cascode sources out of the layout
+script and must fail LVS of pa_core, which it does. fault_gate_contacts draws the switch gates
+with the generator's one-end contacts only and must fail the row sw_gate_r of pa_core. In the CI
+run it gives 6.96 to 7.73 ohm over the five corners against the 6.93 ohm row.
 
 `.ci/run` runs the tests, then every configuration in signoff/ side by side, prints their logs,
 the tt output power of both extractions (`scripts/extraction_delta.py`) and signoff/pending. It
