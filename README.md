@@ -1,17 +1,21 @@
 # 2.45 GHz class E power amplifier, SKY130
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio in SKY130. It takes 0 dBm
-from a 50 ohm source and delivers at least 11.47 dBm into 50 ohm from a 1.62 to 1.98 V supply over
--40 to 85 C, with 14.0 dBm and 45.9 % PAE at the typical corner (`signoff run signoff/pa.toml` in
-the last clean-clone CI, pa_core drawn and extracted with capacitance only, the other blocks as
-schematics). With the core's resistance extracted too, every row of `signoff run
-signoff/pa_rc.toml` in the same CI holds at the five corners where resistance binds: the typical
-corner gives 13.3 dBm and the slow hot crossing 10.64 dBm. The
-output stage is a switch-mode stage of the class E family: a
-thin-oxide nfet_01v8 whose gate idles near threshold, with a g5v0d10v5 cascode above it whose gate
-sits at the supply. A cascoded common-source driver with a resonant coil load switches it each
-cycle. The cascode drain capacitance is most of the drain shunt capacitor, and a small split MIM
-tops it up.
+from a 50 ohm source and delivers at least 11.36 dBm into 50 ohm from a 1.62 to 1.98 V supply over
+-40 to 85 C, with 13.94 dBm and 45.7 % PAE at the typical corner (`signoff run signoff/pa.toml` in
+the last clean-clone CI, pa_core and the gate drivers drawn and extracted with capacitance only,
+the other blocks as schematics). With the core's resistance extracted too, every row of `signoff
+run signoff/pa_rc.toml` in the same CI holds at the five corners where resistance binds: the
+typical corner gives 13.29 dBm and the slow hot crossing 10.52 dBm. The output stage is a
+switch-mode stage of the class E family: a thin-oxide nfet_01v8 whose gate idles near threshold,
+with a g5v0d10v5 cascode above it whose gate sits at the supply. A cascoded common-source driver
+with a resonant coil load switches it each cycle. The cascode drain capacitance is most of the
+drain shunt capacitor, and a small split MIM tops it up.
+
+The cascode is cut into four segments with gate drivers of their own, which give four output power
+steps 3.1 to 3.4 dB apart at the typical corner, and a power-down in which the supply pin draws
+0.28 uA or less with the drive and the reference still on. Five logic inputs (drv_on and seg_on0
+to seg_on3) select them, and the controller that sequences them is still to come.
 
 The stage is not a textbook class E. The 2 mm cascode puts about three times the class E shunt
 capacitance on the drain, so the drain has rung down to 0.86 to 1.22 V, not to zero, when the

@@ -1,11 +1,12 @@
 # 2.45 GHz class E power amplifier, SKY130: datasheet
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio. It takes 0 dBm from a
-50 ohm source and delivers 14.0 dBm into a 50 ohm load at the typical corner with 45.9 % PAE, and
-at least 11.71 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C), by
-the sign-off run of the last clean-clone CI with the core extracted with capacitance only. With
-the core's resistance extracted too, the typical corner gives 13.3 dBm and every corner at least
-10.64 dBm (Open items).
+50 ohm source and delivers 13.94 dBm into a 50 ohm load at the typical corner with 45.7 % PAE, and
+at least 11.62 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C), by
+the sign-off run of the last clean-clone CI with the core and the gate drivers extracted with
+capacitance only. With the core's resistance extracted too, the typical corner gives 13.29 dBm and
+every corner at least 10.52 dBm (Open items). Four output power steps and a power-down are set by
+five logic inputs (Power steps and power-down).
 The output stage is a thin-oxide nfet_01v8 switch with a g5v0d10v5 cascode whose gate sits at the
 supply, driven hard each cycle by a cascoded common-source driver with a resonant coil load. An
 output network of a series resonator and an L-match, whose shunt arm traps the second harmonic,
