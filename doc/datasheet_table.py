@@ -30,6 +30,7 @@ PARAMETERS = (
     ("Switch gate-drain voltage, peak", "tx.sw_vgd_peak", "V", 2),
     ("Driver gate-drain voltage, peak", "tx.drv_vgd_peak", "V", 2),
     ("MIM capacitor voltage, peak", "tx.mim_v_peak", "V", 2),
+    ("Cascode gate ripple, peak to peak", "tx.gate_ripple_pp", "V", 3),
     ("Stability factor mu, least from 0.1 to 10 GHz", "stability.mu_min", "", 4),
     ("Switch idle current", "stability.switch_idle_ua", "µA", 0),
     ("Model output power, {drive} dBm available", "model.pout_dbm", "dBm", 2),
