@@ -409,7 +409,7 @@ gate drivers as their schematic), unless the row names another run.
    * - J2
      - the segment gates lose their AC ground
      - high
-     - each gate's decoupling returns to vdd and is sized at 0.52 pF a cascode finger, about
+     - each gate's decoupling returns to vdd and is sized at 0.53 pF a cascode finger at tt, about
        106 pF in all, because 40 pF cost 0.31 dB at ss_hot. The segmented gates cost 0.02 to
        0.11 dB at full power against gates tied to vdd (design notes, Cascode gate drivers), and
        every gate's ripple at full power is 0.088 V peak to peak or less

@@ -139,7 +139,7 @@ the switch drain (sw_x) peaks at 0.90 V.
 The output cascode is cut into four segments whose drains all stay on the drain, so the tuning is
 the same at every step and only the stack's on-resistance changes. Step n has segments 0 to n on,
 and step 3 is full power, where every row of the electrical characteristics holds. Each cascode gate
-has its own driver of thick-oxide devices with its own decoupling to VDD (0.52 pF a cascode finger,
+has its own driver of thick-oxide devices with its own decoupling to VDD (0.53 pF a cascode finger,
 about 106 pF in all). An on gate sits at the supply. An off gate parks 0.3 to 0.7 V above vss,
 below the cascode's threshold at every corner, while the drain may still swing, and drv_on low takes
 every gate to vss.
