@@ -12,8 +12,10 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
+
 from rc_breakdown import (BreakdownError, bench_settings, commit_label, free_cores,  # noqa: E402
-                          run_all, signoff_deck, write_record)
+                          signoff_deck, simulate, write_record)
 
 CONFIGS = {"resistance": "signoff/pa_rc.toml", "capacitance": "signoff/pa.toml"}
 CORNER = "tt"
@@ -29,6 +31,26 @@ def step_deck(text, step):
     if found != list(range(STEPS)):
         raise BreakdownError(f"the tx deck has segment sources {found}, and 0 to {STEPS - 1} are needed")
     return SOURCE.sub(lambda m: m[1] + (m[3] if int(m[2]) <= step else "0"), text)
+
+
+def run_both(runs, init, post, minutes, jobs):
+    """Figures of every run of both extractions side by side, each with its own start-up file and
+    post command; every failure is collected before any is raised."""
+    def one(name):
+        kind = name.split("_")[0]
+        try:
+            return name, simulate(name, runs[name], init[kind], post[kind], minutes), None
+        except BreakdownError as error:
+            return name, None, str(error)
+
+    # the long resistance-extracted runs first
+    order = sorted(runs, key=lambda name: not name.startswith("resistance"))
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(one, order))
+    failures = [error for _, _, error in results if error]
+    if failures:
+        raise BreakdownError("; ".join(failures))
+    return {name: figures for name, figures, _ in results}
 
 
 def report(corner, command, commit, date, figures, wall_minutes, jobs):
@@ -101,10 +123,7 @@ def main(argv=None):
         jobs = min(args.jobs or free_cores(), len(runs))
         print(f"rc_steps: {len(runs)} runs at {args.corner}, {jobs} at once, in {out}")
         started = time.monotonic()
-        figures = {}
-        for kind in ("resistance", "capacitance"):
-            chosen = {name: folder for name, folder in runs.items() if name.startswith(kind)}
-            figures.update(run_all(chosen, init[kind], post[kind], minutes, jobs))
+        figures = run_both(runs, init, post, minutes, jobs)
         wall_minutes = (time.monotonic() - started) / 60
     except BreakdownError as error:
         print(f"rc_steps: {error}", file=sys.stderr)
