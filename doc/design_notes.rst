@@ -553,28 +553,32 @@ Resistance loss by net group
 
 ``make rc-breakdown`` reruns the resistance-extracted tx deck of signoff/pa_rc.toml at one corner,
 unchanged and once for each group of nets with that group's extracted resistors set to 1 milliohm,
-and writes doc/rc_breakdown/CORNER.md. Its two records at ss_rclow_lv_hot, before and after the
-driver cascode went to 8 fingers (Drive at the slow corners), give the recovered output power:
+and writes doc/rc_breakdown/CORNER.md. Its records at ss_rclow_lv_hot, with the driver cascode at
+5, 8 and 10 fingers (Drive at the slow corners) and then on the segmented core with its gate
+drivers, give the recovered output power. The first two ran to 36 ns and the last two to 28 ns.
+The cascode gates were one net, vcasc, until the core was segmented:
 
-==========================  =================  =================
-Nets shorted                5-finger cascode   8-finger cascode
-==========================  =================  =================
-none (the sign-off's pout)  9.571 dBm          10.495 dBm
-sw_gate                     0.362 dB           0.177 dB
-vss                         0.307 dB           0.289 dB
-drv_gate, drv_x, drv_drain  0.217 dB           0.104 dB
-drain                       0.126 dB           0.114 dB
-sw_x                        0.111 dB           0.123 dB
-vcasc                       -0.043 dB          0.073 dB
-bias                        -0.001 dB          0.000 dB
-==========================  =================  =================
+==========================  ==========  ==========  ==========  ==========
+Nets shorted                5 fingers   8 fingers   10 fingers  segmented
+==========================  ==========  ==========  ==========  ==========
+none (the sign-off's pout)  9.571 dBm   10.495 dBm  10.64 dBm   10.524 dBm
+sw_gate                     0.362 dB    0.177 dB    0.139 dB    0.150 dB
+vss                         0.307 dB    0.289 dB    0.294 dB    0.300 dB
+drv_gate, drv_x, drv_drain  0.217 dB    0.104 dB    0.079 dB    0.085 dB
+drain                       0.126 dB    0.114 dB    0.111 dB    0.100 dB
+sw_x                        0.111 dB    0.123 dB    0.125 dB    0.126 dB
+cascode gates               -0.043 dB   0.073 dB    0.101 dB    0.103 dB
+bias                        -0.001 dB   0.000 dB    0.000 dB    0.000 dB
+==========================  ==========  ==========  ==========  ==========
 
-The recoveries add up to 1.079 and 0.880 dB, against whole losses of 1.064 and 0.855 dB from the
-capacitance-only runs. The stronger drive halved the loss on the switch gate and the driver's
-nets. vss is now
-the largest group, and five groups are still over the 0.1 dB aimed at. The folded core below
-shows that most of what remains sits in the fingers' gate poly and diffusion contacts rather than
-in the sheets.
+The recoveries of the first two add up to 1.079 and 0.880 dB, against whole losses of 1.064 and
+0.855 dB from the capacitance-only runs, and those of the segmented core to 0.864 dB against
+0.843 dB. The stronger drive halved the loss on the switch gate and the driver's nets. vss is now
+the largest group, and four groups are still over the 0.1 dB aimed at, with the drain at it. The
+segmented core runs with the gate drivers, whose decoupling takes 0.11 dB at this corner, so its
+sign-off figure is 0.12 dB under the 10-finger record while the groups moved by 0.01 dB or less.
+The folded core below shows that most of what remains sits in the fingers' gate poly and
+diffusion contacts rather than in the sheets.
 
 A vss row for the ports bench
 -----------------------------
