@@ -199,10 +199,10 @@ report.json and configuration.
 | ff_rchigh_hv_hot | 14.84 / 14.14 | 43.8 / 39.5 | 1.825 / 1.756 | 2.966 / 2.680 | pa_rc |
 
 `make rc-breakdown` gives the output power that each net group's extracted resistance costs at
-ss_rclow_lv_hot (doc/rc_breakdown/ss_rclow_lv_hot.md, on the same core just before the CI run):
-vss 0.29 dB, sw_gate 0.14 dB, sw_x 0.13 dB, drain 0.11 dB, vcasc 0.10 dB and the driver's nets
-0.08 dB, 0.85 dB in all. Five groups are over the 0.1 dB aimed at, and signoff/pending lists
-them.
+ss_rclow_lv_hot (doc/rc_breakdown/ss_rclow_lv_hot.md, on the segmented core with its gate drivers
+just before the CI run): vss 0.30 dB, sw_gate 0.15 dB, sw_x 0.13 dB, the cascode gates 0.10 dB,
+the drain 0.10 dB and the driver's nets 0.09 dB, 0.86 dB in all. Four groups are over the 0.1 dB
+aimed at, and signoff/pending lists them.
 
 The model rows compare the compiled model with the transistors at each corner. model_agreement is
 the magnitude of the model's output power minus that of the held-out 0 dBm step of the transistor
