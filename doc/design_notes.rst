@@ -1106,6 +1106,29 @@ resistors) and 4.3 s on the merged one, with KLU, and seg_gate3's ripple read 52
 52.2 mV. Beside the core's 17 minutes that would be at least three minutes more a run for 0.6 % of
 ripple.
 
+Power steps with resistance
+---------------------------
+
+``make rc-steps`` runs the four steps at tt as fixed-step copies of the tx deck on both
+extractions, side by side (doc/rc_steps/tt.md, 14 minutes of wall time on eight cores):
+
+======  ============  ==================  ===============  ==========
+Step    Segments on   Capacitance only    With resistance  Difference
+======  ============  ==================  ===============  ==========
+3       4             13.95 dBm           13.29 dBm        -0.65 dB
+2       3             10.88 dBm           9.70 dBm         -1.18 dB
+1       2             7.72 dBm            6.42 dBm         -1.30 dB
+0       1             4.32 dBm            3.06 dBm         -1.26 dB
+======  ============  ==================  ===============  ==========
+
+The lower steps lose about twice as much to resistance as full power does, because fewer fingers
+carry the same drain current through their own gate poly, contacts and stripes, while the
+switch, vss and the driver stay the same. With resistance the steps at tt fall by 3.59, 3.28 and
+3.36 dB, so the top step is 0.09 dB past the 3.5 dB that the capacitance-only row holds at tt.
+The rows of the mode are judged on the capacitance-only core, as the plan sets them, and this
+record is not a row. The step widths were not moved for it, because step 2's window between ss_hot
+and ff_cold is about half a finger wide on the capacitance-only core alone.
+
 Baseband model
 --------------
 

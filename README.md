@@ -303,6 +303,12 @@ a full resistance-extracted tx run of about 17 to 18 minutes of one core, and th
 at ss_rclow_lv_hot ran its eight runs at once, beside the two runs of `make rc-fast`, in 23
 minutes.
 
+`make rc-steps` runs the four power steps at tt as fixed-step tx runs on both extractions, side by
+side, and writes doc/rc_steps/tt.md. On the segmented core with its gate drivers, just before the
+CI run, output power with resistance lies 0.65 dB under the capacitance-only figure at full power
+and 1.18 to 1.30 dB under it at the lower steps, and the steps fall by 3.59, 3.28 and 3.36 dB
+(doc/design_notes.rst, Power steps with resistance).
+
 `make rc-fast` runs ff_hot and ff_cold on the resistance-extracted core (signoff/rc/fast_corners.toml,
 which shares its bench and rows with signoff/pa_rc.toml). Output power has over 3 dB of margin
 there and stress is lower than on the capacitance-only core, so these two corners are a record,
@@ -450,3 +456,4 @@ whenever the layout or the drive changes, with the resistance limits derived aga
   at the slow corners, the resistance loss by net group and the design failures met so far, with
   cause and fix.
 - doc/rc_breakdown/: the records of `make rc-breakdown`, written by scripts/rc_breakdown.py.
+- doc/rc_steps/: the record of `make rc-steps`, written by scripts/rc_steps.py.
