@@ -285,7 +285,7 @@ signoff CONFIG=signoff/pa_rc.toml` the whole PA on the resistance-extracted core
 compiles model/pa_env.va into build/model/pa_env.osdi. `make corners` runs the tx bench at each
 corner in turn, and `make crossed` runs the tx and stability benches at the crossed corners.
 
-Records too long for CI are make targets whose results are committed. `make sweeps` (55 s of wall
+Records too long for CI are make targets whose results are committed. `make sweeps` (2 min 28 s of wall
 time on four cores in its last run, on the present core) runs the transistors at tt over drive,
 supply and temperature, and the model fitted at tt over the same grid and a wider drive range, and
 writes doc/sweeps/*.csv, failed points included. `make datasheet-plots` draws the datasheet's

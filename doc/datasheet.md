@@ -101,30 +101,30 @@ table gives every row of the specification with its worst corner and margin.
 
 All curves are at the typical corner (tt, 1.8 V, 27 C) and come from `make sweeps`, which runs the
 transistors with the extracted core and the model fitted by the model bench at tt over the same
-grid. The committed sweep was run on the present core (driver cascode of 10 fingers), with the
-merged capacitance-only netlist, in 55 s of wall time on four cores. The numbers are in
+grid. The committed sweep was run on the present core (segmented, with its gate drivers at full
+power), with the merged capacitance-only netlists, in 2 min 28 s of wall time on four cores. The numbers are in
 doc/sweeps/*.csv. Transistor points are settled transients measured over their last 10 carrier
 cycles. Every point of the last run settled.
 
 ![Output power and transducer gain against drive](datasheet_am_am.png)
 
-The stage already switches at -10 dBm of drive (2.9 dBm out), reaches 13.2 dBm at -4 dBm and then
-saturates, gaining only 0.10 dB from 0 to +5 dBm. Transducer gain peaks at 17.6 dB near -6 dBm.
-The model follows the transistors within 0.22 dB over the whole drive sweep, its largest error
-being at -10 dBm (3.15 dBm against 2.93 dBm).
+The stage already switches at -10 dBm of drive (2.5 dBm out), reaches 13.1 dBm at -4 dBm and then
+saturates, gaining only 0.11 dB from 0 to +5 dBm. Transducer gain peaks at 17.5 dB near -5 dBm.
+The model follows the transistors within 0.15 dB over the whole drive sweep, its largest error
+being at -8 dBm (7.96 dBm against 8.10 dBm).
 
 ![PAE against drive](datasheet_pae_drive.png)
 
-PAE is above 45 % from -4 to +3 dBm. The model's PAE in the sweeps takes the available power as
-its input power, since it has no input impedance. Above -5 dBm it therefore reads up to 2.9 points
+PAE is above 45 % from -3 to +2 dBm. The model's PAE in the sweeps takes the available power as
+its input power, since it has no input impedance. Above -5 dBm it therefore reads up to 3.0 points
 below the transistors' PAE, which uses the power that enters RFIN.
 
 ![Output power and PAE against supply and temperature](datasheet_supply_temperature.png)
 
-Output power rises 2.33 dB from 1.62 to 1.98 V and falls 1.08 dB from -40 to 85 C. The model's
+Output power rises 2.36 dB from 1.62 to 1.98 V and falls 1.11 dB from -40 to 85 C. The model's
 supply and temperature slopes come from a 0.1 V step and 40 C about the corner, so it follows the
-temperature sweep within 0.07 dB, while at the supply ends it reads 0.04 dB high at 1.62 V and
-0.24 dB high at 1.98 V, with 6.0 % too much DC power there.
+temperature sweep within 0.07 dB, while at the supply ends it reads 0.06 dB high at 1.62 V and
+0.23 dB high at 1.98 V, with 5.9 % too much DC power there.
 
 ![Drain and gate waveforms](datasheet_waveforms.png)
 
