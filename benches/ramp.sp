@@ -16,12 +16,14 @@ vsup vsrc 0 {vdd}
 * source EMF, amplitude ramped over 2 ns
 bsig sig 0 v={vsrc_amp*min(time/tramp,1)*sin(2*3.141592653589793*f0*time)}
 
-* drv_on at 2 dwells, a segment more each dwell up to 4, then one fewer each dwell, then drv_on low
-vdrv_on drv_on 0 pwl(0 0 {2*dwell} 0 {2*dwell+edge} {vdd} {11*dwell} {vdd} {11*dwell+edge} 0)
-vseg_on0 seg_on0 0 pwl(0 0 {3*dwell} 0 {3*dwell+edge} {vdd} {10*dwell} {vdd} {10*dwell+edge} 0)
-vseg_on1 seg_on1 0 pwl(0 0 {4*dwell} 0 {4*dwell+edge} {vdd} {9*dwell} {vdd} {9*dwell+edge} 0)
-vseg_on2 seg_on2 0 pwl(0 0 {5*dwell} 0 {5*dwell+edge} {vdd} {8*dwell} {vdd} {8*dwell+edge} 0)
-vseg_on3 seg_on3 0 pwl(0 0 {6*dwell} 0 {6*dwell+edge} {vdd} {7*dwell} {vdd} {7*dwell+edge} 0)
+* drv_on at 2 dwells, segment 0 at 3, then a segment more each dwell from 5 up to 4, one fewer each
+* dwell from 8, and drv_on low at 12. Segment 0 gets two dwells because its gate comes up from vss
+* and at the slow corners takes about 25 ns to reach the supply.
+vdrv_on drv_on 0 pwl(0 0 {2*dwell} 0 {2*dwell+edge} {vdd} {12*dwell} {vdd} {12*dwell+edge} 0)
+vseg_on0 seg_on0 0 pwl(0 0 {3*dwell} 0 {3*dwell+edge} {vdd} {11*dwell} {vdd} {11*dwell+edge} 0)
+vseg_on1 seg_on1 0 pwl(0 0 {5*dwell} 0 {5*dwell+edge} {vdd} {10*dwell} {vdd} {10*dwell+edge} 0)
+vseg_on2 seg_on2 0 pwl(0 0 {6*dwell} 0 {6*dwell+edge} {vdd} {9*dwell} {vdd} {9*dwell+edge} 0)
+vseg_on3 seg_on3 0 pwl(0 0 {7*dwell} 0 {7*dwell+edge} {vdd} {8*dwell} {vdd} {8*dwell+edge} 0)
 
 .include benches/pa_fixture.sp
 
@@ -31,7 +33,8 @@ set wr_vecnames
 * The drivers' inner nets take their extracted, flat names (xseg0_drive), since signoff renames
 * probes into an extracted cell only one level below the deck.
 save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vpinmeter) v(vsrc) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias) v(xdut.seg_gate0) v(xdut.seg_gate1) v(xdut.seg_gate2) v(xdut.seg_gate3) v(xdut.drv_cascode_gate) v(xdut.xgates.xseg0_drive) v(xdut.xgates.xseg1_drive) v(xdut.xgates.xseg2_drive) v(xdut.xgates.xseg3_drive) v(xdut.xgates.xdrv_drive) v(xdut.xgates.xseg0_clamp_gate) v(xdut.xgates.xseg1_clamp_gate) v(xdut.xgates.xseg2_clamp_gate) v(xdut.xgates.xseg3_clamp_gate) v(xdut.xgates.xdrv_clamp_gate)
-tran 4p 375n 0 4p
+* 13 dwells
+tran 4p 406.25n 0 4p
 let v_rfin = v(rfin)
 let i_rfin = i(vinmeter)
 let v_rfout = v(rfout)

@@ -1106,6 +1106,22 @@ resistors) and 4.3 s on the merged one, with KLU, and seg_gate3's ripple read 52
 52.2 mV. Beside the core's 17 minutes that would be at least three minutes more a run for 0.6 % of
 ripple.
 
+Ramp bench slips with the drawn drivers
+---------------------------------------
+
+The first clean-clone CI with the drawn gate drivers was red twice over. The model bench at every
+corner ran past its 10 minutes, because the drawn drivers (64 transistor instances in the merged
+netlist against 38 in their schematic) bring it to about 3 minutes of one core a corner, and CI runs
+it niced beside the resistance-extracted runs. Its time-out is now 30 minutes. The ramp bench at
+ss_hot and ss_cold failed the settling check on step 0: its output power moved 0.052 dB (ss_hot)
+and 0.079 dB (ss_cold) between the last two windows of the dwell. Step 0's segment is the first to
+come on after drv_on, and its gate starts from vss, where power-down left it, and at ss_hot
+reached 1.49 V 15 ns after its edge and 1.615 V after 25 ns, leaving the stage a few ns to
+settle. A pull-up of two fingers a cascode finger was tried on the drawn cell and broke the
+drivers' routing, so instead the ramp bench gives step 0 two dwells. On ``signoff sim`` of the
+ramp bench step 0 then settles within 0.009 dB at ss_hot and 0.016 dB at ss_cold, and the step
+drops are 4.95 dB at ss_hot and 1.51 dB at ff_cold.
+
 Power steps with resistance
 ---------------------------
 

@@ -7,13 +7,12 @@ from .tx import (CASCODE_GATES, SEGMENT_GATES, WINDOW_PERIODS, MeasureError, che
 STEPS = 4
 # the step powers must hold still over the last two windows of each dwell
 SETTLE_DB = 0.05
-# dwells of the deck: drv_on alone at 2, steps 0 to 3 up at 3 to 6, steps 2 to 0 down at 7 to 9,
-# every segment off at 10, drv_on low at 11, end at 12
-UP_DWELL = {k: 3 + k for k in range(STEPS)}
-DOWN_DWELL = {2: 7, 1: 8, 0: 9}
-OFF_DWELL = 10
-POWER_DOWN_DWELL = 11
-END_DWELL = 12
+# Ends of the deck's steps, in dwells: drv_on rises at 2, step 0 takes two dwells from 3 and steps
+# 1 to 3 one each, then steps 2 to 0 on the way down, every segment off until 12, drv_on low until 13.
+UP_END = {0: 5, 1: 6, 2: 7, 3: 8}
+DOWN_END = {2: 9, 1: 10, 0: 11}
+OFF_END = 12
+END = 13
 
 
 def settled_window(cols, f0, t_end, where):
@@ -43,20 +42,20 @@ def measure(path, f0, dwell):
     if not any(n.startswith("driver_") for n in cols):
         raise MeasureError("missing column driver_*")
     t = cols["time"]
-    check_time(t, f0, END_DWELL * dwell)
+    check_time(t, f0, END * dwell)
 
     figures = {}
     up = []
     largest_change = 0.0
     for k in range(STEPS):
-        w, change = settled_window(cols, f0, (UP_DWELL[k] + 1) * dwell, f"step {k} up")
+        w, change = settled_window(cols, f0, UP_END[k] * dwell, f"step {k} up")
         largest_change = max(largest_change, change)
         up.append(dbm(w["p1"]))
         figures[f"pout_step{k}_dbm"] = dbm(w["p1"])
         figures[f"pae_step{k}_pct"] = 100.0 * (w["p1"] - w["pin"]) / w["pdc"]
         figures[f"pdc_step{k}_mw"] = w["pdc"] * 1e3
-    for k, d in DOWN_DWELL.items():
-        w, change = settled_window(cols, f0, (d + 1) * dwell, f"step {k} down")
+    for k, end in DOWN_END.items():
+        w, change = settled_window(cols, f0, end * dwell, f"step {k} down")
         largest_change = max(largest_change, change)
         figures[f"pout_step{k}_down_dbm"] = dbm(w["p1"])
 
@@ -65,7 +64,7 @@ def measure(path, f0, dwell):
     figures["step_drop_max_db"] = max(drops)
     figures["step_settle_db"] = largest_change
 
-    off = window_figures(cols, f0, (OFF_DWELL + 1) * dwell)
+    off = window_figures(cols, f0, OFF_END * dwell)
     figures["pout_all_off_dbm"] = dbm(off["p1"]) if off["p1"] > 0 else -200.0
 
     stress = peaks(cols)

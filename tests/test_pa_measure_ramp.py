@@ -17,10 +17,10 @@ _spec.loader.exec_module(mc)
 
 F0 = mc.F0
 DWELL = 10e-9
-# drv_on low for two dwells, drv_on alone, steps 0 to 3 up, steps 2 to 0 down, every segment
-# off, drv_on low again
-POWERS = [-40, -40, -30, 4.0, 7.0, 10.0, 13.0, 10.1, 7.1, 4.1, -35, -40]
-PDC = [0.01, 0.01, 1.0, 20, 25, 30, 40, 30, 25, 20, 1.0, 0.01]
+# drv_on low for two dwells, drv_on alone, step 0 for two dwells, steps 1 to 3, steps 2 to 0 down,
+# every segment off, drv_on low again
+POWERS = [-40, -40, -30, 4.0, 4.0, 7.0, 10.0, 13.0, 10.1, 7.1, 4.1, -35, -40]
+PDC = [0.01, 0.01, 1.0, 20, 20, 25, 30, 40, 30, 25, 20, 1.0, 0.01]
 
 
 def write(tmp_path, cols):
@@ -43,7 +43,7 @@ def test_step_powers_and_drops(tmp_path):
 
 def test_uneven_drops(tmp_path):
     powers = list(POWERS)
-    powers[4:7] = [5.0, 9.5, 14.0]
+    powers[5:8] = [5.0, 9.5, 14.0]
     f = ramp.measure(write(tmp_path, mc.synth_ramp(DWELL, powers, PDC)), F0, DWELL)
     assert f["step_drop_min_db"] == pytest.approx(1.0, abs=0.01)
     assert f["step_drop_max_db"] == pytest.approx(4.5, abs=0.01)
@@ -51,12 +51,12 @@ def test_uneven_drops(tmp_path):
 
 def test_step_out_of_order_gives_negative_drop(tmp_path):
     powers = list(POWERS)
-    powers[4] = 3.0
+    powers[3:5] = [8.0, 8.0]
     f = ramp.measure(write(tmp_path, mc.synth_ramp(DWELL, powers, PDC)), F0, DWELL)
     assert f["step_drop_min_db"] == pytest.approx(-1.0, abs=0.01)
 
 
-@pytest.mark.parametrize("dwell_index, label", [(4, "step 1 up"), (7, "step 2 down")])
+@pytest.mark.parametrize("dwell_index, label", [(5, "step 1 up"), (8, "step 2 down"), (4, "step 0 up")])
 def test_unsettled_step_fails(tmp_path, dwell_index, label):
     cols = mc.synth_ramp(DWELL, POWERS, PDC, settle_db=(dwell_index, 0.2))
     with pytest.raises(MeasureError, match=f"{label}: unsettled"):
@@ -64,14 +64,14 @@ def test_unsettled_step_fails(tmp_path, dwell_index, label):
 
 
 def test_small_settling_is_reported(tmp_path):
-    cols = mc.synth_ramp(DWELL, POWERS, PDC, settle_db=(6, 0.03))
+    cols = mc.synth_ramp(DWELL, POWERS, PDC, settle_db=(7, 0.03))
     f = ramp.measure(write(tmp_path, cols), F0, DWELL)
     assert f["step_settle_db"] == pytest.approx(0.03, abs=0.005)
 
 
 def test_no_output_at_a_step_fails(tmp_path):
     cols = mc.synth_ramp(DWELL, POWERS, PDC)
-    cols["v_rfout"] = np.where(np.abs(cols["time"] - 4.5 * DWELL) < 0.5 * DWELL, 0.0, cols["v_rfout"])
+    cols["v_rfout"] = np.where(np.abs(cols["time"] - 5.5 * DWELL) < 0.5 * DWELL, 0.0, cols["v_rfout"])
     cols["i_load"] = cols["v_rfout"] / 50
     with pytest.raises(MeasureError, match="step 1 up: no output"):
         ramp.measure(write(tmp_path, cols), F0, DWELL)

@@ -242,7 +242,8 @@ bias and the output network's midpoint dividers. The controller must raise drv_o
 seg_on0 to seg_on3 one a dwell of 31.25 ns or more, and lower them in reverse, drv_on last. The
 datasheet gives the sequencing rules.
 
-The ramp bench steps the segments up and down with real edges, one 31.25 ns dwell a step, and then
+The ramp bench steps the segments up and down with real edges, a 31.25 ns dwell a step (two for step
+0, whose gate comes up from vss), and then
 lowers drv_on. Output power in dBm, PAE in % and DC power in mW in the last 10 settled carrier
 cycles of each dwell, then the supply current with every input low after a ramp-down (off bench)
 and the start-up time from the reference current's edge (startup bench), printed by
@@ -389,8 +390,8 @@ extraction difference over 0.3 dB unless signoff/pending lists it as extraction_
 | core | benches/core.sp, pa_core alone, extracted with resistance | drain_charge_pf | about 3 minutes of one core for `signoff sim` at tt, resistance extraction included |
 | ports | benches/ports.sp, pa_core alone, extracted with resistance | sw_gate_r_ohm drv_gate_r_ohm stack_ron_ohm | about 2.3 minutes of one core for `signoff sim` at tt, resistance extraction included |
 | gate_drivers | benches/gate_drivers.sp, pa_gate_drivers alone, extracted with resistance | drv_decap_pf drv_esr_ohm, and the same for seg0 to seg3 (seg3_decap_pf seg3_esr_ohm) | about 70 s for the extraction and 23 s of one core for the run at one corner |
-| model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | about 20 s of one core a corner on the merged capacitance-only core (`signoff sim` at tt) |
-| ramp | benches/ramp.sp, then `python3 -m pa_measure ramp` | pout_step0_dbm to pout_step3_dbm with pae_step*_pct and pdc_step*_mw, pout_step2_down_dbm to pout_step0_down_dbm, step_drop_min_db step_drop_max_db step_settle_db pout_all_off_dbm switch_vds_peak cascode_vds_peak segment_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak driver_v_peak | about 2.3 minutes of one core (`signoff sim` at tt) |
+| model | `python3 -m pa_model`, four transient decks of the whole PA written into the run folder, then the compiled model | pout_dbm pout_error_db pout_delta_db pout_transistors_dbm fit_residual_pct pdc_model_mw pdc_transistors_mw | about 3 minutes of one core a corner on the merged capacitance-only netlists (`signoff sim` at tt) |
+| ramp | benches/ramp.sp, then `python3 -m pa_measure ramp` | pout_step0_dbm to pout_step3_dbm with pae_step*_pct and pdc_step*_mw, pout_step2_down_dbm to pout_step0_down_dbm, step_drop_min_db step_drop_max_db step_settle_db pout_all_off_dbm switch_vds_peak cascode_vds_peak segment_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak driver_v_peak | about 2.5 minutes of one core (`signoff sim` at tt) |
 | off | benches/off.sp | supply_off_ua supply_drift_ua seg_gate3_off_v | about 45 s of one core |
 | startup | benches/startup.sp | startup_us idle_ma idle_drift_pct | about 2 s of one core |
 
@@ -410,12 +411,14 @@ switch gate's highest voltage in the settled window, which signoff/pa_core.toml 
 The tx bench holds drv_on and every seg_on at the supply (full power), and gate_ripple_pp is the
 largest peak-to-peak swing of the five cascode gates in the settled window.
 
-The ramp bench uses the same fixture and drive. drv_on rises at 2 dwells of 31.25 ns, seg_on0 to
-seg_on3 rise one a dwell from 3 dwells on, fall again in reverse from 7 dwells, and drv_on falls at
-11 dwells. The run ends at 12 (375 ns), and every edge takes 0.2 ns. pa_measure takes each step's
-figures over the last 10 carrier cycles of its dwell, on the way up and down, and fails the run if
-a step's output power moved by more than 0.05 dB from the 10 cycles before. The step drops are
-taken on the way up. Every stress peak is taken over the whole run, and driver_v_peak is the
+The ramp bench uses the same fixture and drive. drv_on rises at 2 dwells of 31.25 ns and seg_on0
+at 3, and seg_on1 to seg_on3 rise one a dwell from 5, so that step 0 gets two dwells: its gate
+comes up from vss and at the slow corners takes about 25 ns to reach the supply. They fall again in
+reverse from 8 dwells, and drv_on falls at 12. The run ends at 13 (406 ns), and every edge takes
+0.2 ns. pa_measure takes each step's figures over the last 10 carrier cycles of its dwell, on the
+way up and down, and fails the run if a step's output power moved by more than 0.05 dB from the
+10 cycles before. The step drops are taken on the way up. Every stress peak is taken over the
+whole run, and driver_v_peak is the
 largest voltage between any two of the cascode gates, the drivers' inner nodes that the deck
 saves, vdd and vss. The off bench starts at full power, lowers one segment a dwell from 2 dwells
 and drv_on at 6 dwells, and averages the supply pin current from 700 to 800 ns at a 20 ps step.

@@ -157,8 +157,9 @@ The inputs must be sequenced by the controller:
   step wanted. Lower them in the reverse order and lower drv_on last.
 - seg_on0 to seg_on3 may be high only while drv_on is high. With drv_on low, a segment's pull-up
   would fight the power-down pull-down.
-- The reference current may stay on between bursts. The bias then stays up, and each step settles
-  within its dwell on the ramp bench.
+- The reference current may stay on between bursts. The bias then stays up. A segment's gate comes
+  up from vss in about 25 ns at the slow corners, so the first step after drv_on settles within two
+  dwells of 31.25 ns there and every later step within one (ramp bench).
 
 Each turn-off is slowed to 4 to 14 ns, ten carrier cycles or more, so that the drain peak decays
 while a segment leaves and an off segment's drain-gate voltage stays within 5.5 V (4.42 V at most
@@ -168,7 +169,8 @@ the same slowed turn-offs, but it has not been simulated.
 The table is printed by `python3 doc/datasheet_table.py --steps` from the sign-off run of the last
 clean-clone CI (ramp, off and startup benches, extracted core with capacitance only). Each cell is
 output power in dBm, PAE in % and DC power in mW, at 0 dBm available, in the settled last 10
-carrier cycles of each 31.25 ns dwell of the ramp bench.
+carrier cycles of each step's dwell on the ramp bench (two dwells of 31.25 ns for step 0, one for
+the others).
 
 | Step | Segments on | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_rclow_lv_hot | ff_rchigh_hv_hot |
 |---|---|---|---|---|---|---|---|---|
