@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 * The drivers' inner nets take their extracted, flat names (xseg0_drive), since signoff renames
 * probes into an extracted cell only one level below the deck.
-save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vpinmeter) v(vsrc) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias) v(xdut.seg_gate0) v(xdut.seg_gate1) v(xdut.seg_gate2) v(xdut.seg_gate3) v(xdut.drv_cascode_gate) v(xdut.xgates.xseg0_drive) v(xdut.xgates.xseg1_drive) v(xdut.xgates.xseg2_drive) v(xdut.xgates.xseg3_drive) v(xdut.xgates.xdrv_drive) v(xdut.xgates.xseg0_clamp_gate) v(xdut.xgates.xseg1_clamp_gate) v(xdut.xgates.xseg2_clamp_gate) v(xdut.xgates.xseg3_clamp_gate) v(xdut.xgates.xdrv_clamp_gate)
+save v(rfin) i(vinmeter) v(rfout) i(vloadmeter) v(vdd) i(vpinmeter) v(vsrc) i(vrefmeter) v(xdut.drain) v(xdut.sw_x) v(xdut.sw_gate) v(xdut.drv_gate) v(xdut.drv_x) v(xdut.drv_drain) v(xdut.xout.shunt_mid) v(xdut.xout.res_in) v(xdut.xout.res_mid) v(xdut.xout.match) v(xdut.xout.trap) v(xdut.bias) v(xdut.seg_gate0) v(xdut.seg_gate1) v(xdut.seg_gate2) v(xdut.seg_gate3) v(xdut.drv_cascode_gate) v(xdut.xstage.xgates_xseg0_drive) v(xdut.xstage.xgates_xseg1_drive) v(xdut.xstage.xgates_xseg2_drive) v(xdut.xstage.xgates_xseg3_drive) v(xdut.xstage.xgates_xdrv_drive) v(xdut.xstage.xgates_xseg0_clamp_gate) v(xdut.xstage.xgates_xseg1_clamp_gate) v(xdut.xstage.xgates_xseg2_clamp_gate) v(xdut.xstage.xgates_xseg3_clamp_gate) v(xdut.xstage.xgates_xdrv_clamp_gate)
 * 13 dwells
 tran 4p 406.25n 0 4p
 let v_rfin = v(rfin)
@@ -53,16 +53,16 @@ let v_seg_gate1 = v(xdut.seg_gate1)
 let v_seg_gate2 = v(xdut.seg_gate2)
 let v_seg_gate3 = v(xdut.seg_gate3)
 let v_drv_cascode_gate = v(xdut.drv_cascode_gate)
-let driver_seg0_drive = v(xdut.xgates.xseg0_drive)
-let driver_seg1_drive = v(xdut.xgates.xseg1_drive)
-let driver_seg2_drive = v(xdut.xgates.xseg2_drive)
-let driver_seg3_drive = v(xdut.xgates.xseg3_drive)
-let driver_drv_drive = v(xdut.xgates.xdrv_drive)
-let driver_seg0_clamp = v(xdut.xgates.xseg0_clamp_gate)
-let driver_seg1_clamp = v(xdut.xgates.xseg1_clamp_gate)
-let driver_seg2_clamp = v(xdut.xgates.xseg2_clamp_gate)
-let driver_seg3_clamp = v(xdut.xgates.xseg3_clamp_gate)
-let driver_drv_clamp = v(xdut.xgates.xdrv_clamp_gate)
+let driver_seg0_drive = v(xdut.xstage.xgates_xseg0_drive)
+let driver_seg1_drive = v(xdut.xstage.xgates_xseg1_drive)
+let driver_seg2_drive = v(xdut.xstage.xgates_xseg2_drive)
+let driver_seg3_drive = v(xdut.xstage.xgates_xseg3_drive)
+let driver_drv_drive = v(xdut.xstage.xgates_xdrv_drive)
+let driver_seg0_clamp = v(xdut.xstage.xgates_xseg0_clamp_gate)
+let driver_seg1_clamp = v(xdut.xstage.xgates_xseg1_clamp_gate)
+let driver_seg2_clamp = v(xdut.xstage.xgates_xseg2_clamp_gate)
+let driver_seg3_clamp = v(xdut.xstage.xgates_xseg3_clamp_gate)
+let driver_drv_clamp = v(xdut.xstage.xgates_xdrv_clamp_gate)
 let mim_shunt_top = v(xdut.drain) - v(xdut.xout.shunt_mid)
 let mim_shunt_bottom = v(xdut.xout.shunt_mid)
 let mim_res_top = v(xdut.xout.res_in) - v(xdut.xout.res_mid)

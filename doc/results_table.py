@@ -12,7 +12,8 @@ from collections import defaultdict
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = "build/signoff/pa"
 RESISTANCE_RUN = "build/signoff/pa_rc"
-CORE = "pa_core"
+# the drawn output stage, pa_core with its gate drivers
+CORE = "pa_stage"
 EXTRACTIONS = {"c": "extracted core (capacitance only)", "rc": "extracted core (with resistance)"}
 
 
@@ -68,7 +69,7 @@ def run_record(run):
 
 
 def core_label(run):
-    """How the run simulated pa_core, from the layout that report.json lists as read.
+    """How the run simulated the output stage, from the layout that report.json lists as read.
 
     report.json names the layout but not the extraction, so "c" or "rc" comes from the
     [[cell]] entry of the configuration that the run names.

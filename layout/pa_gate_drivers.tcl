@@ -1,13 +1,14 @@
 # pa_gate_drivers drawn from the kit's device generators, written to build/layout/pa_gate_drivers.gds
 
-# blocks left to right: name, cascode fingers, inverter size, power-down fingers, gate port, enable
+# blocks left to right, as their segments lie in the core: name, cascode fingers, inverter size,
+# power-down fingers, gate port, enable, decoupling columns
 # The inverter's pfet is two fingers of the nfet's width for each unit of size.
 set blocks {
-    {drv  10   1 2  drv_cascode_gate drv_on}
-    {seg0 24   1 4  seg_gate0        seg_on0}
-    {seg1 12   1 2  seg_gate1        seg_on1}
-    {seg2 23   1 4  seg_gate2        seg_on2}
-    {seg3 133  6 22 seg_gate3        seg_on3}
+    {drv  10   1 2  drv_cascode_gate drv_on  1}
+    {seg3 133  6 22 seg_gate3        seg_on3 9}
+    {seg2 23   1 4  seg_gate2        seg_on2 2}
+    {seg1 12   1 2  seg_gate1        seg_on1 1}
+    {seg0 24   1 4  seg_gate0        seg_on0 2}
 }
 
 # devices (um)
@@ -23,8 +24,14 @@ set bias_length 12.5
 # the m4 plate (gate), and cap_mim_m3_2 between the m4 plate and the m5 sheet (vdd).
 set unit_side 11.33
 set unit_gap 1.0
-set array_rows 6
+set array_rows 15
+set plate_margin 0.2
 
+# Gate plates stay 1.2 um apart and 1.34 um from any cap2m on another m4, as the kit's MIM rules
+# ask of bottom plates (cap2m.2b and cap2m.11).
+set plate_gap 1.2
+
+set cell_width 214.0
 set gds_file build/layout/pa_gate_drivers.gds
 
 # helpers, in um
@@ -234,18 +241,19 @@ proc track {span x0 x1} {
     rect m2 [expr {min($x0, $x1) - 0.3}] $y0 [expr {max($x0, $x1) + 0.3}] $y1
 }
 
+# Drawn upside down, with the decoupling arrays along y = 0 and three bands of drivers above them,
+# then flipped at the end so that the gate plates reach the top edge and the logic inputs the
+# bottom edge. seg3's devices are folded into a tail (band 1) and a head (band 2), and the other
+# drivers share band 3 with the enable.
 units internal
 snap internal
 load devices
 
-# vertical floorplan, shared by every block (um from the cell's bottom edge)
+# vertical floorplan (um from the plates' edge)
 set pitch [expr {$unit_side + $unit_gap}]
-set array_bottom 1.5
+set array_bottom 2.0
 set array_top [expr {$array_bottom + ($array_rows - 1) * $pitch + $unit_side}]
-set feed_bar [list [expr {$array_top + 1.4}] [expr {$array_top + 2.4}]]
 set plate_top [expr {$array_top + 2.6}]
-set vss_rail [list [expr {$plate_top + 0.4}] [expr {$plate_top + 1.6}]]
-set row_n [expr {$plate_top + 2.4}]
 
 set nfet sky130_fd_pr__nfet_g5v0d10v5
 set pfet sky130_fd_pr__pfet_g5v0d10v5
@@ -253,25 +261,49 @@ set probe_n [generate $nfet $finger_width 1 top]
 set probe_p [generate $pfet $finger_width 1 bottom]
 lassign [dict get $probe_n diffusion] - ny0 - -
 lassign [dict get $probe_n pads] - npy1
-set gate_top [expr {$row_n + $npy1 - $ny0 + 0.3}]
-set drive_track [list [expr {$gate_top + 0.35}] [expr {$gate_top + 0.75}]]
-set clamp_track [list [expr {$gate_top + 1.05}] [expr {$gate_top + 1.45}]]
-set on_track [list [expr {$gate_top + 1.75}] [expr {$gate_top + 2.15}]]
 lassign [dict get $probe_p diffusion] - py0 - -
 lassign [dict get $probe_p pads] ppy0 -
-set row_p [expr {$gate_top + 2.8 + $py0 - $ppy0}]
-set p_top [expr {$row_p + $finger_width}]
-set vdd_rail [list [expr {$p_top + 0.3}] [expr {$p_top + 1.4}]]
-set nwell_span [list [expr {$row_p - 0.8}] [expr {$p_top + 1.9}]]
+set n_pads [expr {$npy1 - $ny0}]
+set p_pads [expr {$py0 - $ppy0}]
 
-# resistor lines, one above the other: rpark, then the two halves of rbias
-set line_c [expr {$p_top + 3.6}]
-set line_b [expr {$line_c + 2.0}]
-set line_a [expr {$line_c + 4.0}]
-set bias_bus [list [expr {$line_a + 1.3}] [expr {$line_a + 1.8}]]
-set enable_bus [list [expr {$line_a + 2.2}] [expr {$line_a + 2.7}]]
-set on_bus [list [expr {$line_a + 3.1}] [expr {$line_a + 3.6}]]
-set cell_top [expr {$line_a + 4.5}]
+# Rows of a band above its base, set as globals for the drawing procs, with the feed bar just
+# under the base. Returns the spans that the rails and buses need.
+proc band_rows {base} {
+    global n_pads p_pads finger_width feed_bar vss_rail row_n drive_track clamp_track on_track \
+        row_p p_top vdd_rail nwell_span line_a line_b line_c bias_bus enable_bus on_bus cell_top
+    set feed_bar [list [expr {$base - 1.2}] [expr {$base - 0.2}]]
+    set vss_rail [list [expr {$base + 0.4}] [expr {$base + 1.6}]]
+    set row_n [expr {$base + 2.4}]
+    set gate_top [expr {$row_n + $n_pads + 0.3}]
+    set drive_track [list [expr {$gate_top + 0.35}] [expr {$gate_top + 0.75}]]
+    set clamp_track [list [expr {$gate_top + 1.05}] [expr {$gate_top + 1.45}]]
+    set on_track [list [expr {$gate_top + 1.75}] [expr {$gate_top + 2.15}]]
+    set row_p [expr {$gate_top + 2.8 + $p_pads}]
+    set p_top [expr {$row_p + $finger_width}]
+    set vdd_rail [list [expr {$p_top + 0.3}] [expr {$p_top + 1.4}]]
+    set nwell_span [list [expr {$row_p - 0.8}] [expr {$p_top + 1.9}]]
+
+    # resistor lines, one above the other: rpark, then the two halves of rbias
+    set line_c [expr {$p_top + 3.6}]
+    set line_b [expr {$line_c + 2.0}]
+    set line_a [expr {$line_c + 4.0}]
+    set bias_bus [list [expr {$line_a + 1.3}] [expr {$line_a + 1.8}]]
+    set enable_bus [list [expr {$line_a + 2.2}] [expr {$line_a + 2.7}]]
+    set on_bus [list [expr {$line_a + 3.1}] [expr {$line_a + 3.6}]]
+    set cell_top [expr {$line_a + 4.5}]
+    dict create vss_rail $vss_rail vdd_rail $vdd_rail nwell_span $nwell_span bias_bus $bias_bus \
+        enable_bus $enable_bus on_bus $on_bus top $cell_top
+}
+
+# Bands: seg3's tail over the arrays, which needs no resistors or buses, then seg3's head, then
+# the rest. The rest feed their plates through bars at levels of their own under band 3.
+set level_pitch 1.5
+set tail_rows [band_rows $plate_top]
+set head_base [expr {[lindex [dict get $tail_rows nwell_span] 1] + 1.0}]
+set head_rows [band_rows $head_base]
+set main_base [expr {[dict get $head_rows top] + 2 * $level_pitch + 1.2}]
+set main_rows [band_rows $main_base]
+set cell_height [dict get $main_rows top]
 
 # resistor cells and their lengths along x, heads included
 set resistors {}
@@ -294,7 +326,7 @@ proc lay_resistor {name x0 y} {
     expr {$x0 + $span}
 }
 
-# block widths, from the decoupling array or the drivers, whichever is wider
+# block widths
 set gap 1.6
 set side 3.3
 proc row_widths {fingers inverter down} {
@@ -307,28 +339,13 @@ proc row_widths {fingers inverter down} {
     expr {max($n, $p, 2.6 + $down_width + $resistor_span)}
 }
 
-# Every net of a block sits on the rows as follows:
-#   row n: down (gate over vss), clamp (clamp_x over gate), clamp_on (clamp_x over vss),
-#          inv_n (drive over vss)
-#   row p: bias_on (clamp_top over bias_supply), up (vdd over gate), inv_p (vdd over drive)
-# m2 tracks between the rows carry drive, clamp_gate and on, and m3 columns cross the rows.
-proc draw_block {x0 fingers inverter down} {
-    global nfet pfet finger_width bias_width gap side unit_side unit_gap array_rows array_bottom \
-        array_top feed_bar plate_top vss_rail row_n row_p p_top vdd_rail drive_track clamp_track \
-        on_track line_a line_b line_c bias_bus enable_bus cell_top resistor_span pitch
-
-    set columns_needed [expr {($fingers + $array_rows - 1) / $array_rows}]
-    set array_width [expr {$columns_needed * $pitch - $unit_gap}]
-    set inner [expr {max($array_width, [row_widths $fingers $inverter $down])}]
-    set xi [expr {$x0 + $side}]
-    set x1 [expr {$xi + $inner + $side}]
-
-    # Decoupling array, filled column by column. The squares are painted rather than generated,
-    # because the generator gives each square a bottom plate and a side contact of its own, which
-    # would cut the shared plates.
-    set ax [expr {$xi + ($inner - $array_width) / 2}]
+# Decoupling array, filled column by column from the plates' edge. The squares are painted
+# rather than generated, because the generator gives each square a bottom plate and a side
+# contact of its own, which would cut the shared plates.
+proc draw_array {x0 fingers} {
+    global unit_side array_rows array_bottom pitch
     for {set k 0} {$k < $fingers} {incr k} {
-        set x [expr {$ax + ($k / $array_rows) * $pitch}]
+        set x [expr {$x0 + ($k / $array_rows) * $pitch}]
         set y [expr {$array_bottom + ($k % $array_rows) * $pitch}]
         set x2 [expr {$x + $unit_side}]
         set y2 [expr {$y + $unit_side}]
@@ -337,94 +354,151 @@ proc draw_block {x0 fingers inverter down} {
         rect mimcap2 $x $y $x2 $y2
         rect mim2cc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     }
+}
 
-    # plates: vdd on m3 under the array, gate on m4 from the bottom edge up to the feed bar
-    rect m3 $x0 0.5 $x1 [expr {$array_top + 0.3}]
-    set plate_x0 [expr {$xi - 0.6}]
-    set plate_x1 [expr {$xi + $inner + 0.6}]
-    rect m4 $plate_x0 0 $plate_x1 $plate_top
-    lassign $feed_bar fy0 fy1
-    rect m3 [expr {$plate_x0 + 0.2}] $fy0 [expr {$plate_x1 - 0.2}] $fy1
-    via_line via3 [expr {$plate_x0 + 0.4}] $fy0 [expr {$plate_x1 - 0.4}] $fy1 0.36 1.2
-
-    # vdd strips at both sides: m3 and m4 up to the vdd rail, via3 and via4 to the m5 sheet
-    lassign $vdd_rail vy0 vy1
-    foreach sx [list [expr {$x0 + 0.3}] [expr {$x1 - 1.9}]] {
-        rect m3 $sx 0.5 [expr {$sx + 1.6}] $vy1
-        rect m4 $sx 0.5 [expr {$sx + 1.6}] $vy1
-        via_line via3 $sx 0.8 [expr {$sx + 1.6}] [expr {$vy0 - 0.3}] 0.36 1.0
-        via_line via4 $sx 0.8 [expr {$sx + 1.6}] [expr {$vy0 - 0.3}] 1.18 2.0
-        via via2 [expr {$sx + 0.3}] [expr {$vy0 + 0.2}] [expr {$sx + 1.3}] [expr {$vy1 - 0.2}]
+# m3 vdd sheet under the arrays up to the m5 sheet, through an m4 island right of the plates
+proc vdd_tie {x0 x1} {
+    global array_top
+    set y1 [expr {$array_top + 0.3}]
+    rect m4 $x0 1.0 $x1 $y1
+    for {set x $x0} {$x + 1.6 <= $x1 + 1e-6} {set x [expr {$x + 2.4}]} {
+        via_line via3 $x 1.3 [expr {$x + 1.6}] [expr {$y1 - 0.3}] 0.36 1.0
+        via_line via4 $x 2.2 [expr {$x + 1.6}] [expr {$y1 - 0.3}] 1.18 2.0
     }
+}
+
+# vdd taps from a band's rail up to the m5 sheet, wherever no m3 column or m4 plate is in the way
+proc vdd_taps {span} {
+    global columns lanes cell_width
+    lassign $span y0 y1
+    set yc [expr {($y0 + $y1) / 2}]
+    set last -100.0
+    for {set x 3.5} {$x < $cell_width - 1.5} {set x [expr {$x + 0.5}]} {
+        set clear [expr {$x - $last >= 8.0}]
+        foreach {net cx a b} $columns {
+            if {abs($cx - $x) < 1.5 && $a < $y1 && $y0 < $b} {set clear 0}
+        }
+        foreach {px0 px1 py1} $lanes {
+            if {$x > $px0 - 1.5 && $x < $px1 + 1.5 && $y0 < $py1} {set clear 0}
+        }
+        if {!$clear} continue
+        rect m3 [expr {$x - 0.8}] $y0 [expr {$x + 0.8}] $y1
+        rect m4 [expr {$x - 0.8}] [expr {$yc - 0.8}] [expr {$x + 0.8}] [expr {$yc + 0.8}]
+        via via2 [expr {$x - 0.5}] [expr {$y0 + 0.2}] [expr {$x + 0.5}] [expr {$y1 - 0.2}]
+        via via3 [expr {$x - 0.5}] [expr {$y0 + 0.2}] [expr {$x + 0.5}] [expr {$y1 - 0.2}]
+        via via4 [expr {$x - 0.59}] [expr {$yc - 0.59}] [expr {$x + 0.59}] [expr {$yc + 0.59}]
+        set last $x
+    }
+}
+
+# Every net of a block sits on the rows as follows:
+#   row n: down (gate over vss), clamp (clamp_x over gate), clamp_on (clamp_x over vss),
+#          inv_n (drive over vss)
+#   row p: bias_on (clamp_top over bias_supply), up (vdd over gate), inv_p (vdd over drive)
+# m2 tracks between the rows carry drive, clamp_gate and on, and m3 columns cross the rows.
+# Gate columns run down to feed_y and the on column up to on_top. A tail, given its head, holds
+# only clamp, clamp_on and up: its gate columns carry on the head's, and three more columns take
+# drive, clamp_gate and clamp_x up to the head.
+proc draw_block {x0 fingers inverter down feed_y on_top {head {}}} {
+    global nfet pfet finger_width bias_width gap side vss_rail row_n row_p vdd_rail drive_track \
+        clamp_track on_track line_a line_b line_c bias_bus enable_bus resistor_span
+    set tail [expr {$head ne {}}]
+    set xi [expr {$x0 + $side}]
 
     # devices
-    set xs [expr {$xi + 2.4}]
-    set d [place [generate $nfet $finger_width $down top] $xs $row_n]
-    set c [place [generate $nfet $finger_width $fingers top] [expr {[dict get $d right] + $gap}] $row_n]
+    if {$tail} {
+        set c_left [dict get $head c_left]
+    } else {
+        set d [place [generate $nfet $finger_width $down top] [expr {$xi + 2.4}] $row_n]
+        set c_left [expr {[dict get $d right] + $gap}]
+    }
+    set c [place [generate $nfet $finger_width $fingers top] $c_left $row_n]
     set o [place [generate $nfet $finger_width $fingers top] [expr {[dict get $c right] + $gap}] $row_n]
-    set i [place [generate $nfet $finger_width $inverter top] [expr {[dict get $o right] + $gap}] $row_n]
-    set u [place [generate $pfet $finger_width $fingers bottom] [dict get $c left] $row_p]
-    set b_device [generate $pfet $bias_width 1 bottom]
-    set b [place $b_device [expr {[dict get $u left] - $gap - [width $b_device]}] $row_p]
-    set v [place [generate $pfet $finger_width [expr {2 * $inverter}] bottom] [dict get $i left] $row_p]
-
-    foreach device [list $d $c $o $i $u $b $v] {
+    set u [place [generate $pfet $finger_width $fingers bottom] $c_left $row_p]
+    set devices [list $c $o $u]
+    set last $o
+    set pulls [list $u]
+    if {!$tail} {
+        set i [place [generate $nfet $finger_width $inverter top] [expr {[dict get $o right] + $gap}] $row_n]
+        set b_device [generate $pfet $bias_width 1 bottom]
+        set b [place $b_device [expr {[dict get $u left] - $gap - [width $b_device]}] $row_p]
+        set v [place [generate $pfet $finger_width [expr {2 * $inverter}] bottom] [dict get $i left] $row_p]
+        lappend devices $d $i $b $v
+        set last $i
+        lappend pulls $v
+    }
+    foreach device $devices {
         bars $device
     }
     lassign $vss_rail ry0 ry1
+    lassign $vdd_rail vy0 vy1
 
     # row n nets on m2: clamp_x across clamp and clamp_on, vss down to the rail
     lassign [bar $c upper] y0 y1
     rect m2 [strip $c end] $y0 [strip $o 0] $y1
     lassign [bar $o lower] y0 y1
-    rect m2 [expr {[strip $o 0] - 0.2}] $ry0 [expr {[strip $i end] + 0.2}] $y1
-    lassign [bar $d lower] y0 y1
-    rect m2 [expr {[strip $d 0] - 0.2}] $ry0 [expr {[strip $d end] + 0.2}] $y1
+    rect m2 [expr {[strip $o 0] - 0.2}] $ry0 [expr {[strip $last end] + 0.2}] $y1
+    if {!$tail} {
+        lassign [bar $d lower] y0 y1
+        rect m2 [expr {[strip $d 0] - 0.2}] $ry0 [expr {[strip $d end] + 0.2}] $y1
+    }
 
     # row p: vdd up to the rail
-    foreach device [list $u $v] {
+    foreach device $pulls {
         lassign [bar $device upper] y0 y1
         rect m2 [expr {[strip $device 0] - 0.2}] $y0 [expr {[strip $device end] + 0.2}] $vy1
     }
 
     # m3 columns
-    set enable_x [expr {$xi + 0.8}]
-    set bias_x [strip $b 0]
-    set top_x [strip $b 1]
-    set resistor_x0 [expr {$top_x - 0.3}]
-    set clamp_x [expr {$resistor_x0 + 1.6}]
-    set park_x [expr {$resistor_x0 + $resistor_span - 1.0}]
     set up_gate_x [expr {[dict get $u right] - 0.4}]
-    set drive_x [expr {[dict get $i left] + 0.5}]
-    set on_x [expr {[dict get $i right] + 0.7}]
+    if {$tail} {
+        set clamp_x [dict get $head clamp_x]
+    } else {
+        set enable_x [expr {$xi + 0.8}]
+        set bias_x [strip $b 0]
+        set top_x [strip $b 1]
+        set resistor_x0 [expr {$top_x - 0.3}]
+        set clamp_x [expr {$resistor_x0 + 1.6}]
+        set park_x [expr {$resistor_x0 + $resistor_span - 1.0}]
+        set drive_x [expr {[dict get $i left] + 0.5}]
+        set on_x [expr {[dict get $i right] + 0.7}]
+    }
 
-    # gate: jumpers from up and clamp down to the feed bar, one from down, one from rpark
+    # gate: jumpers from up and clamp down to the feed, one from down, one from rpark
     lassign [bar $u lower] uy0 uy1
     lassign [bar $c lower] cy0 cy1
-    set feed_y [centre $feed_bar]
-    for {set x [expr {[dict get $c left] + 1.2}]} {$x < [dict get $c right] - 1.4} {set x [expr {$x + 4.0}]} {
-        if {abs($x - $clamp_x) < 1.0 || abs($x - $park_x) < 1.0} continue
-        column gate $x $feed_y $uy1
-        via2_at $x [centre [list $uy0 $uy1]]
-        via2_at $x [centre [list $cy0 $cy1]]
-    }
-    set x [expr {([dict get $d left] + [dict get $d right]) / 2}]
-    lassign [bar $d upper] y0 y1
-    column gate $x $feed_y $y1
-    via2_at $x [centre [list $y0 $y1]]
-    column gate $park_x $feed_y [expr {$line_c + 0.2}]
-    if {$park_x > [dict get $u left] + 0.3 && $park_x < [dict get $u right] - 0.3} {
-        via2_at $park_x [centre [list $uy0 $uy1]]
+    if {$tail} {
+        set feeds [dict get $head feeds]
+        foreach x $feeds {
+            column gate $x $feed_y [dict get $head feed_y]
+            foreach device [list $c $u] y [list [centre [list $cy0 $cy1]] [centre [list $uy0 $uy1]]] {
+                if {$x > [dict get $device left] + 0.3 && $x < [dict get $device right] - 0.3} {
+                    via2_at $x $y
+                }
+            }
+        }
+    } else {
+        set feeds {}
+        for {set x [expr {[dict get $c left] + 1.2}]} {$x < [dict get $c right] - 1.4} {set x [expr {$x + 4.0}]} {
+            if {abs($x - $clamp_x) < 1.0 || abs($x - $park_x) < 1.0} continue
+            column gate $x $feed_y $uy1
+            via2_at $x [centre [list $uy0 $uy1]]
+            via2_at $x [centre [list $cy0 $cy1]]
+            lappend feeds $x
+        }
+        set x [expr {([dict get $d left] + [dict get $d right]) / 2}]
+        lassign [bar $d upper] y0 y1
+        column gate $x $feed_y $y1
+        via2_at $x [centre [list $y0 $y1]]
+        lappend feeds $x
+        column gate $park_x $feed_y [expr {$line_c + 0.2}]
+        if {$park_x > [dict get $u left] + 0.3 && $park_x < [dict get $u right] - 0.3} {
+            via2_at $park_x [centre [list $uy0 $uy1]]
+        }
+        lappend feeds $park_x
     }
 
-    # drive: inv_n and inv_p, the track, clamp_on's gates and up's gates
-    lassign [bar $i upper] y0 y1
-    lassign [bar $v lower] vy0_p vy1_p
-    column drive $drive_x [centre [list $y0 $y1]] [centre [list $vy0_p $vy1_p]]
-    via2_at $drive_x [centre [list $y0 $y1]]
-    via2_at $drive_x [centre [list $vy0_p $vy1_p]]
-    via2_at $drive_x [centre $drive_track]
-    track $drive_track [expr {$up_gate_x - 0.2}] $drive_x
+    # drive: the track, clamp_on's gates and up's gates, fed by the inverter or by the head
     gate_bar $o
     gate_stub $o [expr {[dict get $o left] + 0.5}] $drive_track
     gate_bar $u
@@ -432,18 +506,44 @@ proc draw_block {x0 fingers inverter down} {
     m1_to_m3 [expr {$up_gate_x - 0.6}] $up_gate_x $y
     column drive $up_gate_x $y [centre $drive_track]
     via2_at $up_gate_x [centre $drive_track]
+    if {$tail} {
+        set x [dict get $head drive_link]
+        track $drive_track [expr {$up_gate_x - 0.2}] [expr {max($x, [dict get $o left] + 0.5)}]
+        column drive $x [centre $drive_track] [dict get $head drive_y]
+        via2_at $x [centre $drive_track]
+        via2_at $x [dict get $head drive_y]
+    } else {
+        lassign [bar $i upper] y0 y1
+        lassign [bar $v lower] vy0_p vy1_p
+        column drive $drive_x [centre [list $y0 $y1]] [centre [list $vy0_p $vy1_p]]
+        via2_at $drive_x [centre [list $y0 $y1]]
+        via2_at $drive_x [centre [list $vy0_p $vy1_p]]
+        via2_at $drive_x [centre $drive_track]
+        track $drive_track [expr {$up_gate_x - 0.2}] $drive_x
+    }
 
-    # clamp_gate: clamp's gates to the track, the track to the resistors
+    # clamp_gate: clamp's gates to the track, the track to the resistors or down to the tail
     gate_bar $c
     gate_stub $c [expr {[dict get $c left] + 0.4}] $clamp_track
     track $clamp_track [expr {[dict get $c left] + 0.4}] $clamp_x
-    column clamp_gate $clamp_x [centre $clamp_track] $line_c
     via2_at $clamp_x [centre $clamp_track]
+    if {$tail} {
+        column clamp_gate $clamp_x [centre $clamp_track] [dict get $head clamp_y]
 
-    # on: inverter and bias_on gates to the track, the track up to the block's top edge
+        # clamp_x: clamp_on's upper bar up to the head's
+        set x [dict get $head bridge_link]
+        lassign [bar $o upper] y0 y1
+        column clamp_x $x [centre [list $y0 $y1]] [dict get $head bridge_y]
+        via2_at $x [centre [list $y0 $y1]]
+        via2_at $x [dict get $head bridge_y]
+        return [dict create x1 [expr {[dict get $o right] + 1.3 + $side}]]
+    }
+    column clamp_gate $clamp_x [centre $clamp_track] $line_c
+
+    # on: inverter and bias_on gates to the track, the track up to on_top
     gate_bar $i {} [expr {$on_x + 0.3}]
     m1_to_m3 [expr {$on_x - 0.6}] $on_x [gate_via_y $i]
-    column on $on_x [gate_via_y $i] $cell_top
+    column on $on_x [gate_via_y $i] $on_top
     via2_at $on_x [centre $on_track]
     gate_bar $v
     set x [expr {[dict get $v right] - 0.4}]
@@ -477,9 +577,12 @@ proc draw_block {x0 fingers inverter down} {
     m1_to_m3 [expr {$clamp_x - 0.6}] $clamp_x $line_c
     m1_to_m3 [expr {$park_x + 0.6}] $park_x $line_c
 
-    dict create x1 $x1 on_x $on_x plate [list $plate_x0 $plate_x1]
+    set inner [row_widths $fingers $inverter $down]
+    dict create x1 [expr {$xi + $inner + $side}] on_x $on_x feeds $feeds feed_y $feed_y \
+        c_left $c_left clamp_x $clamp_x clamp_y [centre $clamp_track] \
+        drive_link [expr {[dict get $c right] + 0.8}] drive_y [centre $drive_track] \
+        bridge_link [expr {[dict get $o left] + 2.0}] bridge_y [centre [bar $o upper]]
 }
-
 # shared enable: en_b from drv_on, and the park currents' supply
 proc draw_enable {x0} {
     global nfet pfet enable_p_width enable_n_width finger_width gap row_n row_p vdd_rail \
@@ -534,58 +637,138 @@ proc draw_enable {x0} {
     expr {[dict get $e right] + 1.5}
 }
 
-# blocks left to right, then the whole row's rails, buses, well and m5 sheet
-set x 0.0
-set enable_x1 [draw_enable $x]
-set x $enable_x1
+# Arrays left to right, and their plates' x ranges. drv's plate ends where its gate plane ends in
+# pa_core (x = 13.54 um), which brings the later plates as near their segments as they can lie.
+set x [expr {13.54 - $unit_side - $plate_margin}]
+set plates {}
+foreach block $blocks {
+    lassign $block name fingers - - - - array_columns
+    draw_array $x $fingers
+    set array_width [expr {$array_columns * $pitch - $unit_gap}]
+    dict set plates $name [list [expr {$x - $plate_margin}] [expr {$x + $array_width + $plate_margin}]]
+    set x [expr {$x + $array_width + 2 * $plate_margin + $plate_gap}]
+}
+rect m3 0.3 1.0 [expr {$cell_width - 0.3}] [expr {$array_top + 0.3}]
+vdd_tie [expr {[lindex [dict get $plates seg0] 1] + $plate_gap}] [expr {$cell_width - 0.3}]
+
+# links between bands 2 and 3, right of band 3's blocks
+set links {seg_on3 205.5 en_b 208.0 bias_supply 210.5}
+
+# Band 3: the enable and the small drivers. A feed bar that runs under another block's gate
+# columns lies below that block's bar, so that no column crosses a bar of another net.
+band_rows $main_base
+set feed_levels {drv 0 seg0 0 seg1 1 seg2 2}
+set x [draw_enable 2.5]
 set placed {}
 foreach block $blocks {
     lassign $block name fingers inverter down gate_port on_port
-    set drawn [draw_block $x $fingers $inverter $down]
-    dict set placed $name [dict merge $drawn [dict create x0 $x gate_port $gate_port on_port $on_port]]
+    if {$name eq "seg3"} {
+        set seg3 [list $fingers $inverter $down $gate_port $on_port]
+        continue
+    }
+    set level [dict get $feed_levels $name]
+    set span [list [expr {$main_base - 1.2 - $level * $level_pitch}] \
+        [expr {$main_base - 0.2 - $level * $level_pitch}]]
+    set drawn [draw_block $x $fingers $inverter $down [centre $span] $cell_top]
+    dict set placed $name [dict merge $drawn [dict create span $span gate_port $gate_port on_port $on_port]]
     set x [dict get $drawn x1]
 }
-set cell_x1 $x
+if {$x > [dict get $links seg_on3] - 1.0} {
+    error "band 3 ends at $x, over the links"
+}
 
-# one flat cell, then what spans every block
+# band 2: seg3's head, with the odd finger
+lassign $seg3 fingers inverter down gate_port on_port
+set seg3_x [lindex [dict get $plates seg3] 0]
+band_rows $head_base
+set head [draw_block $seg3_x [expr {($fingers + 1) / 2}] $inverter $down [centre $feed_bar] \
+    [lindex $on_bus 1]]
+
+# band 1: seg3's tail
+band_rows $plate_top
+draw_block $seg3_x [expr {$fingers / 2}] 0 0 [centre $feed_bar] {} $head
+dict set placed seg3 [dict create feeds [dict get $head feeds] span $feed_bar \
+    on_x [dict get $links seg_on3] gate_port $gate_port on_port $on_port]
+
+# head's on over to its link, and the buses' links
+set on_x [dict get $links seg_on3]
+set y [centre [dict get $head_rows on_bus]]
+track [dict get $head_rows on_bus] [dict get $head on_x] $on_x
+via2_at [dict get $head on_x] $y
+via2_at $on_x $y
+column on $on_x $y $cell_height
+foreach {net bus} {en_b enable_bus bias_supply bias_bus} {
+    set x [dict get $links $net]
+    set y0 [centre [dict get $head_rows $bus]]
+    set y1 [centre [dict get $main_rows $bus]]
+    column $net $x $y0 $y1
+    via2_at $x $y0
+    via2_at $x $y1
+}
+
+# feeds: a bar from the gate columns over the plate, via3 where they meet, and the plate up to it
+set lanes {}
+foreach name [dict keys $placed] {
+    set block [dict get $placed $name]
+    set feeds [dict get $block feeds]
+    lassign [dict get $plates $name] px0 px1
+    lassign [dict get $block span] y0 y1
+    set x0 [expr {min([tcl::mathfunc::min {*}$feeds] - 0.4, $px0 + 0.3)}]
+    set x1 [expr {max([tcl::mathfunc::max {*}$feeds] + 0.4, $px1 - 0.3)}]
+    rect m3 $x0 $y0 $x1 $y1
+    rect m4 $px0 0 $px1 [expr {$y1 + 0.2}]
+    via_line via3 [expr {max($x0, $px0) + 0.4}] $y0 [expr {min($x1, $px1) - 0.4}] $y1 0.36 1.2
+    lappend lanes $px0 $px1 [expr {$y1 + 0.2}]
+}
+
+# rails with their taps in every band: vss under row n, vdd over row p in the well
+foreach rows [list $tail_rows $head_rows $main_rows] {
+    lassign [dict get $rows vss_rail] y0 y1
+    rect m1 0 $y0 $cell_width $y1
+    rect m2 0 $y0 $cell_width $y1
+    ptap 1.0 [expr {($y0 + $y1) / 2 - 0.085}] [expr {$cell_width - 1.0}] [expr {($y0 + $y1) / 2 + 0.085}]
+    via_line via1 0.6 [expr {$y0 + 0.1}] [expr {$cell_width - 0.6}] [expr {$y0 + 0.46}] 0.26 1.0
+    lassign [dict get $rows vdd_rail] y0 y1
+    rect m1 2.4 $y0 $cell_width $y1
+    rect m2 2.4 $y0 $cell_width $y1
+    ntap 3.0 [expr {($y0 + $y1) / 2 - 0.085}] [expr {$cell_width - 1.0}] [expr {($y0 + $y1) / 2 + 0.085}]
+    via_line via1 2.8 [expr {$y0 + 0.1}] [expr {$cell_width - 0.6}] [expr {$y0 + 0.46}] 0.26 1.0
+    vdd_taps [dict get $rows vdd_rail]
+    lassign [dict get $rows nwell_span] y0 y1
+    rect nwell 0.2 $y0 [expr {$cell_width - 0.2}] $y1
+}
+
+# buses of bands 2 and 3, and drv_on from the enable to drv
+foreach rows [list $head_rows $main_rows] {
+    foreach bus {bias_bus enable_bus} {
+        lassign [dict get $rows $bus] y0 y1
+        rect m2 2.4 $y0 [expr {$cell_width - 0.4}] $y1
+    }
+}
+lassign [dict get $main_rows on_bus] y0 y1
+rect m2 3.0 $y0 [expr {[dict get $placed drv on_x] + 0.5}] $y1
+via2_at [dict get $placed drv on_x] [centre [list $y0 $y1]]
+
+# vss along the left edge, from the plates' edge to band 3, and the m5 vdd sheet
+rect m2 0 0 2.0 [lindex [dict get $main_rows vss_rail] 1]
+rect m5 0 1.6 $cell_width [expr {$cell_height - 0.5}]
+
+# flipped into one flat cell
+load flipped
+getcell devices v child 0 0 parent 0 [um $cell_height]
 flatten pa_gate_drivers
 load pa_gate_drivers
 
-# rails with their taps: vss under row n, vdd over row p in the well
-foreach {span kind} [list $vss_rail ptap $vdd_rail ntap] {
-    lassign $span y0 y1
-    rect m1 0 $y0 $cell_x1 $y1
-    rect m2 0 $y0 $cell_x1 $y1
-    set yc [expr {($y0 + $y1) / 2}]
-    $kind 1.0 [expr {$yc - 0.085}] [expr {$cell_x1 - 1.0}] [expr {$yc + 0.085}]
-    via_line via1 0.6 [expr {$y0 + 0.1}] [expr {$cell_x1 - 0.6}] [expr {$y0 + 0.46}] 0.26 1.0
-}
-lassign $nwell_span y0 y1
-rect nwell 0.2 $y0 [expr {$cell_x1 - 0.2}] $y1
-
-# buses
-lassign $bias_bus y0 y1
-rect m2 0 $y0 $cell_x1 $y1
-lassign $enable_bus y0 y1
-rect m2 0 $y0 $cell_x1 $y1
-lassign $on_bus y0 y1
-rect m2 0 $y0 [expr {[dict get $placed drv on_x] + 0.5}] $y1
-via2_at [dict get $placed drv on_x] [centre $on_bus]
-
-# vdd sheet on m5 over the whole cell
-rect m5 0 0.5 $cell_x1 [expr {$cell_top - 0.5}]
-
-# ports
+# ports: gates on the plates at the top edge, the logic inputs at the bottom edge
 foreach name [dict keys $placed] {
     set block [dict get $placed $name]
-    lassign [dict get $block plate] x0 x1
-    tag [dict get $block gate_port] m4 $x0 0 $x1 0.5
+    lassign [dict get $plates $name] x0 x1
+    tag [dict get $block gate_port] m4 $x0 [expr {$cell_height - 0.5}] $x1 $cell_height
     set x [dict get $block on_x]
-    tag [dict get $block on_port] m3 [expr {$x - 0.2}] [expr {$cell_top - 0.5}] [expr {$x + 0.2}] $cell_top
+    tag [dict get $block on_port] m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.5
 }
-lassign $vss_rail y0 y1
-tag vss m2 0 $y0 1.0 $y1
-tag vdd m5 0 [expr {$cell_top - 2.5}] $cell_x1 [expr {$cell_top - 0.5}]
+tag vss m2 0 [expr {$cell_height - 0.5}] 2.0 $cell_height
+tag vdd m5 0 [expr {$cell_height - $array_top}] 1.0 [expr {$cell_height - $array_bottom}]
 
 file mkdir [file dirname $gds_file]
 gds write $gds_file

@@ -24,7 +24,7 @@ from results_table import RunError, configuration  # noqa: E402
 CONFIG = "signoff/pa_rc.toml"
 CAPACITANCE_CONFIG = "signoff/pa.toml"
 BENCH = "tx"
-CELL = "pa_core"
+CELL = "pa_stage"
 CORNER = "ss_rclow_lv_hot"
 OUT = "build/rc_breakdown"
 DOC = "doc/rc_breakdown"
@@ -38,6 +38,7 @@ GROUPS = {
     "sw_x": ("sw_x",),
     "cascode_gates": ("seg_gate0", "seg_gate1", "seg_gate2", "seg_gate3", "drv_cascode_gate"),
     "bias": ("bias",),
+    "gate_drivers": ("vdd", "drv_on", "seg_on0", "seg_on1", "seg_on2", "seg_on3", "xgates_*"),
 }
 FIGURES = ("pout_dbm", "pae_pct")
 FIGURE_LINE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -65,8 +66,12 @@ class Netlist:
         self._read(cell)
 
     def net(self, node):
+        """The net of a node. A name ending in * stands for every net of one instance."""
         for net in self.known:
-            if node == net or node.startswith(net + "__"):
+            if net.endswith("*"):
+                if node.startswith(net[:-1]):
+                    return net
+            elif node == net or node.startswith(net + "__"):
                 return net
         return node.split("__")[0]
 

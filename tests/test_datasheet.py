@@ -51,7 +51,7 @@ def test_min_and_max_in_either_order(tmp_path, step):
 
 def test_extracted_core_labelled_from_report(tmp_path):
     run = make_run(tmp_path, 1.0)
-    inputs = {"cells/pa_core.sp": "0" * 64, "build/layout/pa_core.gds": "1" * 64}
+    inputs = {"cells/pa_stage.sp": "0" * 64, "build/layout/pa_stage.gds": "1" * 64}
     write(run / "report.json", json.dumps({"name": "pa", "inputs": inputs}))
     assert row(datasheet_table.table(str(run)), "DC power")[5] == "extracted core (capacitance only)"
 

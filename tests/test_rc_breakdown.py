@@ -10,7 +10,8 @@ _spec = importlib.util.spec_from_file_location("rc_breakdown", SCRIPT)
 rc_breakdown = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(rc_breakdown)
 
-COUNTS = {"sw_gate": 2, "vss": 3, "driver": 3, "drain": 1, "sw_x": 1, "cascode_gates": 2, "bias": 1}
+COUNTS = {"sw_gate": 2, "vss": 3, "driver": 3, "drain": 1, "sw_x": 1, "cascode_gates": 2, "bias": 1,
+          "gate_drivers": 2}
 
 
 def read(name="cells.spice"):
@@ -39,7 +40,8 @@ def test_groups(netlist):
 
 @pytest.mark.parametrize("node, net", [("sw_gate", "sw_gate"), ("sw_gate__label3xn1", "sw_gate"),
                                        ("drv_x__label2xt0", "drv_x"), ("drv_drain", "drv_drain"),
-                                       ("sw_gatex", "sw_gatex"), ("sw_x__a__b", "sw_x")])
+                                       ("sw_gatex", "sw_gatex"), ("sw_x__a__b", "sw_x"),
+                                       ("xgates_xseg0_drive__n1", "xgates_*")])
 def test_net_of_node(netlist, node, net):
     assert netlist.net(node) == net
 
@@ -77,8 +79,8 @@ def test_unchanged_copy_is_the_text(netlist):
 # unknown nets
 
 def test_unknown_net_reported():
-    text = read().replace(".ends pa_core", "Rw20 iref iref__label9xn1 5.0\nRw21 iref__label9xn1 iref__label9xt0 5.0\n"
-                                           "Cw2 sw_gatex vss 1e-15\n.ends pa_core")
+    text = read().replace(".ends pa_stage", "Rw20 iref iref__label9xn1 5.0\nRw21 iref__label9xn1 iref__label9xt0 5.0\n"
+                                           "Cw2 sw_gatex vss 1e-15\n.ends pa_stage")
     netlist = rc_breakdown.Netlist(text)
     assert netlist.unknown == {"iref": 2, "sw_gatex": 0}
     figures = {name: {"pout_dbm": 9.5, "pae_pct": 32.0} for name in ("none", "sw_gate")}
@@ -88,7 +90,7 @@ def test_unknown_net_reported():
 
 
 def test_unknown_port_reported():
-    text = read().replace(".subckt pa_core drv_gate", ".subckt pa_core iref drv_gate")
+    text = read().replace(".subckt pa_stage drv_gate", ".subckt pa_stage iref drv_gate")
     assert rc_breakdown.Netlist(text).unknown == {"iref": 0}
 
 
@@ -119,12 +121,12 @@ def test_resistor_across_groups_fails():
 
 
 def test_missing_core_fails():
-    with pytest.raises(rc_breakdown.BreakdownError, match="0 subcircuits named pa_core"):
-        rc_breakdown.Netlist(read().replace(".subckt pa_core", ".subckt pa_kore"))
+    with pytest.raises(rc_breakdown.BreakdownError, match="0 subcircuits named pa_stage"):
+        rc_breakdown.Netlist(read().replace(".subckt pa_stage", ".subckt pa_kore"))
 
 
 def test_unclosed_core_fails():
-    text = read().replace(".ends pa_core", "")
+    text = read().replace(".ends pa_stage", "")
     text = text[:text.index("* pa_input_match")]
     with pytest.raises(rc_breakdown.BreakdownError, match="no .ends"):
         rc_breakdown.Netlist(text)

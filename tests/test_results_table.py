@@ -59,7 +59,7 @@ def test_missing_report_fails(capsys):
 
 
 def test_leftover_netlist_keeps_label():
-    assert os.path.isfile(os.path.join(case("leftover"), "netlists", "pa_core.spice"))
+    assert os.path.isfile(os.path.join(case("leftover"), "netlists", "pa_stage.spice"))
     assert results_table.core_label(case("leftover")) == ("pa", "schematic")
     assert row(results_table.table(case("leftover")), "pout")[6] == "met, schematic"
 

@@ -1,6 +1,6 @@
 * The cells of bench tx
-* pa_core, extracted by Magic
-.subckt pa_core drv_gate drv_drain sw_gate drain seg_gate0 seg_gate1 seg_gate2 seg_gate3 drv_cascode_gate bias drv_x sw_x vss
+* pa_stage, extracted by Magic
+.subckt pa_stage drv_gate drv_drain sw_gate drain seg_gate0 seg_gate1 seg_gate2 seg_gate3 drv_cascode_gate bias drv_x sw_x drv_on seg_on0 seg_on1 seg_on2 seg_on3 vdd vss
 X0 sw_x__label1xt4 sw_gate__label3xt1 vss__label6xt2 vss__label6xt3 sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
 X1 drain__label7xt1 seg_gate3__label5xt1 sw_x__label1xt4 vss__label6xt3 sky130_fd_pr__nfet_g5v0d10v5 ad=1.508 pd=10.69 as=1.508 ps=10.69 w=10.4 l=0.5
 X2 drv_x__label2xt0 drv_gate__label4xt0 vss__label6xt9 vss__label6xt9 sky130_fd_pr__nfet_01v8 ad=0.4125 pd=2.83 as=0.4125 ps=2.83 w=2.5 l=0.15
@@ -19,9 +19,11 @@ Rw9 sw_x__label1xt4 sw_x 0.2
 Rw10 seg_gate3 seg_gate3__label5xt1 1.4
 Rw11 bias bias__label0xt0 7.9205
 Rw12 drv_cascode_gate drv_cascode_gate__label9xt1 3.1
+Rw13 vdd vdd__label10xt0 0.05
+Rw14 xgates_xseg0_drive xgates_xseg0_drive__n1 4.2
 Cw0 drain vss 4.57885e-14
 Cw1 bias sw_gate__label3xn1 3.8898e-16
-.ends pa_core
+.ends pa_stage
 
 * pa_input_match
 .subckt coil a b l=1n
