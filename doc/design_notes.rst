@@ -1041,9 +1041,10 @@ parts as 6.33 ohm at sw_gate (ff_hot), 67.93 ohm at drv_gate (ss_hot) and 5.16 o
 Drawn gate drivers
 ------------------
 
-layout/pa_gate_drivers.tcl draws the five drivers side by side, each over its own decoupling,
-with the shared enable at the left end (``make layout-drivers``). The cell measures 484.3 by
-105.4 um, 51,070 um2. The decoupling takes the lower 77.1 um of every block, about 36,700 um2,
+The first drawing of layout/pa_gate_drivers.tcl put the five drivers side by side, each over its
+own decoupling, with the shared enable at the left end. That cell measured 484.3 by 105.4 um,
+51,070 um2, more than twice the core's width, and was refolded when the drivers were placed under
+the core (Output stage, below). The decoupling takes the lower 77.1 um of every block, about 36,700 um2,
 and the drivers a band of 28.4 um across the top, about 13,700 um2. Under the shared enable
 620 um2 are left empty.
 
@@ -1099,8 +1100,9 @@ The rows hold capacitance at 95 % of the schematic's at the corners of each MIM 
 resistance at the schematic's highest figure plus a tenth of the port's reactance at the ff
 corners, 0.18 ohm for seg_gate3.
 
-The whole-PA configuration with resistance (signoff/rc/whole_pa.toml) takes the drivers merged and
-capacitance-only. A 28 ns transient of the drivers alone, every gate driven by a 2.45 GHz current
+Until the drivers were placed, the whole-PA configuration with resistance (signoff/rc/whole_pa.toml)
+took them merged and capacitance-only. It now extracts the whole output stage with resistance
+(Output stage, below). A 28 ns transient of the drivers alone, every gate driven by a 2.45 GHz current
 (30 mA into seg_gate3), took 179 s of one core on the resistance-extracted netlist (about 16,000
 resistors) and 4.3 s on the merged one, with KLU, and seg_gate3's ripple read 52.6 mV against
 52.2 mV. Beside the core's 17 minutes that would be at least three minutes more a run for 0.6 % of
@@ -1144,6 +1146,69 @@ switch, vss and the driver stay the same. With resistance the steps at tt fall b
 The rows of the mode are judged on the capacitance-only core, as the plan sets them, and this
 record is not a row. The step widths were not moved for it, because step 2's window between ss_hot
 and ff_cold is about half a finger wide on the capacitance-only core alone.
+
+Output stage
+------------
+
+pa_stage is the drawn output stage: pa_core over its gate drivers, with the metal that joins each
+cascode gate to its decoupling (cells/pa_stage.sp, layout/pa_stage.py, ``make layout-stage``). It
+measures 214.5 by 305.4 um, about 65,500 um2, and every whole-PA run now simulates its extraction
+in place of the core and the drivers joined by ideal wires.
+
+The drivers were refolded to the core's width, 214.0 by 268.6 um. The decoupling arrays form the
+top of the cell, 15 squares high, one column for the driver cascode, nine for segment 3, two for
+segment 2, one for segment 1 and two for segment 0, in the order in which the segments lie along
+the core. Each array's m4 plate reaches the top edge under its segment. The kit's MIM rules keep
+bottom plates 1.2 um apart and 1.34 um from any other m4 (cap2m.2b and cap2m.11), so segment 1's
+plate lies about 8 um right of its segment and segment 0's about 11 um. Segment 3's driver devices
+are folded into two bands under the arrays, and the other drivers and the enable share a third
+band at the bottom, where the logic inputs are labelled. The decoupling and series resistance at
+every gate port still meet their rows (``signoff run signoff/pa_gate_drivers.toml``), for example
+seg3 74.53 pF and 0.055 ohm at tt, and 0.083 ohm at ff_cold against 0.18 ohm.
+
+The first assembly ran m5 straps straight up from each plate, over the core's vss sheet and the
+switch row, to the cascode gate planes. Their coupling to the switch gate plane cost more than the
+whole drivers did. Tx at tt on the merged capacitance-only stage (``signoff sim signoff/pa.toml
+tx``, with a snapshot of the drivers' refold):
+
+=========================================  ==========  =============
+Joins from the plates to the gate planes   pout, tt    sw_gate_peak
+=========================================  ==========  =============
+ideal wires (drivers beside the core)      13.945 dBm  1.517 V
+straps 4 um wide over the switch row       13.866 dBm  1.467 V
+the same, narrowed to 1.6 um over it       13.892 dBm  1.483 V
+chimneys beside the switch gate plane      13.931 dBm  1.513 V
+=========================================  ==========  =============
+
+The wide straps raised the capacitance between seg_gate3 and sw_gate from 10.9 to 42.8 fF, and
+the narrowed ones raised the switch gate's whole wiring capacitance from 332.5 to 361.8 fF, against
+335.6 fF with the chimneys. With the narrowed straps and the capacitors between sw_gate and the
+cascode gates deleted from a copy of the netlist, the same run gave 13.970 dBm, above even the
+ideal wires, because the deletion also took away the core's own share of that coupling. The loss
+follows the switch gate's capacitance into the cascode gates, which sit on vdd, so the drawn stage
+keeps m5 off the switch gate plane.
+The driver cascode's gate and segment 3's rise in chimneys in the 9 um gap between the driver's
+gate plane and the switch's, and segments 0, 1 and 2 in the empty room at the core's right end.
+From each chimney a spine on m5 runs along the cascode row to its gate plane, with via4 all along
+the plane, at a height of its own where it passes the other segments: segment 0 low, segment 1 in
+the middle and segment 2 above the trim device's m5 strap. Segment 3's spine and the driver
+cascode's cover their whole planes. In the channel between the drivers and the core each plate
+rises on m4 to a bar on m5, and the bars lie on three levels so that none crosses another gate's
+chimney.
+
+Against the drivers on ideal wires, the stage moves the capacitance-only figures by 0.01 to
+0.02 dB (tt 13.931 against 13.945 dBm, ss_hot 11.605 against 11.625 dBm), and the switch gate
+peak by 3 to 5 mV at every corner. signoff/pa_core.toml takes the new sw_peak values (1.513 V at
+tt, 1.340 V at ss_hot), and the ports bench on the capacitance-only extraction at them gives the
+devices' own parts as 6.33, 67.93 and 5.17 ohm, so stack_ron's limit is now 5.42 ohm and the
+other two stay. Step 2's drop from full power is 4.927 dB at ss_hot and 1.506 dB at ff_cold, so
+the step window is 0.006 dB from its bound at ff_cold.
+
+With resistance the stage has about 94,000 extracted resistors, twice the core's: 59,700 on vss,
+10,300 on sw_gate, 7,300 on vdd, 6,400 on seg_gate3 and 2,800 inside the drivers. One
+resistance-extracted tx run at ss_rclow_lv_hot gave 10.514 dBm against 10.524 dBm with the
+drivers capacitance-only on ideal wires, and took 23 minutes of one core beside other runs, where
+the core alone took about 9 minutes in CI.
 
 Baseband model
 --------------

@@ -26,8 +26,6 @@ layout-stage: layout layout-drivers
 
 layout-png: layout-stage
 	$(PYTHON_EXE) layout/plot_layout.py --gds build/layout/pa_core.gds --out doc/pa_core_layout.png
-	$(PYTHON_EXE) layout/plot_layout.py --gds build/layout/pa_gate_drivers.gds \
-	  --out doc/pa_gate_drivers_layout.png --width 600
 	$(PYTHON_EXE) layout/plot_layout.py --gds build/layout/pa_stage.gds --out doc/pa_stage_layout.png \
 	  --width 700
 

@@ -8,7 +8,6 @@ M1 = (68, 20)
 M1_LABEL = (68, 5)
 M2 = (69, 20)
 M4 = (71, 20)
-M4_LABEL = (71, 5)
 VIA4 = (71, 44)
 M5 = (72, 20)
 
@@ -41,7 +40,8 @@ BIAS_WIDTH = 0.4
 
 
 def um(value):
-    return int(round(value * 1000))
+    """um to database units, on the 5 nm manufacturing grid"""
+    return 5 * int(round(value * 200))
 
 
 def box(x0, y0, x1, y1):
@@ -93,11 +93,12 @@ def via_array(shapes, x0, y0, x1, y1):
         raise SystemExit(f"pa_stage: no room for via4 in {x0:.2f} {y0:.2f} {x1:.2f} {y1:.2f}")
     left = (x0 + x1 - (columns - 1) * VIA4_PITCH - VIA4_SIZE) / 2
     bottom = (y0 + y1 - (rows - 1) * VIA4_PITCH - VIA4_SIZE) / 2
+    size = um(VIA4_SIZE)
     for i in range(columns):
         for j in range(rows):
-            x = left + i * VIA4_PITCH
-            y = bottom + j * VIA4_PITCH
-            shapes.insert(box(x, y, x + VIA4_SIZE, y + VIA4_SIZE))
+            x = um(left) + i * um(VIA4_PITCH)
+            y = um(bottom) + j * um(VIA4_PITCH)
+            shapes.insert(db.Box(x, y, x + size, y + size))
 
 
 def main():
@@ -157,7 +158,7 @@ def main():
             raise SystemExit(f"pa_stage: no room for the vias of {name} on its plate")
 
     top_bar = drivers_top + CHANNEL_FLOOR + max(levels.values()) * LEVEL_PITCH + BAR_HEIGHT
-    core_y = top_bar + M4_SPACE - core.region(M4).bbox().bottom / 1000
+    core_y = um(top_bar + M4_SPACE - core.region(M4).bbox().bottom / 1000) / 1000
 
     layout = db.Layout()
     layout.dbu = 0.001

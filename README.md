@@ -58,6 +58,7 @@ characteristics, the curves and how to use the model.
 | pa_output_network | cells/pa_output_network.sp | drain rfout vdd vss enable |
 | pa_decap | cells/pa_decap.sp | vdd vss |
 | pa_gate_drivers | cells/pa_gate_drivers.sp, drawn by layout/pa_gate_drivers.tcl, merged netlist by scripts/merge_fingers.py | drv_on seg_on0 seg_on1 seg_on2 seg_on3 drv_cascode_gate seg_gate0 seg_gate1 seg_gate2 seg_gate3 vdd vss |
+| pa_stage | cells/pa_stage.sp, pa_core over pa_gate_drivers, drawn by layout/pa_stage.py | drv_gate drv_drain sw_gate drain seg_gate0 seg_gate1 seg_gate2 seg_gate3 drv_cascode_gate bias drv_x sw_x drv_on seg_on0 seg_on1 seg_on2 seg_on3 vdd vss |
 | coil | cells/coil.sp | a b, parameter l (series loss 2 pi f0 L / 15) |
 
 The bias is a mirror. The replica in pa_core is two 2.5 um fingers of the switch, diode-connected
@@ -89,8 +90,8 @@ run time (doc/design_notes.rst, Folded core). doc/pa_core_layout.png is written 
 The output cascode is cut into four segments for the output power steps, each with a gate net of
 its own, and the driver cascode has its own gate too. Every segment shares the drain and sw_x
 stripes, so the drain sees the same capacitance whichever segments are on. Each gate is labelled
-once on its m4 plane, halfway along it. In pa_top each gate is driven by its own driver in
-pa_gate_drivers (Power steps and power-down, below).
+once on its m4 plane, halfway along it, and is driven by its own driver in pa_gate_drivers, placed
+under the core in pa_stage (below).
 
 | Gate | Fingers | Placed |
 |---|---|---|
@@ -102,8 +103,8 @@ pa_gate_drivers (Power steps and power-down, below).
 
 The trim device gives step 2 the 59.6 fingers that meet both of its corners (doc/design_notes.rst,
 Trim finger on segment 2). It stands at the left edge of the 40 um right of the cascode row, and
-the rest of that room, between the vss sheet and the top tap row, is left empty for the segment
-gate drivers and their decoupling.
+the rest of that room, between the vss sheet and the top tap row, carries the m5 chimneys of
+segments 0 to 2 in pa_stage.
 
 Magic's capacitance-only extraction gives one device a finger (517 devices). `make merged` runs
 scripts/merge_fingers.py on it and writes build/merged/pa_core.spice, in which identical parallel
@@ -115,21 +116,26 @@ netlist). The schematic writes each device the same way, one finger's w with `m`
 that schematic and extraction differ by the wiring alone.
 
 pa_gate_drivers is drawn by layout/pa_gate_drivers.tcl (`make layout-drivers`, which writes
-build/layout/pa_gate_drivers.gds) and measures 484.3 by 105.4 um. Each of the five drivers stands
-over its own decoupling, so that the block can be placed beside its cascode segment, and its gate
-port is the bottom edge of the decoupling's m4 plate. The decoupling is stacked MIM, a
-cap_mim_m3_1 under a cap_mim_m3_2 of the same 11.33 um square for each cascode finger, between
-vdd plates on m3 and m5 and the gate plate on m4. It takes about 36,700 um2 and the drivers'
-band across the top about 13,700 um2. `make merged` merges its fingers and MIM squares too
-(build/merged/pa_gate_drivers.spice, 1098 devices in 89 instances), and signoff/pa.toml and
-signoff/rc/whole_pa.toml take that netlist. doc/design_notes.rst (Drawn gate drivers) has the
-floorplan and the figures.
+build/layout/pa_gate_drivers.gds) to the core's width, 214.0 by 268.6 um. The decoupling arrays
+form its top part, each under the segment that it decouples, with the gate port on the m4 plate at
+the top edge. The decoupling is stacked MIM, a cap_mim_m3_1 under a cap_mim_m3_2 of the same
+11.33 um square for each cascode finger, between vdd plates on m3 and m5 and the gate plate on m4,
+15 squares high. The drivers lie in three bands under the arrays, segment 3's folded into two of
+them, with the logic inputs on the bottom edge. `make merged` merges its fingers and MIM squares
+too (build/merged/pa_gate_drivers.spice, 1098 devices in 89 instances).
 
-![pa_gate_drivers layout](doc/pa_gate_drivers_layout.png)
+![pa_stage layout](doc/pa_stage_layout.png)
 
-The drivers are a cell of their own and are not yet placed beside pa_core. In every whole-PA run
-pa_top joins each driver's gate port to its segment's gate label with an ideal wire, so the metal
-between them is neither drawn nor extracted, and signoff/pending lists the placement.
+pa_stage places pa_core over its gate drivers and joins each cascode gate to its plate on m5
+(layout/pa_stage.py, `make layout-stage`, which writes build/layout/pa_stage.gds from the two
+GDS files). It measures 214.5 by 305.4 um. No m5 crosses the switch gate's plane, because the
+coupling from the switch gate into the cascode gates cost 0.05 to 0.08 dB at tt when straps ran
+over it. The gates of the driver cascode and segment 3 rise in the gap between the driver's and
+the switch's gate planes, those of segments 0 to 2 in the room at the core's right end, and m5
+spines along the cascode row carry them to their planes. signoff/pa.toml and
+signoff/rc/whole_pa.toml simulate this cell's extraction (build/merged/pa_stage.spice, 1615
+devices in 105 instances, with capacitance only, and Magic's resistance extraction in the
+resistance runs). doc/design_notes.rst (Output stage) has the floorplan and the figures.
 
 ## Results
 
@@ -330,14 +336,15 @@ the same for the drawn gate drivers. Its rows hold the capacitance from each gat
 95 % of the schematic's, and the series resistance at the schematic's highest figure plus a tenth
 of the port's reactance.
 
-signoff/pa_rc.toml runs the tx bench on the whole PA with pa_core extracted with resistance, at tt,
-ss_hot, ss_cold and the two kept crossings, and holds pout, pae, sw_vgd and cascode_vdg to the
-specification's limits there. Its bench and rows sit in signoff/rc/whole_pa.toml, which the
-fast-corner record includes too. The resistance-extracted core cannot be merged, because every
-finger has its own nodes, and signoff's netlist is used as it is: about 48,000 resistors, 26,000
-of them on vss and 12,000 of those above 1 Mohm. One tx run, stopped at 28 ns, takes about 17 to
-18 minutes of one core with ngspice's KLU solver, against about 1.5 s on the merged
-capacitance-only core, so the five corners run side by side beside the other configurations. The two extractions should agree
+signoff/pa_rc.toml runs the tx bench on the whole PA with the output stage (pa_stage, the core
+and its gate drivers) extracted with resistance, at tt, ss_hot, ss_cold and the two kept crossings,
+and holds pout, pae, sw_vgd and cascode_vdg to the specification's limits there. Its bench and
+rows sit in signoff/rc/whole_pa.toml, which the fast-corner record includes too. The
+resistance-extracted stage cannot be merged, because every finger has its own nodes, and
+signoff's netlist is used as it is: about 94,000 resistors, 60,000 of them on vss. One tx run,
+stopped at 28 ns, takes RC_RUN_TIME of one core with ngspice's KLU solver, against about 8 s on the
+merged capacitance-only stage, so the five corners run side by side beside the other
+configurations. The two extractions should agree
 within 0.3 dB of output power at tt. signoff shares no results between configurations, so two scripts compare the
 last runs of both, and each fails on a missing run, row or value:
 

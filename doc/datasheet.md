@@ -205,13 +205,14 @@ ends and every stripe is strapped in metal. It passes DRC and LVS. The main sign
 capacitance-only extraction, and signoff/pa_rc.toml the whole PA with its resistance extracted too. The coils, MIMs and poly resistors of the
 other blocks are not drawn.
 
-![pa_gate_drivers layout](pa_gate_drivers_layout.png)
+![pa_stage layout](pa_stage_layout.png)
 
-pa_gate_drivers, the five cascode gate drivers with their stacked MIM decoupling, is drawn by
-layout/pa_gate_drivers.tcl in 484.3 by 105.4 um, most of it decoupling. It passes DRC and LVS, and
-signoff/pa_gate_drivers.toml holds each gate's decoupling and series resistance with the cell
-extracted with resistance. It is not yet placed beside pa_core, so the wires from the drivers to
-the segment gates are ideal in the whole-PA runs.
+pa_stage is the drawn output stage, pa_core over pa_gate_drivers, in 214.5 by 305.4 um. The five
+cascode gate drivers with their stacked MIM decoupling are drawn by layout/pa_gate_drivers.tcl to
+the core's width, with each gate's decoupling under its segment, and layout/pa_stage.py joins each
+gate to its decoupling on m5 without crossing the switch gate. pa_stage passes DRC and LVS, and
+every whole-PA run simulates its extraction. signoff/pa_gate_drivers.toml holds each gate's
+decoupling and series resistance with the drivers extracted with resistance.
 
 ## Verilog-A model
 
@@ -292,8 +293,6 @@ memory, phase (AM-PM) or harmonics.
   each cost more than the 0.1 dB aimed at there (doc/rc_breakdown), and the stack carries more
   wiring resistance than its budget (row stack_ron of signoff/pa_core.toml). All are listed in
   signoff/pending.
-- The gate drivers are drawn as a cell of their own and not yet placed beside pa_core (listed in
-  signoff/pending).
 - Step 2's drop from full power holds its 1.5 dB bound at ff_cold by 0.012 dB and its 5 dB bound
   at ss_hot by 0.048 dB, so the step widths leave almost no room for process spread beyond the
   corners.
