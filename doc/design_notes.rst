@@ -554,29 +554,35 @@ Resistance loss by net group
 ``make rc-breakdown`` reruns the resistance-extracted tx deck of signoff/pa_rc.toml at one corner,
 unchanged and once for each group of nets with that group's extracted resistors set to 1 milliohm,
 and writes doc/rc_breakdown/CORNER.md. Its records at ss_rclow_lv_hot, with the driver cascode at
-5, 8 and 10 fingers (Drive at the slow corners) and then on the segmented core with its gate
-drivers, give the recovered output power. The first two ran to 36 ns and the last two to 28 ns.
-The cascode gates were one net, vcasc, until the core was segmented:
+5, 8 and 10 fingers (Drive at the slow corners), then on the segmented core with its gate drivers
+on ideal wires, and last on the output stage with the drivers placed and extracted with it, give
+the recovered output power. The first two ran to 36 ns and the others to 28 ns. The cascode gates
+were one net, vcasc, until the core was segmented:
 
-==========================  ==========  ==========  ==========  ==========
-Nets shorted                5 fingers   8 fingers   10 fingers  segmented
-==========================  ==========  ==========  ==========  ==========
-none (the sign-off's pout)  9.571 dBm   10.495 dBm  10.64 dBm   10.524 dBm
-sw_gate                     0.362 dB    0.177 dB    0.139 dB    0.150 dB
-vss                         0.307 dB    0.289 dB    0.294 dB    0.300 dB
-drv_gate, drv_x, drv_drain  0.217 dB    0.104 dB    0.079 dB    0.085 dB
-drain                       0.126 dB    0.114 dB    0.111 dB    0.100 dB
-sw_x                        0.111 dB    0.123 dB    0.125 dB    0.126 dB
-cascode gates               -0.043 dB   0.073 dB    0.101 dB    0.103 dB
-bias                        -0.001 dB   0.000 dB    0.000 dB    0.000 dB
-==========================  ==========  ==========  ==========  ==========
+==========================  ==========  ==========  ==========  ==========  ==========
+Nets shorted                5 fingers   8 fingers   10 fingers  segmented   placed
+==========================  ==========  ==========  ==========  ==========  ==========
+none (the sign-off's pout)  9.571 dBm   10.495 dBm  10.64 dBm   10.524 dBm  10.512 dBm
+sw_gate                     0.362 dB    0.177 dB    0.139 dB    0.150 dB    0.149 dB
+vss                         0.307 dB    0.289 dB    0.294 dB    0.300 dB    0.293 dB
+drv_gate, drv_x, drv_drain  0.217 dB    0.104 dB    0.079 dB    0.085 dB    0.086 dB
+drain                       0.126 dB    0.114 dB    0.111 dB    0.100 dB    0.100 dB
+sw_x                        0.111 dB    0.123 dB    0.125 dB    0.126 dB    0.125 dB
+cascode gates               -0.043 dB   0.073 dB    0.101 dB    0.103 dB    0.106 dB
+bias                        -0.001 dB   0.000 dB    0.000 dB    0.000 dB    0.000 dB
+gate drivers                                                                -0.001 dB
+==========================  ==========  ==========  ==========  ==========  ==========
 
 The recoveries of the first two add up to 1.079 and 0.880 dB, against whole losses of 1.064 and
-0.855 dB from the capacitance-only runs, and those of the segmented core to 0.864 dB against
-0.843 dB. The stronger drive halved the loss on the switch gate and the driver's nets. vss is now
-the largest group, and four groups are still over the 0.1 dB aimed at, with the drain at it. The
-segmented core runs with the gate drivers, whose decoupling takes 0.11 dB at this corner, so its
-sign-off figure is 0.12 dB under the 10-finger record while the groups moved by 0.01 dB or less.
+0.855 dB from the capacitance-only runs, those of the segmented core to 0.864 dB against
+0.843 dB, and those of the placed stage to 0.859 dB against 0.840 dB. The stronger drive halved
+the loss on the switch gate and the driver's nets. vss is now the largest group, and four groups
+are still over the 0.1 dB aimed at, with the drain at it. The segmented core runs with the gate
+drivers, whose decoupling takes 0.11 dB at this corner, so its sign-off figure is 0.12 dB under
+the 10-finger record while the groups moved by 0.01 dB or less. Placing the drivers added the
+chimneys and spines to the cascode gates (0.003 dB more) and the drivers' own nets, vdd included,
+which cost nothing measurable. Magic leaves five nets inside the drivers unnamed (net_*), with
+one resistor each, and the record lists them as nets in no group.
 The folded core below shows that most of what remains sits in the fingers' gate poly and
 diffusion contacts rather than in the sheets.
 
@@ -1128,21 +1134,24 @@ Power steps with resistance
 ---------------------------
 
 ``make rc-steps`` runs the four steps at tt as fixed-step copies of the tx deck on both
-extractions, side by side (doc/rc_steps/tt.md, 14 minutes of wall time on eight cores):
+extractions, side by side. Its record on the output stage with the drivers placed
+(doc/rc_steps/tt.md, 21 minutes of wall time, four runs at once) against the one on the segmented
+core with its drivers on ideal wires (14 minutes on eight cores):
 
-======  ============  ==================  ===============  ==========
-Step    Segments on   Capacitance only    With resistance  Difference
-======  ============  ==================  ===============  ==========
-3       4             13.95 dBm           13.29 dBm        -0.65 dB
-2       3             10.88 dBm           9.70 dBm         -1.18 dB
-1       2             7.72 dBm            6.42 dBm         -1.30 dB
-0       1             4.32 dBm            3.06 dBm         -1.26 dB
-======  ============  ==================  ===============  ==========
+======  ============  ==================  ===============  ==========  =============================
+Step    Segments on   Capacitance only    With resistance  Difference  Segmented core, c / rc
+======  ============  ==================  ===============  ==========  =============================
+3       4             13.93 dBm           13.27 dBm        -0.66 dB    13.95 / 13.29 dBm
+2       3             10.88 dBm           9.72 dBm         -1.16 dB    10.88 / 9.70 dBm
+1       2             7.74 dBm            6.44 dBm         -1.30 dB    7.72 / 6.42 dBm
+0       1             4.34 dBm            3.08 dBm         -1.26 dB    4.32 / 3.06 dBm
+======  ============  ==================  ===============  ==========  =============================
 
 The lower steps lose about twice as much to resistance as full power does, because fewer fingers
 carry the same drain current through their own gate poly, contacts and stripes, while the
-switch, vss and the driver stay the same. With resistance the steps at tt fall by 3.59, 3.28 and
-3.36 dB, so the top step is 0.09 dB past the 3.5 dB that the capacitance-only row holds at tt.
+switch, vss and the driver stay the same. With resistance the steps at tt fall by 3.55, 3.28 and
+3.36 dB on the placed stage, so the top step is 0.05 dB past the 3.5 dB that the capacitance-only
+row holds at tt.
 The rows of the mode are judged on the capacitance-only core, as the plan sets them, and this
 record is not a row. The step widths were not moved for it, because step 2's window between ss_hot
 and ff_cold is about half a finger wide on the capacitance-only core alone.
@@ -1207,8 +1216,10 @@ the step window is 0.006 dB from its bound at ff_cold.
 With resistance the stage has about 94,000 extracted resistors, twice the core's: 59,700 on vss,
 10,300 on sw_gate, 7,300 on vdd, 6,400 on seg_gate3 and 2,800 inside the drivers. One
 resistance-extracted tx run at ss_rclow_lv_hot gave 10.514 dBm against 10.524 dBm with the
-drivers capacitance-only on ideal wires, and took 23 minutes of one core beside other runs, where
-the core alone took about 9 minutes in CI.
+drivers capacitance-only on ideal wires, and took 23 minutes of one core beside other runs. In
+the clean-clone CI of the placed stage the five runs of signoff/pa_rc.toml took 1303 s side by
+side, against 554 s with the core alone extracted with resistance, and the whole CI took 22 min
+31 s.
 
 Baseband model
 --------------

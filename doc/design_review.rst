@@ -319,8 +319,8 @@ at 28 ns.
        ss_hot, a corner it did not run
      - high
      - signoff/pa_rc.toml runs tt, ss_hot, ss_cold and both kept crossings. With the driver
-       cascode of I5 every row holds there: least output power 10.64 dBm at ss_rclow_lv_hot and
-       10.87 dBm at ss_hot
+       cascode of I5 every row holds there: least output power 10.51 dBm at ss_rclow_lv_hot and
+       10.75 dBm at ss_hot, with the drivers placed under the segmented core
      - rows pout, pae, sw_vgd and cascode_vdg of signoff/pa_rc.toml
    * - I4
      - the port budgets saw half of the 1.07 dB lost at ss_rclow_lv_hot
@@ -331,7 +331,9 @@ at 28 ns.
        resistance-extracted run time, so it was not taken (design notes, Folded core). With the
        10-finger driver cascode the driver's nets cost 0.08 dB, within the 0.1 dB aimed at, while
        vss (0.29 dB), sw_gate, sw_x, the drain and vcasc (0.10 to 0.14 dB) are not, and tt lies
-       0.66 dB under the capacitance-only run against 0.3 dB. Both are listed in
+       0.66 dB under the capacitance-only run against 0.3 dB. On the output stage with the drivers
+       placed the groups read the same within 0.01 dB (vss 0.29, sw_gate 0.15, sw_x 0.13, the
+       cascode gates 0.11 and the drain 0.10 dB), and the drivers' own nets cost nothing. Both are listed in
        signoff/pending
      - doc/rc_breakdown/ss_rclow_lv_hot.md; ``scripts/extraction_delta.py`` in CI
    * - I5
@@ -342,17 +344,18 @@ at 28 ns.
        and then to 10 fingers, because 8 left the resistance-extracted PA 0.005 dB under the
        10.5 dBm aimed at there. 129 grid points of driver, driver cascode, coupling MIM and
        interstage coil all traded 0.3 to 0.4 dB at the slow corners for 0.1 V of sw_vgd at the
-       fast ones. The 10 fingers cost 0.22 V against 5: sw_vgd is 1.825 V at ff_rchigh_hv_hot on
-       the capacitance-only core and 1.756 V with resistance, within the 1.9 V aimed at, and the
-       resistance-extracted PA gives 10.64 dBm at ss_rclow_lv_hot
+       fast ones. The 10 fingers cost 0.22 V against 5: sw_vgd is 1.829 V at ff_rchigh_hv_hot on
+       the capacitance-only stage and 1.758 V with resistance, within the 1.9 V aimed at. The
+       resistance-extracted PA gave 10.64 dBm at ss_rclow_lv_hot on the single-cascode core and
+       gives 10.51 dBm on the segmented stage with its drivers placed
      - rows pout and sw_vgd of signoff/pa.toml and signoff/pa_rc.toml; design notes, Drive at the
        slow corners
    * - J1
      - seven resistance-extracted corners do not fit CI beside the mode
      - high
      - signoff/pa_rc.toml keeps the five corners where resistance binds, and ``make rc-fast``
-       runs ff_hot and ff_cold with resistance as a record (13.55 and 14.80 dBm, sw_vgd 1.55 and
-       1.62 V, every row met). The README gives each configuration's time in CI
+       runs ff_hot and ff_cold with resistance as a record (13.48 and 14.77 dBm, sw_vgd 1.56 and
+       1.64 V on the placed stage, every row met). The README gives each configuration's time in CI
      - ``make rc-fast``; CI's time in the README
    * - J5
      - more switch drive can pass stack_ron with the wiring still over budget
@@ -360,16 +363,16 @@ at 28 ns.
      - sw_peak was measured again after each driver change (now printed by the tx bench as
        sw_gate_peak), and every resistance limit of signoff/pa_core.toml was derived again from the
        capacitance-only figures at the new drive: stack_ron 5.15 + 0.25 ohm with the 10-finger
-       driver cascode, where it was 6.03 ohm before the first change. The row stays missed
-       (6.22 ohm at ss_hot) and listed
+       driver cascode, where it was 6.03 ohm before the first change, and 5.17 + 0.25 ohm once the
+       drivers were placed under the core. The row stays missed (6.24 ohm at ss_hot) and listed
      - row stack_ron of signoff/pa_core.toml; the loss table for the wiring itself
 
 Power steps and power-down
 --------------------------
 
 Figures in these rows come from ``signoff run signoff/pa.toml`` in the last clean-clone CI run
-(ramp, off, startup, tx and stability benches at the seven corners, merged capacitance-only core,
-gate drivers as their schematic), unless the row names another run.
+(ramp, off, startup, tx and stability benches at the seven corners, merged capacitance-only
+output stage, the core with its drawn gate drivers), unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +390,7 @@ gate drivers as their schematic), unless the row names another run.
        above vss through a clamp whose gate sits a resistor drop above it, and its fall takes 4 to
        14 ns, ten carrier cycles or more (design notes, Cascode gate drivers). Over the whole
        ramp, up through the four steps and down again, every segment's drain-gate voltage stays
-       at 4.42 V or less and the drivers' nodes within 2.13 V of each other and the rails
+       at 4.37 V or less and the drivers' nodes within 2.14 V of each other and the rails
      - rows segment_vdg and gate_driver_v of the ramp bench
    * - H3
      - a 2 to 4 dB step window cannot hold at both slow and fast corners
@@ -396,7 +399,7 @@ gate drivers as their schematic), unless the row names another run.
        the ramp bench itself. Step 2's drop from full power meets 5 dB at ss_hot and 1.5 dB at
        ff_cold only between about 59.2 and 59.8 fingers, so segment 2 carries a trim finger of
        6.2 um beside its 23 (design notes, Trim finger on segment 2). Every step falls by 1.51
-       to 4.95 dB at every corner and by 3.11 to 3.43 dB at tt, with 0.012 dB to spare at
+       to 4.93 dB at every corner and by 3.09 to 3.42 dB at tt, with 0.006 dB to spare at
        ff_cold
      - rows step_drop_min, step_drop_max, step_drop_min_tt and step_drop_max_tt
    * - H4
@@ -411,8 +414,10 @@ gate drivers as their schematic), unless the row names another run.
      - high
      - each gate's decoupling returns to vdd and is sized at 0.53 pF a cascode finger at tt, about
        106 pF in all, because 40 pF cost 0.31 dB at ss_hot. The segmented gates cost 0.02 to
-       0.11 dB at full power against gates tied to vdd (design notes, Cascode gate drivers), and
-       every gate's ripple at full power is 0.088 V peak to peak or less
+       0.11 dB at full power against gates tied to vdd (design notes, Cascode gate drivers). Each
+       gate's decoupling is drawn under its segment in pa_stage and joined to it on m5 clear of
+       the switch gate (design notes, Output stage), and every gate's ripple at full power is
+       0.086 V peak to peak or less
      - row gate_ripple of signoff/pa.toml and signoff/pa_rc.toml
    * - J3
      - parked cascode gates leak in power-down
@@ -425,6 +430,6 @@ gate drivers as their schematic), unless the row names another run.
      - medium
      - the segments turn on in the order of the step powers (24, 12, 23 and a trim finger, then
        133 fingers), not of their sizes. The planted fault fault_segment_order exchanges the two
-       first segments' gates in pa_top, and the lowest step then falls 9.7 to 11.3 dB under the
+       first segments' enables in pa_top, and the lowest step then falls 9.8 to 11.4 dB under the
        next
      - fault_segment_order, caught by step_drop_max

@@ -18,7 +18,7 @@ CORNER = "tt"
 OUT = "build/sweeps"
 DOC = "doc/sweeps"
 JOBS = 4
-RUN = "tt corner, extracted pa_core"
+RUN = "tt corner, extracted output stage"
 
 
 def config(base):

@@ -1,12 +1,12 @@
 # 2.45 GHz class E power amplifier, SKY130
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio in SKY130. It takes 0 dBm
-from a 50 ohm source and delivers at least 11.36 dBm into 50 ohm from a 1.62 to 1.98 V supply over
--40 to 85 C, with 13.94 dBm and 45.7 % PAE at the typical corner (`signoff run signoff/pa.toml` in
-the last clean-clone CI, pa_core and the gate drivers drawn and extracted with capacitance only,
-the other blocks as schematics). With the core's resistance extracted too, every row of `signoff
+from a 50 ohm source and delivers at least 11.35 dBm into 50 ohm from a 1.62 to 1.98 V supply over
+-40 to 85 C, with 13.93 dBm and 45.6 % PAE at the typical corner (`signoff run signoff/pa.toml` in
+the last clean-clone CI, the output stage, pa_core with its gate drivers, drawn and extracted with
+capacitance only, the other blocks as schematics). With the stage's resistance extracted too, every row of `signoff
 run signoff/pa_rc.toml` in the same CI holds at the five corners where resistance binds: the
-typical corner gives 13.29 dBm and the slow hot crossing 10.52 dBm. The output stage is a
+typical corner gives 13.27 dBm and the slow hot crossing 10.51 dBm. The output stage is a
 switch-mode stage of the class E family: a thin-oxide nfet_01v8 whose gate idles near threshold,
 with a g5v0d10v5 cascode above it whose gate sits at the supply. A cascoded common-source driver
 with a resonant coil load switches it each cycle. The cascode drain capacitance is most of the
@@ -18,13 +18,13 @@ steps 3.1 to 3.4 dB apart at the typical corner, and a power-down in which the s
 to seg_on3) select them, and the controller that sequences them is still to come.
 
 The stage is not a textbook class E. The 2 mm cascode puts about three times the class E shunt
-capacitance on the drain, so the drain has rung down to 0.86 to 1.22 V, not to zero, when the
+capacitance on the drain, so the drain has rung down to 0.88 to 1.26 V, not to zero, when the
 switch takes the current (sign-off run, five corners). A cascode narrow enough for class E loses too much output power at the
 slow hot corner. doc/design_notes.rst has the attempts and the numbers.
 
 A Verilog-A baseband model (model/pa_env.va) comes with the IP. Its parameters are fitted at each
 corner from transistor runs of the whole PA, and it meets the transistors' output power at 0 dBm
-within 0.07 dB at every corner of the sign-off run of the last clean-clone CI. The [datasheet](doc/datasheet.md) has the
+within 0.06 dB at every corner of the sign-off run of the last clean-clone CI. The [datasheet](doc/datasheet.md) has the
 characteristics, the curves and how to use the model.
 
 ## Block diagram
@@ -140,41 +140,56 @@ resistance runs). doc/design_notes.rst (Output stage) has the floorplan and the 
 ## Results
 
 Every figure below comes from the last clean-clone run of `.ci/run`, in which `signoff run
-signoff/pa.toml` simulated pa_core drawn and extracted (capacitance only, fingers merged) and every
-other block as its schematic. The table is printed by doc/results_table.py from that run's
+signoff/pa.toml` simulated the output stage (pa_stage, pa_core over its gate drivers) drawn and
+extracted (capacitance only, fingers merged) and every other block as its schematic. The table is printed by doc/results_table.py from that run's
 build/signoff/pa/spec/values.csv, and the core's label comes from the run's own report.json. Rows
 are judged at the five corners of the specification and at two crossed corners kept from the
 crossed-corner runs: ss_rclow_lv_hot (slow transistors, low resistors and capacitors, 1.62 V,
 85 C) and ff_rchigh_hv_hot (fast transistors, high resistors and capacitors, 1.98 V, 85 C).
 Mismatch rows are 8 fixed-seed samples at tt. The worst corner is the one with the least margin.
 The last column, printed by `doc/results_table.py --with-resistance`, is the worst figure of
-`signoff run signoff/pa_rc.toml` in the same CI run, with the core extracted with resistance, for
+`signoff run signoff/pa_rc.toml` in the same CI run, with the stage extracted with resistance, for
 the rows that configuration holds.
 
 | Row | Limit | tt | Worst | Where | Margin | Status | With resistance |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 10 dBm | 13.98 | 13.98 | tt | 3.98 | met, extracted core (capacitance only) |  |
-| pout | at least 10 dBm | 13.98 | 11.47 | ss_rclow_lv_hot | 1.47 | met, extracted core (capacitance only) | 10.64 at ss_rclow_lv_hot |
-| pae | at least 25 % | 45.95 | 37.81 | ss_hot | 12.8 | met, extracted core (capacitance only) | 33.56 at ss_hot |
-| gain | at least 10 dB | 17.68 | 14.38 | ss_hot | 4.38 | met, extracted core (capacitance only) |  |
-| h2 | at most -30 dBc | -44.94 | -37.29 | ss_cold | 7.29 | met, extracted core (capacitance only) |  |
-| switch_vds | at most 1.98 V | 0.9282 | 1.215 | ff_rchigh_hv_hot | 0.765 | met, extracted core (capacitance only) |  |
-| cascode_vds | at most 10.5 V | 3.579 | 4.111 | ff_cold | 6.39 | met, extracted core (capacitance only) |  |
-| cascode_vdg | at most 5.5 V | 2.678 | 3.21 | ff_cold | 2.29 | met, extracted core (capacitance only) | 2.68 at ff_rchigh_hv_hot |
-| mu | at least 1.001 | 1.011 | 1.01 | ff_rchigh_hv_hot | 0.00858 | met, extracted core (capacitance only) |  |
-| pdc | at most 100 mW | 53.51 | 53.51 | tt | 46.5 | met, extracted core (capacitance only) |  |
-| pout_mismatch | at least 10 dBm |  | 13.96 | tt sample 1 | 3.96 | met, extracted core (capacitance only) |  |
-| pae_mismatch | at least 25 % |  | 45.94 | tt sample 2 | 20.9 | met, extracted core (capacitance only) |  |
-| mu_mismatch | at least 1.001 |  | 1.011 | tt sample 1 | 0.0102 | met, extracted core (capacitance only) |  |
-| model_agreement | at most 0.5 dB | 0.002289 | 0.06369 | ss_rclow_lv_hot | 0.436 | met, model fitted on the extracted core (capacitance only) |  |
-| pae_typ | at least 35 % | 45.95 | 45.95 | tt | 10.9 | met, stretch, extracted core (capacitance only) |  |
-| pout_max | at most 20 dBm | 13.98 | 15.4 | ff_cold | 4.6 | met, stretch, extracted core (capacitance only) |  |
-| sw_vgd | at most 1.98 V | 1.499 | 1.825 | ff_rchigh_hv_hot | 0.155 | met, extracted core (capacitance only) | 1.756 at ff_rchigh_hv_hot |
-| drv_vgd | at most 1.98 V | 1.067 | 1.321 | ss_cold | 0.659 | met, extracted core (capacitance only) |  |
-| mim_v | at most 5 V | 2.882 | 3.381 | ff_cold | 1.62 | met, extracted core (capacitance only) |  |
-| model_pout | at least 10 dBm | 13.99 | 11.57 | ss_rclow_lv_hot | 1.57 | met, model fitted on the extracted core (capacitance only) |  |
+| function_tt | at least 10 dBm | 13.93 | 13.93 | tt | 3.93 | met, extracted core (capacitance only) |  |
+| pout | at least 10 dBm | 13.93 | 11.35 | ss_rclow_lv_hot | 1.35 | met, extracted core (capacitance only) | 10.51 at ss_rclow_lv_hot |
+| pae | at least 25 % | 45.65 | 37.3 | ss_hot | 12.3 | met, extracted core (capacitance only) | 33.16 at ss_hot |
+| gain | at least 10 dB | 17.61 | 14.25 | ss_hot | 4.25 | met, extracted core (capacitance only) |  |
+| h2 | at most -30 dBc | -45.1 | -37.47 | ss_cold | 7.47 | met, extracted core (capacitance only) |  |
+| switch_vds | at most 1.98 V | 0.9411 | 1.229 | ff_rchigh_hv_hot | 0.751 | met, extracted core (capacitance only) |  |
+| cascode_vds | at most 10.5 V | 3.535 | 4.067 | ff_cold | 6.43 | met, extracted core (capacitance only) |  |
+| cascode_vdg | at most 5.5 V | 2.624 | 3.155 | ff_cold | 2.34 | met, extracted core (capacitance only) | 2.634 at ff_rchigh_hv_hot |
+| mu | at least 1.001 | 1.011 | 1.01 | ff_rchigh_hv_hot | 0.00855 | met, extracted core (capacitance only) |  |
+| pdc | at most 100 mW | 53.22 | 53.22 | tt | 46.8 | met, extracted core (capacitance only) |  |
+| pout_mismatch | at least 10 dBm |  | 13.9 | tt sample 3 | 3.9 | met, extracted core (capacitance only) |  |
+| pae_mismatch | at least 25 % |  | 45.63 | tt sample 3 | 20.6 | met, extracted core (capacitance only) |  |
+| mu_mismatch | at least 1.001 |  | 1.011 | tt sample 4 | 0.0102 | met, extracted core (capacitance only) |  |
+| model_agreement | at most 0.5 dB | 0.0002366 | 0.0565 | ss_rclow_lv_hot | 0.443 | met, model fitted on the extracted core (capacitance only) |  |
+| pae_typ | at least 35 % | 45.65 | 45.65 | tt | 10.6 | met, stretch, extracted core (capacitance only) |  |
+| pout_max | at most 20 dBm | 13.93 | 15.37 | ff_cold | 4.63 | met, stretch, extracted core (capacitance only) |  |
+| sw_vgd | at most 1.98 V | 1.489 | 1.829 | ff_rchigh_hv_hot | 0.151 | met, extracted core (capacitance only) | 1.758 at ff_rchigh_hv_hot |
+| drv_vgd | at most 1.98 V | 1.072 | 1.324 | ss_cold | 0.656 | met, extracted core (capacitance only) |  |
+| mim_v | at most 5 V | 2.857 | 3.369 | ff_cold | 1.63 | met, extracted core (capacitance only) |  |
+| model_pout | at least 10 dBm | 13.95 | 11.43 | ss_rclow_lv_hot | 1.43 | met, model fitted on the extracted core (capacitance only) |  |
+| step_drop_min | at least 1.5 dB | 3.091 | 1.506 | ff_cold | 0.00586 | met, extracted core (capacitance only) |  |
+| step_drop_max | at most 5 dB | 3.422 | 4.927 | ss_hot | 0.0731 | met, extracted core (capacitance only) |  |
+| step_drop_min_tt | at least 2.5 dB | 3.091 | 3.091 | tt | 0.591 | met, extracted core (capacitance only) |  |
+| step_drop_max_tt | at most 3.5 dB | 3.422 | 3.422 | tt | 0.0776 | met, extracted core (capacitance only) |  |
+| ramp_sw_vgd | at most 1.98 V | 1.737 | 1.86 | ff_cold | 0.12 | met, extracted core (capacitance only) |  |
+| ramp_switch_vds | at most 1.98 V | 0.924 | 1.204 | ff_hot | 0.776 | met, extracted core (capacitance only) |  |
+| ramp_drv_vgd | at most 1.98 V | 1.209 | 1.387 | ss_cold | 0.593 | met, extracted core (capacitance only) |  |
+| ramp_cascode_vds | at most 10.5 V | 3.488 | 4.028 | ff_cold | 6.47 | met, extracted core (capacitance only) |  |
+| segment_vdg | at most 5.5 V | 3.326 | 4.374 | ff_cold | 1.13 | met, extracted core (capacitance only) |  |
+| ramp_mim_v | at most 5 V | 2.819 | 3.372 | ff_cold | 1.63 | met, extracted core (capacitance only) |  |
+| gate_driver_v | at most 5.5 V | 1.943 | 2.143 | ff_cold | 3.36 | met, extracted core (capacitance only) |  |
+| gate_ripple | at most 0.2 V | 0.05584 | 0.08588 | ff_cold | 0.114 | met, extracted core (capacitance only) | 0.05573 at ff_rchigh_hv_hot |
+| mu_steps | at least 1.001 | 1.011 | 1.01 | ff_rchigh_hv_hot | 0.00855 | met, extracted core (capacitance only) |  |
+| supply_off | at most 1 uA | 0.03151 | 0.2803 | ff_rchigh_hv_hot | 0.72 | met, extracted core (capacitance only) |  |
+| startup | at most 2 us | 0.4431 | 0.5694 | ss_hot | 1.43 | met, extracted core (capacitance only) |  |
 
-The least output power margin is 1.47 dB at the slow crossing ss_rclow_lv_hot (1.71 dB at ss_hot
+The least output power margin is 1.35 dB at the slow crossing ss_rclow_lv_hot (1.60 dB at ss_hot
 over the five corners of the specification), and the switch gate-drain voltage peaks at 1.83 V at
 ff_rchigh_hv_hot, within the 1.9 V aimed at. The driver cascode of 10 fingers bought the output
 power at the slow corners, with resistance too, and spent 0.22 V of the sw_vgd margin against the
@@ -182,13 +197,13 @@ power at the slow corners, with resistance too, and spent 0.22 V of the sw_vgd m
 at every corner, so that the model fault is caught where it pulls the model under 10 dBm.
 
 The stretch goal of 3 dB output power spread across corners is missed: the same run gives
-pout_spread_db = 3.93 dB (15.40 dBm at ff_cold against 11.47 dBm at ss_rclow_lv_hot). It gates
+pout_spread_db = 4.02 dB (15.37 dBm at ff_cold against 11.35 dBm at ss_rclow_lv_hot). It gates
 nothing.
 
 Both extractions at every corner, printed by `doc/results_table.py --corners` from the same CI
-run (pa and pa_rc) and from `make rc-fast` (ff_hot and ff_cold, run on the same core just before
+run (pa and pa_rc) and from `make rc-fast` (ff_hot and ff_cold, run on the same stage just after
 it). Every row of signoff/pa_rc.toml and of the fast-corner record is met. At tt the two
-extractions lie 0.66 dB apart (`scripts/extraction_delta.py`: 13.98 against 13.32 dBm), against the
+extractions lie 0.66 dB apart (`scripts/extraction_delta.py`: 13.93 against 13.27 dBm), against the
 0.3 dB aimed at, which signoff/pending lists. The resistance-extracted runs stop at 28 ns, where
 they read about 0.01 dB lower than at 36 ns (design notes, Run time with resistance). signoff's own table (spec/table.md) labels every run "schematic", because
 the other blocks are schematics, while doc/results_table.py labels them from each run's
@@ -196,13 +211,13 @@ report.json and configuration.
 
 | Corner | Pout (dBm), c / rc | PAE (%), c / rc | sw_vgd (V), c / rc | cascode_vdg (V), c / rc | rc run |
 |---|---|---|---|---|---|
-| tt | 13.98 / 13.32 | 45.9 / 41.7 | 1.499 / 1.401 | 2.678 / 2.432 | pa_rc |
-| ss_hot | 11.71 / 10.87 | 37.8 / 33.6 | 1.294 / 1.197 | 2.006 / 1.791 | pa_rc |
-| ss_cold | 13.15 / 12.45 | 46.3 / 41.9 | 1.564 / 1.476 | 2.479 / 2.239 | pa_rc |
-| ff_hot | 14.31 / 13.55 | 44.2 / 39.6 | 1.620 / 1.550 | 2.740 / 2.477 | fast_corners |
-| ff_cold | 15.40 / 14.80 | 49.3 / 45.1 | 1.675 / 1.624 | 3.210 / 2.943 | fast_corners |
-| ss_rclow_lv_hot | 11.47 / 10.64 | 39.6 / 35.3 | 1.229 / 1.133 | 1.889 / 1.684 | pa_rc |
-| ff_rchigh_hv_hot | 14.84 / 14.14 | 43.8 / 39.5 | 1.825 / 1.756 | 2.966 / 2.680 | pa_rc |
+| tt | 13.93 / 13.27 | 45.6 / 41.6 | 1.489 / 1.389 | 2.624 / 2.393 | pa_rc |
+| ss_hot | 11.60 / 10.75 | 37.3 / 33.2 | 1.279 / 1.182 | 1.956 / 1.747 | pa_rc |
+| ss_cold | 13.08 / 12.38 | 45.8 / 41.6 | 1.553 / 1.462 | 2.428 / 2.192 | pa_rc |
+| ff_hot | 14.25 / 13.48 | 43.9 / 39.4 | 1.633 / 1.562 | 2.688 / 2.430 | fast_corners |
+| ff_cold | 15.37 / 14.77 | 49.2 / 45.1 | 1.692 / 1.640 | 3.155 / 2.894 | fast_corners |
+| ss_rclow_lv_hot | 11.35 / 10.51 | 39.0 / 34.8 | 1.214 / 1.118 | 1.834 / 1.638 | pa_rc |
+| ff_rchigh_hv_hot | 14.80 / 14.09 | 43.6 / 39.4 | 1.829 / 1.758 | 2.912 / 2.634 | pa_rc |
 
 `make rc-breakdown` gives the output power that each net group's extracted resistance costs at
 ss_rclow_lv_hot (doc/rc_breakdown/ss_rclow_lv_hot.md, on the segmented core with its gate drivers
@@ -221,19 +236,17 @@ by `doc/results_table.py --run build/signoff/pa_core` from the same CI run:
 
 | Row | Limit | tt | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
-| drain_charge | at most 0.59 pF | 1.798 | 1.941 | ff_hot | -1.35 | missed, extracted core (with resistance) |
-| sw_gate_r | at most 6.94 ohm | 6.77 | 6.885 | ff_hot | 0.0554 | met, extracted core (with resistance) |
-| drv_gate_r | at most 73.72 ohm | 67.31 | 72.52 | ss_hot | 1.2 | met, extracted core (with resistance) |
-| vcasc_r | at most -2.05 ohm | -1.989 | -1.489 | ss_hot | -0.561 | missed, extracted core (with resistance) |
-| stack_ron | at most 5.4 ohm | 4.395 | 6.219 | ss_hot | -0.819 | missed, extracted core (with resistance) |
+| drain_charge | at most 0.59 pF | 1.805 | 1.949 | ff_hot | -1.36 | missed, extracted core (with resistance) |
+| sw_gate_r | at most 6.93 ohm | 6.762 | 6.878 | ff_hot | 0.0517 | met, extracted core (with resistance) |
+| drv_gate_r | at most 73.93 ohm | 67.29 | 72.66 | ss_hot | 1.27 | met, extracted core (with resistance) |
+| stack_ron | at most 5.42 ohm | 4.402 | 6.244 | ss_hot | -0.824 | missed, extracted core (with resistance) |
 
 Each resistance row's limit is the highest figure of the capacitance-only extraction over the five
 corners (the devices' own part, at the switch gate peaks of the present drive) plus the budget
-from the sweep in doc/design_notes.rst: 0.6 ohm at sw_gate, 6 ohm at drv_gate, 1 ohm at vcasc and
-0.25 ohm in the stack. The vcasc and stack rows are missed, each after three recorded attempts whose
-records stand in doc/out_of_reach beside the drain charge row's, which is out of reach. Shorter
-cascode fingers meet the vcasc budget, but at 6.5 um they cost the whole PA 0.13 to 0.17 dB and
-pushed sw_gate_r over its row (doc/design_notes.rst, Cascode of 6.5 um fingers).
+from the sweep in doc/design_notes.rst: 0.6 ohm at sw_gate, 6 ohm at drv_gate and 0.25 ohm in the
+stack. The stack row is missed after three recorded attempts, whose records stand in
+doc/out_of_reach beside the drain charge row's, which is out of reach. The vcasc_r row left with
+the single cascode gate, and the ripple row of each segment gate took its place.
 
 ## Power steps and power-down
 
@@ -254,18 +267,18 @@ lowers drv_on. Output power in dBm, PAE in % and DC power in mW in the last 10 s
 cycles of each dwell, then the supply current with every input low after a ramp-down (off bench)
 and the start-up time from the reference current's edge (startup bench), printed by
 `python3 doc/datasheet_table.py --steps` from `signoff run signoff/pa.toml` of the last clean-clone
-CI (extracted core and gate drivers, capacitance only):
+CI (extracted output stage, capacitance only):
 
 | Step | Segments on | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_rclow_lv_hot | ff_rchigh_hv_hot |
 |---|---|---|---|---|---|---|---|---|
-| 3 | 4 | 14.00 / 45.7 / 54.0 | 11.69 / 37.4 / 37.9 | 13.13 / 45.9 / 43.6 | 14.44 / 44.2 / 62.2 | 15.44 / 49.1 / 70.5 | 11.48 / 39.3 / 35.0 | 14.88 / 43.7 / 69.1 |
-| 2 | 3 | 10.89 / 27.3 / 43.4 | 6.73 / 15.6 / 26.7 | 8.67 / 21.3 / 32.0 | 12.15 / 31.1 / 51.7 | 13.92 / 40.4 / 60.3 | 7.02 / 18.9 / 25.1 | 12.19 / 27.9 / 57.3 |
-| 1 | 2 | 7.71 / 15.5 / 35.4 | 2.99 / 6.8 / 21.2 | 4.94 / 10.4 / 24.8 | 9.45 / 19.3 / 44.0 | 11.43 / 25.9 / 52.2 | 3.39 / 9.4 / 19.9 | 9.20 / 16.1 / 48.1 |
-| 0 | 1 | 4.28 / 7.8 / 28.8 | -0.69 / 1.8 / 17.5 | 1.30 / 4.0 / 19.9 | 6.34 / 10.9 / 36.7 | 8.54 / 15.6 / 43.8 | -0.20 / 4.0 / 16.3 | 5.91 / 8.4 / 39.8 |
+| 3 | 4 | 13.99 / 45.7 / 53.9 | 11.67 / 37.4 / 37.8 | 13.12 / 45.8 / 43.5 | 14.43 / 44.1 / 62.1 | 15.43 / 49.0 / 70.5 | 11.47 / 39.3 / 34.9 | 14.87 / 43.6 / 69.0 |
+| 2 | 3 | 10.90 / 27.4 / 43.4 | 6.74 / 15.7 / 26.6 | 8.69 / 21.4 / 32.0 | 12.14 / 31.1 / 51.5 | 13.92 / 40.4 / 60.2 | 7.04 / 18.9 / 25.1 | 12.19 / 28.0 / 57.2 |
+| 1 | 2 | 7.73 / 15.6 / 35.4 | 3.01 / 6.9 / 21.1 | 4.96 / 10.4 / 24.8 | 9.47 / 19.4 / 43.9 | 11.44 / 26.0 / 52.3 | 3.42 / 9.5 / 19.8 | 9.23 / 16.2 / 48.1 |
+| 0 | 1 | 4.31 / 7.9 / 28.8 | -0.65 / 1.8 / 17.4 | 1.34 / 4.1 / 19.9 | 6.37 / 10.9 / 36.6 | 8.57 / 15.7 / 43.9 | -0.17 / 4.0 / 16.3 | 5.94 / 8.4 / 39.8 |
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_rclow_lv_hot | ff_rchigh_hv_hot |
 |---|---|---|---|---|---|---|---|
-| Supply current, every input low (uA) | 0.028 | 0.104 | 0.058 | 0.120 | 0.006 | 0.026 | 0.276 |
+| Supply current, every input low (uA) | 0.032 | 0.107 | 0.061 | 0.124 | 0.008 | 0.030 | 0.280 |
 | Start-up time from the reference edge (us) | 0.44 | 0.57 | 0.44 | 0.45 | 0.33 | 0.46 | 0.56 |
 
 The steps are 3.1 to 3.4 dB apart at tt. Step 2's drop from full power has the least margin: it must
@@ -280,20 +293,20 @@ On a fresh machine with the EDA tools of this workplace (ngspice 45, Magic, Open
 Python module, the SKY130 PDK under `PDK_ROOT`, and `signoff`), two commands do everything:
 
 ```
-make tx      # main job: draws and merges pa_core, then the tx bench at the typical corner
+make tx      # main job: draws and merges the output stage, then the tx bench at the typical corner
 make test    # the unit tests of pa_measure, the model fit and the datasheet scripts
 ```
 
 Both create a Python virtual environment in build/venv from requirements.txt (NumPy, pytest and
-matplotlib) on first use. `make merged` draws the core and the gate drivers and writes their
-merged capacitance-only netlists. `make signoff` does that, compiles the model and runs the whole sign-off of
+matplotlib) on first use. `make merged` draws the core and the gate drivers, places them in
+pa_stage and writes the merged capacitance-only netlists. `make signoff` does that, compiles the model and runs the whole sign-off of
 signoff/pa.toml, `make signoff CONFIG=signoff/pa_core.toml` that of the drawn core, and `make
-signoff CONFIG=signoff/pa_rc.toml` the whole PA on the resistance-extracted core. `make model`
+signoff CONFIG=signoff/pa_rc.toml` the whole PA on the resistance-extracted output stage. `make model`
 compiles model/pa_env.va into build/model/pa_env.osdi. `make corners` runs the tx bench at each
 corner in turn, and `make crossed` runs the tx and stability benches at the crossed corners.
 
-Records too long for CI are make targets whose results are committed. `make sweeps` (2 min 28 s of wall
-time on four cores in its last run, on the present core) runs the transistors at tt over drive,
+Records too long for CI are make targets whose results are committed. `make sweeps` (1 min 33 s of wall
+time on four cores in its last run, beside four resistance-extracted runs, on the placed stage) runs the transistors at tt over drive,
 supply and temperature, and the model fitted at tt over the same grid and a wider drive range, and
 writes doc/sweeps/*.csv, failed points included. `make datasheet-plots` draws the datasheet's
 curves from those files and the last `make signoff` run (the committed plots took the sign-off
@@ -305,16 +318,18 @@ where the resistance-extracted core loses its output power. It takes the tx deck
 group of nets with that group's extracted resistors set to 1 milliohm, and writes the table to
 doc/rc_breakdown/CORNER.md. A net is its label and every NET__* piece of it. The groups are sw_gate,
 vss, the driver (drv_gate, drv_x and drv_drain), drain, sw_x, the cascode gates (seg_gate0 to
-seg_gate3 and drv_cascode_gate) and bias, and a net in no group is named in the table. Each run is
-a full resistance-extracted tx run of about 17 to 18 minutes of one core, and the committed record
-at ss_rclow_lv_hot ran its eight runs at once, beside the two runs of `make rc-fast`, in 23
-minutes.
+seg_gate3 and drv_cascode_gate), bias, and the gate drivers (vdd, the logic inputs and every net
+inside the drivers), and a net in no group is named in the table. Each run is
+a full resistance-extracted tx run of about 22 minutes of one core, and the committed record at
+ss_rclow_lv_hot ran its nine runs six at once, beside the two runs of `make rc-fast`, in 41
+minutes. On the placed stage vss costs 0.29 dB there, sw_gate 0.15 dB, sw_x 0.13 dB and the
+cascode gates 0.11 dB, and the drivers' own nets nothing measurable.
 
 `make rc-steps` runs the four power steps at tt as fixed-step tx runs on both extractions, side by
-side, and writes doc/rc_steps/tt.md. On the segmented core with its gate drivers, just before the
-CI run, output power with resistance lies 0.65 dB under the capacitance-only figure at full power
-and 1.18 to 1.30 dB under it at the lower steps, and the steps fall by 3.59, 3.28 and 3.36 dB
-(doc/design_notes.rst, Power steps with resistance).
+side, and writes doc/rc_steps/tt.md. On the output stage with the drivers placed, output power with
+resistance lies 0.66 dB under the capacitance-only figure at full power and 1.16 to 1.30 dB under
+it at the lower steps, and the steps fall by 3.55, 3.28 and 3.36 dB (doc/design_notes.rst, Power
+steps with resistance).
 
 `make rc-fast` runs ff_hot and ff_cold on the resistance-extracted core (signoff/rc/fast_corners.toml,
 which shares its bench and rows with signoff/pa_rc.toml). Output power has over 3 dB of margin
@@ -371,13 +386,13 @@ the merged netlist it took 47 minutes, with the model bench alone at about 27 mi
 
 Five planted faults are patches under tests/faults/ that signoff applies to a copy. Each fault of
 signoff/pa.toml remakes the merged netlists in its copy. fault_h2 enters the trap coil in
-picohenry and must fail the h2 row. In the CI run it gives -19.2 to -15.1 dBc at all seven
-corners (extracted core). fault_model transposes two digits of the interstage coupling MIM's
+picohenry and must fail the h2 row. In the CI run it gives -19.3 to -15.2 dBc at all seven
+corners (extracted output stage). fault_model transposes two digits of the interstage coupling MIM's
 width (14.08 um for 41.08 um) and must fail model_pout. In the CI run the model fitted to the
-patched transistors gives 6.02 dBm at ss_hot, 6.16 dBm at ff_hot, -4.10 dBm at ss_rclow_lv_hot and
-9.79 dBm at tt. fault_segment_order exchanges seg_gate0 and seg_gate1 where pa_top wires the gate
-drivers to the core, a bus-order slip that the core's LVS cannot see, and must fail step_drop_max.
-In the CI run the lowest step then falls 9.7 to 11.3 dB under the next at all seven corners.
+patched transistors gives 6.08 dBm at ss_hot, 6.20 dBm at ff_hot, -4.02 dBm at ss_rclow_lv_hot and
+9.84 dBm at tt. fault_segment_order exchanges seg_on0 and seg_on1 where pa_top wires the enables to
+the output stage, a bus-order slip that the stage's LVS cannot see, and must fail step_drop_max.
+In the CI run the lowest step then falls 9.8 to 11.4 dB under the next at all seven corners.
 fault_layout leaves the sheet between the switch drains and the cascode sources out of the layout
 script and must fail LVS of pa_core, which it does. fault_gate_contacts draws the switch gates
 with the generator's one-end contacts only and must fail the row sw_gate_r of pa_core. In the CI
@@ -392,7 +407,7 @@ extraction difference over 0.3 dB unless signoff/pending lists it as extraction_
 
 | Bench | Deck | Figures | Time at one corner |
 |---|---|---|---|
-| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio sw_gate_peak gate_ripple_pp | about 8 s of one core with the merged capacitance-only core and gate drivers and 17 to 18 minutes with resistance (KLU, 28 ns), plus about 2 s for pa_measure |
+| tx | benches/tx.sp, then `python3 -m pa_measure tx` | pout_dbm pae_pct gain_db transducer_gain_db h2_dbc pdc_mw switch_vds_peak cascode_vds_peak cascode_vdg_peak sw_vgd_peak drv_vgd_peak mim_v_peak drain_turnon_v drain_peak_ratio sw_gate_peak gate_ripple_pp | about 8 s of one core with the merged capacitance-only stage and about 22 minutes with resistance (KLU, 28 ns), plus about 2 s for pa_measure |
 | stability | benches/stability.sp | switch_idle_ua switch_gm_id mu_min mu_carrier mu_min_step2 mu_min_step1 mu_min_step0 mu_min_steps | about 1 s of one core (deck of the sign-off run at tt) |
 | core | benches/core.sp, pa_core alone, extracted with resistance | drain_charge_pf | about 3 minutes of one core for `signoff sim` at tt, resistance extraction included |
 | ports | benches/ports.sp, pa_core alone, extracted with resistance | sw_gate_r_ohm drv_gate_r_ohm stack_ron_ohm | about 2.3 minutes of one core for `signoff sim` at tt, resistance extraction included |

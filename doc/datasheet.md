@@ -1,11 +1,11 @@
 # 2.45 GHz class E power amplifier, SKY130: datasheet
 
 This IP is the transmit power amplifier of a short-range 2.45 GHz ISM radio. It takes 0 dBm from a
-50 ohm source and delivers 13.94 dBm into a 50 ohm load at the typical corner with 45.7 % PAE, and
-at least 11.62 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C), by
-the sign-off run of the last clean-clone CI with the core and the gate drivers extracted with
-capacitance only. With the core's resistance extracted too, the typical corner gives 13.29 dBm and
-every corner at least 10.52 dBm (Open items). Four output power steps and a power-down are set by
+50 ohm source and delivers 13.93 dBm into a 50 ohm load at the typical corner with 45.6 % PAE, and
+at least 11.60 dBm over the five corners of its specification (1.62 to 1.98 V, -40 to 85 C), by
+the sign-off run of the last clean-clone CI with the output stage (the core and its gate drivers)
+extracted with capacitance only. With the stage's resistance extracted too, the typical corner
+gives 13.27 dBm and every corner at least 10.51 dBm (Open items). Four output power steps and a power-down are set by
 five logic inputs (Power steps and power-down).
 The output stage is a thin-oxide nfet_01v8 switch with a g5v0d10v5 cascode whose gate sits at the
 supply, driven hard each cycle by a cascoded common-source driver with a resonant coil load. An
@@ -72,27 +72,28 @@ into 50 ohm, with 10 uA of reference current. Peak voltages are maxima over the 
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Output power, 0 dBm available | 11.71 | 13.98 | 15.40 | dBm | extracted core (capacitance only) |
-| Power-added efficiency | 37.8 | 45.9 | 49.3 | % | extracted core (capacitance only) |
-| Power gain | 14.38 | 17.68 | 20.23 | dB | extracted core (capacitance only) |
-| Transducer gain | 11.71 | 13.98 | 15.40 | dB | extracted core (capacitance only) |
-| Second harmonic | -44.9 | -44.9 | -37.3 | dBc | extracted core (capacitance only) |
-| DC power | 37.8 | 53.5 | 69.6 | mW | extracted core (capacitance only) |
-| Switch drain-source voltage, peak | 0.64 | 0.93 | 1.19 | V | extracted core (capacitance only) |
-| Cascode drain-source voltage, peak | 2.93 | 3.58 | 4.11 | V | extracted core (capacitance only) |
-| Cascode drain-gate voltage, peak | 2.01 | 2.68 | 3.21 | V | extracted core (capacitance only) |
-| Switch gate-drain voltage, peak | 1.29 | 1.50 | 1.67 | V | extracted core (capacitance only) |
-| Driver gate-drain voltage, peak | 0.95 | 1.07 | 1.32 | V | extracted core (capacitance only) |
-| MIM capacitor voltage, peak | 2.22 | 2.88 | 3.38 | V | extracted core (capacitance only) |
-| Stability factor mu, least from 0.1 to 10 GHz | 1.0098 | 1.0113 | 1.0134 |  | extracted core (capacitance only) |
+| Output power, 0 dBm available | 11.60 | 13.93 | 15.37 | dBm | extracted core (capacitance only) |
+| Power-added efficiency | 37.3 | 45.6 | 49.2 | % | extracted core (capacitance only) |
+| Power gain | 14.25 | 17.61 | 20.18 | dB | extracted core (capacitance only) |
+| Transducer gain | 11.60 | 13.93 | 15.37 | dB | extracted core (capacitance only) |
+| Second harmonic | -45.1 | -45.1 | -37.5 | dBc | extracted core (capacitance only) |
+| DC power | 37.3 | 53.2 | 69.3 | mW | extracted core (capacitance only) |
+| Switch drain-source voltage, peak | 0.65 | 0.94 | 1.21 | V | extracted core (capacitance only) |
+| Cascode drain-source voltage, peak | 2.88 | 3.54 | 4.07 | V | extracted core (capacitance only) |
+| Cascode drain-gate voltage, peak | 1.96 | 2.62 | 3.16 | V | extracted core (capacitance only) |
+| Switch gate-drain voltage, peak | 1.28 | 1.49 | 1.69 | V | extracted core (capacitance only) |
+| Driver gate-drain voltage, peak | 0.96 | 1.07 | 1.32 | V | extracted core (capacitance only) |
+| MIM capacitor voltage, peak | 2.18 | 2.86 | 3.37 | V | extracted core (capacitance only) |
+| Cascode gate ripple, peak to peak | 0.032 | 0.056 | 0.086 | V | extracted core (capacitance only) |
+| Stability factor mu, least from 0.1 to 10 GHz | 1.0097 | 1.0112 | 1.0133 |  | extracted core (capacitance only) |
 | Switch idle current | 1172 | 1619 | 2102 | µA | extracted core (capacitance only) |
-| Model output power, 0 dBm available | 11.75 | 13.99 | 15.40 | dBm | model |
-| Model output power error against the transistors, magnitude | 0.00 | 0.00 | 0.02 | dB | model |
+| Model output power, 0 dBm available | 11.65 | 13.95 | 15.37 | dBm | model |
+| Model output power error against the transistors, magnitude | 0.00 | 0.00 | 0.03 | dB | model |
 
 Min and Max span the corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and leave out the crossed corners ss_rclow_lv_hot and ff_rchigh_hv_hot.
 
 The sign-off also runs two crossed corners. At slow transistors with low resistors and capacitors,
-1.62 V and 85 C, output power is 11.47 dBm and PAE 39.6 %, the least output power of the run. At
+1.62 V and 85 C, output power is 11.35 dBm and PAE 39.0 %, the least output power of the run. At
 fast transistors with high resistors and capacitors, 1.98 V and 85 C, the switch gate-drain voltage
 peaks at 1.83 V against its 1.98 V rating. The README's results
 table gives every row of the specification with its worst corner and margin.
@@ -101,17 +102,17 @@ table gives every row of the specification with its worst corner and margin.
 
 All curves are at the typical corner (tt, 1.8 V, 27 C) and come from `make sweeps`, which runs the
 transistors with the extracted core and the model fitted by the model bench at tt over the same
-grid. The committed sweep was run on the present core (segmented, with its gate drivers at full
-power), with the merged capacitance-only netlists, in 2 min 28 s of wall time on four cores. The numbers are in
+grid. The committed sweep was run on the output stage with its gate drivers placed, at full
+power, with the merged capacitance-only netlists, in 1 min 33 s of wall time on four cores. The numbers are in
 doc/sweeps/*.csv. Transistor points are settled transients measured over their last 10 carrier
 cycles. Every point of the last run settled.
 
 ![Output power and transducer gain against drive](datasheet_am_am.png)
 
-The stage already switches at -10 dBm of drive (2.5 dBm out), reaches 13.1 dBm at -4 dBm and then
-saturates, gaining only 0.11 dB from 0 to +5 dBm. Transducer gain peaks at 17.5 dB near -5 dBm.
-The model follows the transistors within 0.15 dB over the whole drive sweep, its largest error
-being at -8 dBm (7.96 dBm against 8.10 dBm).
+The stage already switches at -10 dBm of drive (2.3 dBm out), reaches 13.1 dBm at -4 dBm and then
+saturates, gaining only 0.11 dB from 0 to +5 dBm. Transducer gain peaks at 17.4 dB near -5 dBm.
+The model follows the transistors within 0.14 dB over the whole drive sweep, its largest error
+being at -8 dBm (7.86 dBm against 8.00 dBm).
 
 ![PAE against drive](datasheet_pae_drive.png)
 
@@ -129,10 +130,10 @@ temperature sweep within 0.07 dB, while at the supply ends it reads 0.06 dB high
 ![Drain and gate waveforms](datasheet_waveforms.png)
 
 The waveforms are the last three cycles of the sign-off tx run at tt of the last clean-clone CI.
-The drain rings down to about 1.01 V, not to zero, when the switch takes the current, because the
+The drain rings down to about 1.03 V, not to zero, when the switch takes the current, because the
 2 mm cascode carries about three times the class E shunt capacitance. The drain peaks at 2.4 times
-the supply. The switch gate swings from about -0.43 to 1.52 V around its near-threshold bias, and
-the switch drain (sw_x) peaks at 0.90 V.
+the supply. The switch gate swings from about -0.41 to 1.51 V around its near-threshold bias, and
+the switch drain (sw_x) peaks at 0.92 V.
 
 ## Power steps and power-down
 
@@ -162,7 +163,7 @@ The inputs must be sequenced by the controller:
   dwells of 31.25 ns there and every later step within one (ramp bench).
 
 Each turn-off is slowed to 4 to 14 ns, ten carrier cycles or more, so that the drain peak decays
-while a segment leaves and an off segment's drain-gate voltage stays within 5.5 V (4.42 V at most
+while a segment leaves and an off segment's drain-gate voltage stays within 5.5 V (4.37 V at most
 over the ramp at every corner). A drop of every input at once, as a reset would cause, goes through
 the same slowed turn-offs, but it has not been simulated.
 
@@ -174,14 +175,14 @@ the others).
 
 | Step | Segments on | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_rclow_lv_hot | ff_rchigh_hv_hot |
 |---|---|---|---|---|---|---|---|---|
-| 3 | 4 | 14.00 / 45.7 / 54.0 | 11.69 / 37.4 / 37.9 | 13.13 / 45.9 / 43.6 | 14.44 / 44.2 / 62.2 | 15.44 / 49.1 / 70.5 | 11.48 / 39.3 / 35.0 | 14.88 / 43.7 / 69.1 |
-| 2 | 3 | 10.89 / 27.3 / 43.4 | 6.73 / 15.6 / 26.7 | 8.67 / 21.3 / 32.0 | 12.15 / 31.1 / 51.7 | 13.92 / 40.4 / 60.3 | 7.02 / 18.9 / 25.1 | 12.19 / 27.9 / 57.3 |
-| 1 | 2 | 7.71 / 15.5 / 35.4 | 2.99 / 6.8 / 21.2 | 4.94 / 10.4 / 24.8 | 9.45 / 19.3 / 44.0 | 11.43 / 25.9 / 52.2 | 3.39 / 9.4 / 19.9 | 9.20 / 16.1 / 48.1 |
-| 0 | 1 | 4.28 / 7.8 / 28.8 | -0.69 / 1.8 / 17.5 | 1.30 / 4.0 / 19.9 | 6.34 / 10.9 / 36.7 | 8.54 / 15.6 / 43.8 | -0.20 / 4.0 / 16.3 | 5.91 / 8.4 / 39.8 |
+| 3 | 4 | 13.99 / 45.7 / 53.9 | 11.67 / 37.4 / 37.8 | 13.12 / 45.8 / 43.5 | 14.43 / 44.1 / 62.1 | 15.43 / 49.0 / 70.5 | 11.47 / 39.3 / 34.9 | 14.87 / 43.6 / 69.0 |
+| 2 | 3 | 10.90 / 27.4 / 43.4 | 6.74 / 15.7 / 26.6 | 8.69 / 21.4 / 32.0 | 12.14 / 31.1 / 51.5 | 13.92 / 40.4 / 60.2 | 7.04 / 18.9 / 25.1 | 12.19 / 28.0 / 57.2 |
+| 1 | 2 | 7.73 / 15.6 / 35.4 | 3.01 / 6.9 / 21.1 | 4.96 / 10.4 / 24.8 | 9.47 / 19.4 / 43.9 | 11.44 / 26.0 / 52.3 | 3.42 / 9.5 / 19.8 | 9.23 / 16.2 / 48.1 |
+| 0 | 1 | 4.31 / 7.9 / 28.8 | -0.65 / 1.8 / 17.4 | 1.34 / 4.1 / 19.9 | 6.37 / 10.9 / 36.6 | 8.57 / 15.7 / 43.9 | -0.17 / 4.0 / 16.3 | 5.94 / 8.4 / 39.8 |
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_rclow_lv_hot | ff_rchigh_hv_hot |
 |---|---|---|---|---|---|---|---|
-| Supply current, every input low (uA) | 0.028 | 0.104 | 0.058 | 0.120 | 0.006 | 0.026 | 0.276 |
+| Supply current, every input low (uA) | 0.032 | 0.107 | 0.061 | 0.124 | 0.008 | 0.030 | 0.280 |
 | Start-up time from the reference edge (us) | 0.44 | 0.57 | 0.44 | 0.45 | 0.33 | 0.46 | 0.56 |
 
 The steps fall by 3.1 to 3.4 dB at tt. Step 2's drop from full power is the tightest: at ff_cold
@@ -248,18 +249,18 @@ spec/model/CORNER/fit.json in the run folder has them with the fitted points.
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain0 | 14.63 | 13.05 | 17.97 | 10.17 | 12.29 |
-| asat0 | 1.599 | 1.231 | 1.443 | 1.737 | 1.897 |
+| gain0 | 14.48 | 12.55 | 17.8 | 10.09 | 12.24 |
+| asat0 | 1.591 | 1.218 | 1.432 | 1.729 | 1.892 |
 | p | 2 | 2 | 2 | 2 | 2 |
-| a_th | 0.0689 | 0.08435 | 0.05576 | 0.07177 | 0.02352 |
-| gain_v | 0.8095 | 1.293 | 1.067 | 0.7586 | 0.641 |
-| gain_t | -0.0009985 | -0.001473 | -0.001182 | -0.001328 | -0.0007539 |
-| asat_v | 0.8095 | 1.293 | 1.067 | 0.7586 | 0.641 |
-| asat_t | -0.0009985 | -0.001473 | -0.001182 | -0.001328 | -0.0007539 |
-| pdc_q | 0.0135 | 0.009855 | 0.01252 | 0.01383 | 0.0154 |
-| eta0 | 0.6257 | 0.5234 | 0.6728 | 0.5617 | 0.6467 |
-| eta_v | -0.3828 | -0.07284 | -0.3584 | -0.3099 | -0.4393 |
-| eta_t | -0.0007798 | -0.001214 | -0.001001 | -0.0007654 | -0.000361 |
+| a_th | 0.07109 | 0.08453 | 0.05796 | 0.07684 | 0.02679 |
+| gain_v | 0.8118 | 1.312 | 1.087 | 0.7498 | 0.6355 |
+| gain_t | -0.001029 | -0.001514 | -0.001219 | -0.001376 | -0.0007701 |
+| asat_v | 0.8118 | 1.312 | 1.087 | 0.7498 | 0.6355 |
+| asat_t | -0.001029 | -0.001514 | -0.001219 | -0.001376 | -0.0007701 |
+| pdc_q | 0.01328 | 0.009718 | 0.01247 | 0.01332 | 0.01559 |
+| eta0 | 0.6182 | 0.5158 | 0.6675 | 0.5519 | 0.6477 |
+| eta_v | -0.3599 | -0.05038 | -0.3331 | -0.279 | -0.4286 |
+| eta_t | -0.000806 | -0.001235 | -0.001021 | -0.000821 | -0.0003827 |
 | vnom | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
 | tnom | 27 | 85 | -40 | 85 | -40 |
 
@@ -282,21 +283,22 @@ memory, phase (AM-PM) or harmonics.
 
 ## Open items
 
-- The drawn core's charge-equivalent drain capacitance is 1.64 to 1.94 pF against the class E
+- The drawn core's charge-equivalent drain capacitance is 1.65 to 1.95 pF against the class E
   target of 0.59 pF (row drain_charge of signoff/pa_core.toml, core extracted with resistance,
   pa_core sign-off run, out of reach and listed in signoff/pending). A cascode narrow enough for the
   target misses 10 dBm at the slow hot corner, so the stage turns on at about 1 V of drain instead
   of zero. doc/out_of_reach has the three attempts.
-- With the core's resistance extracted (signoff/pa_rc.toml), every row holds at its five corners,
-  but output power is 13.32 dBm at tt (pa_rc run of the last clean-clone CI), 0.66 dB under the capacitance-only figure against the
-  0.3 dB aimed at, and 10.64 dBm at the slow crossing ss_rclow_lv_hot. Five net groups of the core
+- With the stage's resistance extracted (signoff/pa_rc.toml), every row holds at its five corners,
+  but output power is 13.27 dBm at tt (pa_rc run of the last clean-clone CI), 0.66 dB under the
+  capacitance-only figure against the 0.3 dB aimed at, and 10.51 dBm at the slow crossing
+  ss_rclow_lv_hot. Five net groups of the core
   each cost more than the 0.1 dB aimed at there (doc/rc_breakdown), and the stack carries more
   wiring resistance than its budget (row stack_ron of signoff/pa_core.toml). All are listed in
   signoff/pending.
-- Step 2's drop from full power holds its 1.5 dB bound at ff_cold by 0.012 dB and its 5 dB bound
-  at ss_hot by 0.048 dB, so the step widths leave almost no room for process spread beyond the
+- Step 2's drop from full power holds its 1.5 dB bound at ff_cold by 0.006 dB and its 5 dB bound
+  at ss_hot by 0.073 dB, so the step widths leave almost no room for process spread beyond the
   corners.
-- The stretch goal of 3 dB output power spread across corners is missed: 3.69 dB over the five
-  corners and 3.93 dB with the crossed corners (sign-off run, extracted core). It gates nothing.
+- The stretch goal of 3 dB output power spread across corners is missed: 3.76 dB over the five
+  corners and 4.02 dB with the crossed corners (sign-off run, extracted output stage). It gates nothing.
 - The curves above are at tt alone, on the capacitance-only core. No sweep has been run with the
   core's resistance extracted.
