@@ -345,7 +345,7 @@ at 28 ns.
        10.5 dBm aimed at there. 129 grid points of driver, driver cascode, coupling MIM and
        interstage coil all traded 0.3 to 0.4 dB at the slow corners for 0.1 V of sw_vgd at the
        fast ones. The 10 fingers cost 0.22 V against 5: sw_vgd is 1.829 V at ff_rchigh_hv_hot on
-       the capacitance-only stage and 1.758 V with resistance, within the 1.9 V aimed at. The
+       the capacitance-only stage and 1.759 V with resistance, within the 1.9 V aimed at. The
        resistance-extracted PA gave 10.64 dBm at ss_rclow_lv_hot on the single-cascode core and
        gives 10.51 dBm on the segmented stage with its drivers placed
      - rows pout and sw_vgd of signoff/pa.toml and signoff/pa_rc.toml; design notes, Drive at the

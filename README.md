@@ -155,12 +155,12 @@ the rows that configuration holds.
 |---|---|---|---|---|---|---|---|
 | function_tt | at least 10 dBm | 13.93 | 13.93 | tt | 3.93 | met, extracted core (capacitance only) |  |
 | pout | at least 10 dBm | 13.93 | 11.35 | ss_rclow_lv_hot | 1.35 | met, extracted core (capacitance only) | 10.51 at ss_rclow_lv_hot |
-| pae | at least 25 % | 45.65 | 37.3 | ss_hot | 12.3 | met, extracted core (capacitance only) | 33.16 at ss_hot |
+| pae | at least 25 % | 45.65 | 37.3 | ss_hot | 12.3 | met, extracted core (capacitance only) | 33.14 at ss_hot |
 | gain | at least 10 dB | 17.61 | 14.25 | ss_hot | 4.25 | met, extracted core (capacitance only) |  |
 | h2 | at most -30 dBc | -45.1 | -37.47 | ss_cold | 7.47 | met, extracted core (capacitance only) |  |
 | switch_vds | at most 1.98 V | 0.9411 | 1.229 | ff_rchigh_hv_hot | 0.751 | met, extracted core (capacitance only) |  |
 | cascode_vds | at most 10.5 V | 3.535 | 4.067 | ff_cold | 6.43 | met, extracted core (capacitance only) |  |
-| cascode_vdg | at most 5.5 V | 2.624 | 3.155 | ff_cold | 2.34 | met, extracted core (capacitance only) | 2.634 at ff_rchigh_hv_hot |
+| cascode_vdg | at most 5.5 V | 2.624 | 3.155 | ff_cold | 2.34 | met, extracted core (capacitance only) | 2.632 at ff_rchigh_hv_hot |
 | mu | at least 1.001 | 1.011 | 1.01 | ff_rchigh_hv_hot | 0.00855 | met, extracted core (capacitance only) |  |
 | pdc | at most 100 mW | 53.22 | 53.22 | tt | 46.8 | met, extracted core (capacitance only) |  |
 | pout_mismatch | at least 10 dBm |  | 13.9 | tt sample 3 | 3.9 | met, extracted core (capacitance only) |  |
@@ -169,7 +169,7 @@ the rows that configuration holds.
 | model_agreement | at most 0.5 dB | 0.0002366 | 0.0565 | ss_rclow_lv_hot | 0.443 | met, model fitted on the extracted core (capacitance only) |  |
 | pae_typ | at least 35 % | 45.65 | 45.65 | tt | 10.6 | met, stretch, extracted core (capacitance only) |  |
 | pout_max | at most 20 dBm | 13.93 | 15.37 | ff_cold | 4.63 | met, stretch, extracted core (capacitance only) |  |
-| sw_vgd | at most 1.98 V | 1.489 | 1.829 | ff_rchigh_hv_hot | 0.151 | met, extracted core (capacitance only) | 1.758 at ff_rchigh_hv_hot |
+| sw_vgd | at most 1.98 V | 1.489 | 1.829 | ff_rchigh_hv_hot | 0.151 | met, extracted core (capacitance only) | 1.759 at ff_rchigh_hv_hot |
 | drv_vgd | at most 1.98 V | 1.072 | 1.324 | ss_cold | 0.656 | met, extracted core (capacitance only) |  |
 | mim_v | at most 5 V | 2.857 | 3.369 | ff_cold | 1.63 | met, extracted core (capacitance only) |  |
 | model_pout | at least 10 dBm | 13.95 | 11.43 | ss_rclow_lv_hot | 1.43 | met, model fitted on the extracted core (capacitance only) |  |
@@ -184,7 +184,7 @@ the rows that configuration holds.
 | segment_vdg | at most 5.5 V | 3.326 | 4.374 | ff_cold | 1.13 | met, extracted core (capacitance only) |  |
 | ramp_mim_v | at most 5 V | 2.819 | 3.372 | ff_cold | 1.63 | met, extracted core (capacitance only) |  |
 | gate_driver_v | at most 5.5 V | 1.943 | 2.143 | ff_cold | 3.36 | met, extracted core (capacitance only) |  |
-| gate_ripple | at most 0.2 V | 0.05584 | 0.08588 | ff_cold | 0.114 | met, extracted core (capacitance only) | 0.05573 at ff_rchigh_hv_hot |
+| gate_ripple | at most 0.2 V | 0.05584 | 0.08588 | ff_cold | 0.114 | met, extracted core (capacitance only) | 0.05571 at ff_rchigh_hv_hot |
 | mu_steps | at least 1.001 | 1.011 | 1.01 | ff_rchigh_hv_hot | 0.00855 | met, extracted core (capacitance only) |  |
 | supply_off | at most 1 uA | 0.03151 | 0.2803 | ff_rchigh_hv_hot | 0.72 | met, extracted core (capacitance only) |  |
 | startup | at most 2 us | 0.4431 | 0.5694 | ss_hot | 1.43 | met, extracted core (capacitance only) |  |
@@ -201,7 +201,7 @@ pout_spread_db = 4.02 dB (15.37 dBm at ff_cold against 11.35 dBm at ss_rclow_lv_
 nothing.
 
 Both extractions at every corner, printed by `doc/results_table.py --corners` from the same CI
-run (pa and pa_rc) and from `make rc-fast` (ff_hot and ff_cold, run on the same stage just after
+run (pa and pa_rc) and from `make rc-fast` (ff_hot and ff_cold, run on the same stage just before
 it). Every row of signoff/pa_rc.toml and of the fast-corner record is met. At tt the two
 extractions lie 0.66 dB apart (`scripts/extraction_delta.py`: 13.93 against 13.27 dBm), against the
 0.3 dB aimed at, which signoff/pending lists. The resistance-extracted runs stop at 28 ns, where
@@ -211,18 +211,18 @@ report.json and configuration.
 
 | Corner | Pout (dBm), c / rc | PAE (%), c / rc | sw_vgd (V), c / rc | cascode_vdg (V), c / rc | rc run |
 |---|---|---|---|---|---|
-| tt | 13.93 / 13.27 | 45.6 / 41.6 | 1.489 / 1.389 | 2.624 / 2.393 | pa_rc |
-| ss_hot | 11.60 / 10.75 | 37.3 / 33.2 | 1.279 / 1.182 | 1.956 / 1.747 | pa_rc |
-| ss_cold | 13.08 / 12.38 | 45.8 / 41.6 | 1.553 / 1.462 | 2.428 / 2.192 | pa_rc |
+| tt | 13.93 / 13.27 | 45.6 / 41.5 | 1.489 / 1.389 | 2.624 / 2.391 | pa_rc |
+| ss_hot | 11.60 / 10.75 | 37.3 / 33.1 | 1.279 / 1.182 | 1.956 / 1.746 | pa_rc |
+| ss_cold | 13.08 / 12.38 | 45.8 / 41.6 | 1.553 / 1.462 | 2.428 / 2.191 | pa_rc |
 | ff_hot | 14.25 / 13.48 | 43.9 / 39.4 | 1.633 / 1.562 | 2.688 / 2.430 | fast_corners |
 | ff_cold | 15.37 / 14.77 | 49.2 / 45.1 | 1.692 / 1.640 | 3.155 / 2.894 | fast_corners |
-| ss_rclow_lv_hot | 11.35 / 10.51 | 39.0 / 34.8 | 1.214 / 1.118 | 1.834 / 1.638 | pa_rc |
-| ff_rchigh_hv_hot | 14.80 / 14.09 | 43.6 / 39.4 | 1.829 / 1.758 | 2.912 / 2.634 | pa_rc |
+| ss_rclow_lv_hot | 11.35 / 10.51 | 39.0 / 34.8 | 1.214 / 1.118 | 1.834 / 1.637 | pa_rc |
+| ff_rchigh_hv_hot | 14.80 / 14.09 | 43.6 / 39.3 | 1.829 / 1.759 | 2.912 / 2.632 | pa_rc |
 
 `make rc-breakdown` gives the output power that each net group's extracted resistance costs at
-ss_rclow_lv_hot (doc/rc_breakdown/ss_rclow_lv_hot.md, on the segmented core with its gate drivers
-just before the CI run): vss 0.30 dB, sw_gate 0.15 dB, sw_x 0.13 dB, the cascode gates 0.10 dB,
-the drain 0.10 dB and the driver's nets 0.09 dB, 0.86 dB in all. Four groups are over the 0.1 dB
+ss_rclow_lv_hot (doc/rc_breakdown/ss_rclow_lv_hot.md, on the output stage with its gate drivers
+placed, just before the CI run): vss 0.29 dB, sw_gate 0.15 dB, sw_x 0.13 dB, the cascode gates
+0.11 dB, the drain 0.10 dB and the driver's nets 0.09 dB, 0.86 dB in all. Four groups are over the 0.1 dB
 aimed at, and signoff/pending lists them.
 
 The model rows compare the compiled model with the transistors at each corner. model_agreement is
@@ -347,7 +347,8 @@ drv_vgd), MIM plate voltage (mim_v), the model's own output power (model_pout), 
 mode: the step drops, every stress peak over the ramp, the gate ripple, mu at every step, the
 supply current with every input low and the start-up time. signoff/pa_core.toml judges the drawn core alone, extracted
 with resistance, with the five corners of the locked file, and signoff/pa_gate_drivers.toml does
-the same for the drawn gate drivers. Its rows hold the capacitance from each gate port to vdd at
+the same for the drawn gate drivers and runs DRC and LVS on pa_stage, the drivers placed under the
+core. Its rows hold the capacitance from each gate port to vdd at
 95 % of the schematic's, and the series resistance at the schematic's highest figure plus a tenth
 of the port's reactance.
 
@@ -357,7 +358,7 @@ and holds pout, pae, sw_vgd and cascode_vdg to the specification's limits there.
 rows sit in signoff/rc/whole_pa.toml, which the fast-corner record includes too. The
 resistance-extracted stage cannot be merged, because every finger has its own nodes, and
 signoff's netlist is used as it is: about 94,000 resistors, 60,000 of them on vss. One tx run,
-stopped at 28 ns, takes RC_RUN_TIME of one core with ngspice's KLU solver, against about 8 s on the
+stopped at 28 ns, takes about 22 minutes of one core with ngspice's KLU solver, against about 8 s on the
 merged capacitance-only stage, so the five corners run side by side beside the other
 configurations. The two extractions should agree
 within 0.3 dB of output power at tt. signoff shares no results between configurations, so two scripts compare the
@@ -368,21 +369,24 @@ python3 scripts/extraction_delta.py                 # tt output power of both ru
 python3 doc/results_table.py --with-resistance      # adds the worst of the pa_rc run to each row it holds
 ```
 
-The last `.ci/run` on a clean clone (CI=true, an empty HOME), at commit 56ecb34, took 19 min 1 s on
-8 cores, with the three configurations side by side: signoff/pa_rc.toml at normal priority and
-the other two at nice 19 on the cores that it leaves. signoff/pa.toml and signoff/pa_rc.toml ended
-SIGNOFF PASS, and signoff/pa_core.toml SIGNOFF OPEN with only items of signoff/pending open. The
-tests and the build took about a minute before them. Each configuration's time in that run:
+The last `.ci/run` on a clean clone (CI=true, an empty HOME), at commit b3bd6fc, took 23 min 18 s
+on 8 cores, with the four configurations side by side: signoff/pa_rc.toml at normal priority and
+the other three at nice 19 on the cores that it leaves. signoff/pa.toml, signoff/pa_rc.toml and
+signoff/pa_gate_drivers.toml ended SIGNOFF PASS, and signoff/pa_core.toml SIGNOFF OPEN with only
+items of signoff/pending open. The tests and the build took about a minute before them. Each
+configuration's time in that run, from the start of CI to the end of its log:
 
 | Configuration | Verdict | Time | What takes it |
 |---|---|---|---|
-| signoff/pa.toml | SIGNOFF PASS | about 6 min, niced | spec 112 s (tx, stability and the model bench at seven corners, 8 mismatch samples), faults 264 s |
-| signoff/pa_core.toml | SIGNOFF OPEN | about 18 min, niced | spec 827 s (core and ports benches at five corners, each with its resistance extraction), faults 254 s |
-| signoff/pa_rc.toml | SIGNOFF PASS | about 17 min | five resistance-extracted tx runs side by side, 1040 s in all |
+| signoff/pa.toml | SIGNOFF PASS | about 23 min, niced | spec 794 s (tx, stability, ramp, off, startup and the model bench at seven corners, 8 mismatch samples), faults 520 s |
+| signoff/pa_core.toml | SIGNOFF OPEN | about 20 min, niced | spec 781 s (core and ports benches at five corners, each with its resistance extraction), faults 377 s |
+| signoff/pa_gate_drivers.toml | SIGNOFF PASS | about 3.5 min, niced | DRC of the drivers and of pa_stage 135 s, spec 164 s (gate_drivers bench at five corners with its resistance extraction) |
+| signoff/pa_rc.toml | SIGNOFF PASS | about 23 min | five resistance-extracted tx runs of the whole stage side by side, 1353 s in all |
 
-The resistance-extracted runs set CI's time. The CI before this change took 27 min 26 s, with
-all three configurations at one priority and the resistance-extracted runs at 36 ns, and before
-the merged netlist it took 47 minutes, with the model bench alone at about 27 minutes a corner.
+The resistance-extracted runs set CI's time. Before the gate drivers were placed, when the
+resistance runs extracted the core alone, CI took 16 min 9 s (commit 3bcbc70, pa_rc 554 s). The
+CI at 56ecb34 took 19 min 1 s, and before the merged netlist CI took 47 minutes, with the model
+bench alone at about 27 minutes a corner.
 
 Five planted faults are patches under tests/faults/ that signoff applies to a copy. Each fault of
 signoff/pa.toml remakes the merged netlists in its copy. fault_h2 enters the trap coil in
