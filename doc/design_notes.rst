@@ -586,6 +586,31 @@ one resistor each, and the record lists them as nets in no group.
 The folded core below shows that most of what remains sits in the fingers' gate poly and
 diffusion contacts rather than in the sheets.
 
+A vss bus in the channel, tried and not taken
+---------------------------------------------
+
+vss is the largest group of the loss table on the placed stage (0.293 dB at ss_rclow_lv_hot). The
+channel between the drivers and the core carries only m4 and m5, so on a copy of layout/pa_stage.py
+an m3 bus was drawn across the whole channel, 9.5 um tall, joined along its full length to the
+core's vss sheet. That triples the sheet's lateral conductance on m3. An m2 layer as well broke the
+wide-metal spacing rule against the switch gate bars (m2.3ab), so the bus was m3 alone, and it
+passed DRC and LVS. ``python3 scripts/rc_breakdown.py --corner ss_rclow_lv_hot --groups vss,driver``
+on that copy gave:
+
+==========================  ==============  ==============
+Nets shorted                Placed stage    With the bus
+==========================  ==============  ==============
+none (the sign-off's pout)  10.512 dBm      10.534 dBm
+vss                         0.293 dB        0.270 dB
+drv_gate, drv_x, drv_drain  0.086 dB        0.086 dB
+==========================  ==============  ==============
+
+The capacitance-only figure stayed at 11.352 dBm. The bus bought 0.022 dB, and vss still costs
+0.27 dB, so the sheet is not where the vss loss lives. That fits the Folded core analysis, which
+put most of the switch's source path in its diffusion contacts. The bus was not kept in this
+change, because taking it means running every resistance-extracted record again for 0.02 dB. It
+is a free gain to fold in with the next change of the stage.
+
 A vss row for the ports bench
 -----------------------------
 
