@@ -438,9 +438,10 @@ Merged capacitance-only netlist
 Magic's capacitance-only extraction gives one device a finger: 314 nfet_01v8 and 197 g5v0d10v5
 instances on nine nets, with 27 capacitors. One tx run of that netlist took about 125 s of one
 core, and the model bench about 27 minutes a corner in CI. The fingers are identical and parallel,
-so ``make merged`` runs scripts/merge_fingers.py on Magic's own netlist (``signoff extract`` of
-signoff/pa.toml with an empty ``core_netlist``) and writes build/merged/pa_core.spice, which
-signoff/pa.toml gives pa_core as ``extracted``. Fingers with the same four nets, model and every
+so ``make merged`` ran scripts/merge_fingers.py on Magic's own netlist (``signoff extract`` of
+signoff/pa.toml with an empty ``core_netlist``) and wrote build/merged/pa_core.spice, which
+signoff/pa.toml gave pa_core as ``extracted`` until the drivers were placed. The same merge now
+runs on the whole output stage (Output stage). Fingers with the same four nets, model and every
 geometry parameter become one instance with ``m`` and ``mult`` set to their count. A finger whose
 drain and source are swapped joins its group with its junctions swapped too. The dummies and the
 end fingers, whose outer junction is larger, stay apart, so the core reaches ngspice as 12
@@ -1237,6 +1238,13 @@ tt, 1.340 V at ss_hot), and the ports bench on the capacitance-only extraction a
 devices' own parts as 6.33, 67.93 and 5.17 ohm, so stack_ron's limit is now 5.42 ohm and the
 other two stay. Step 2's drop from full power is 4.927 dB at ss_hot and 1.506 dB at ff_cold, so
 the step window is 0.006 dB from its bound at ff_cold.
+
+The first placed stage went through CI without a DRC, because signoff/pa.toml is of kind models
+and judges no layout. Run as a drawn cell, it failed the via4 rules of both decks (width, length,
+spacing and off-grid vertices): layout/pa_stage.py centred each via array to the nanometre, so
+cuts came out 0.799 or 0.801 um wide and off the 5 nm grid. The script now rounds every
+coordinate to the 5 nm grid and places each cut at its grid origin plus 0.8 um, and
+signoff/pa_gate_drivers.toml runs DRC and LVS on pa_stage beside the drivers, where both pass.
 
 With resistance the stage has about 94,000 extracted resistors, twice the core's: 59,700 on vss,
 10,300 on sw_gate, 7,300 on vdd, 6,400 on seg_gate3 and 2,800 inside the drivers. One

@@ -29,15 +29,11 @@ layout-png: layout-stage
 	$(PYTHON_EXE) layout/plot_layout.py --gds build/layout/pa_stage.gds --out doc/pa_stage_layout.png \
 	  --width 700
 
-# Capacitance-only netlists of the core and the gate drivers with their identical parallel fingers
-# and MIM units merged, for signoff/pa.toml. Empty netlist names leave signoff its own extraction,
-# which is the source of the merge.
+# Capacitance-only netlist of the output stage with its identical parallel fingers and MIM units
+# merged, for signoff/pa.toml. An empty netlist name leaves signoff its own extraction, which is
+# the source of the merge.
 .PHONY: merged
 merged: layout-stage
-	signoff extract -D core_netlist= -D drivers_netlist= -D stage_netlist= signoff/pa.toml \
-	  pa_core pa_gate_drivers pa_stage --out build/extract-c --to build/extract-c
+	signoff extract -D stage_netlist= signoff/pa.toml pa_stage --out build/extract-c --to build/extract-c
 	mkdir -p build/merged
-	$(PYTHON) scripts/merge_fingers.py build/extract-c/pa_core.spice build/merged/pa_core.spice
-	$(PYTHON) scripts/merge_fingers.py build/extract-c/pa_gate_drivers.spice \
-	  build/merged/pa_gate_drivers.spice
 	$(PYTHON) scripts/merge_fingers.py build/extract-c/pa_stage.spice build/merged/pa_stage.spice

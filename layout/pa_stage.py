@@ -61,12 +61,15 @@ class Cell:
         self.layout.read(path)
         self.top = self.layout.top_cell()
         self.bounds = dbox(self.top)
+        self.regions = {}
 
     def region(self, layer):
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return db.Region()
-        return db.Region(self.top.begin_shapes_rec(index)).merged()
+        """The merged shapes of a layer, merged once a layer"""
+        if layer not in self.regions:
+            index = self.layout.find_layer(*layer)
+            shapes = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
+            self.regions[layer] = shapes.merged()
+        return self.regions[layer]
 
     def label(self, layer, name):
         index = self.layout.find_layer(*layer)
@@ -122,7 +125,7 @@ def main():
         plates[name] = (x0, x1)
 
     # The m5 that joins each gate to its plate must not cross the switch gate's plane, because the
-    # coupling from the switch gate into the cascode gates costs about 0.08 dB at tt for 23 fF. Each
+    # coupling from the switch gate into the cascode gates cost 0.05 to 0.08 dB at tt. Each
     # gate rises in a chimney beside that plane: the driver cascode and segment 3 in the gap between
     # it and the driver's gate plane, segments 0 to 2 in the empty room at the core's right end. A
     # spine over the cascode row carries each gate from its chimney to its plane, on a height of
@@ -182,7 +185,6 @@ def main():
 
     # plate extensions, bars, chimneys and spines
     core_m5 = core.region(M5).moved(0, um(core_y))
-    core_m4 = core.region(M4).moved(0, um(core_y))
     drawn = {}
     for name in GATES:
         y0 = drivers_top + CHANNEL_FLOOR + levels[name] * LEVEL_PITCH

@@ -106,14 +106,16 @@ Trim finger on segment 2). It stands at the left edge of the 40 um right of the 
 the rest of that room, between the vss sheet and the top tap row, carries the m5 chimneys of
 segments 0 to 2 in pa_stage.
 
-Magic's capacitance-only extraction gives one device a finger (517 devices). `make merged` runs
-scripts/merge_fingers.py on it and writes build/merged/pa_core.spice, in which identical parallel
-fingers are one instance with `m` and `mult` equal to their count and every capacitor is Magic's.
-signoff/pa.toml gives pa_core that netlist as `extracted`, and signoff checks it against the
-schematic and Magic's capacitance. It reads the same figures to every printed digit and runs a tx
-bench in about 1.5 s of one core instead of 125 s (doc/design_notes.rst, Merged capacitance-only
-netlist). The schematic writes each device the same way, one finger's w with `m` and `mult`, so
-that schematic and extraction differ by the wiring alone.
+Magic's capacitance-only extraction gives one device a finger. `make merged` runs
+scripts/merge_fingers.py on the extraction of pa_stage, the core with its gate drivers (below),
+and writes build/merged/pa_stage.spice, in which identical parallel fingers and MIM squares are one
+instance with `m` and `mult` equal to their count and every capacitor is Magic's (1615 devices in
+105 instances). signoff/pa.toml gives pa_stage that netlist as `extracted`, and signoff checks it
+against the schematic and Magic's capacitance. On the core alone the merge read the same figures
+to every printed digit and ran a tx bench in about 1.5 s of one core instead of 125 s
+(doc/design_notes.rst, Merged capacitance-only netlist). The schematic writes each device the same
+way, one finger's w with `m` and `mult`, so that schematic and extraction differ by the wiring
+alone.
 
 pa_gate_drivers is drawn by layout/pa_gate_drivers.tcl (`make layout-drivers`, which writes
 build/layout/pa_gate_drivers.gds) to the core's width, 214.0 by 268.6 um. The decoupling arrays
@@ -121,8 +123,7 @@ form its top part, each under the segment that it decouples, with the gate port 
 the top edge. The decoupling is stacked MIM, a cap_mim_m3_1 under a cap_mim_m3_2 of the same
 11.33 um square for each cascode finger, between vdd plates on m3 and m5 and the gate plate on m4,
 15 squares high. The drivers lie in three bands under the arrays, segment 3's folded into two of
-them, with the logic inputs on the bottom edge. `make merged` merges its fingers and MIM squares
-too (build/merged/pa_gate_drivers.spice, 1098 devices in 89 instances).
+them, with the logic inputs on the bottom edge.
 
 ![pa_stage layout](doc/pa_stage_layout.png)
 
@@ -130,12 +131,12 @@ pa_stage places pa_core over its gate drivers and joins each cascode gate to its
 (layout/pa_stage.py, `make layout-stage`, which writes build/layout/pa_stage.gds from the two
 GDS files). It measures 214.5 by 305.4 um. No m5 crosses the switch gate's plane, because the
 coupling from the switch gate into the cascode gates cost 0.05 to 0.08 dB at tt when straps ran
-over it. The gates of the driver cascode and segment 3 rise in the gap between the driver's and
+over it (tx bench on the merged capacitance-only stage, design notes, Output stage). The gates of the driver cascode and segment 3 rise in the gap between the driver's and
 the switch's gate planes, those of segments 0 to 2 in the room at the core's right end, and m5
 spines along the cascode row carry them to their planes. signoff/pa.toml and
-signoff/rc/whole_pa.toml simulate this cell's extraction (build/merged/pa_stage.spice, 1615
-devices in 105 instances, with capacitance only, and Magic's resistance extraction in the
-resistance runs). doc/design_notes.rst (Output stage) has the floorplan and the figures.
+signoff/rc/whole_pa.toml simulate this cell's extraction (the merged netlist above with capacitance
+only, and Magic's resistance extraction in the resistance runs), and list pa_core and
+pa_gate_drivers only as the sources of its subcircuits. doc/design_notes.rst (Output stage) has the floorplan and the figures.
 
 ## Results
 
