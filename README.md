@@ -238,7 +238,7 @@ by `doc/results_table.py --run build/signoff/pa_core` from the same CI run:
 | Row | Limit | tt | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
 | drain_charge | at most 0.59 pF | 1.805 | 1.949 | ff_hot | -1.36 | missed, extracted core (with resistance) |
-| sw_gate_r | at most 6.93 ohm | 6.762 | 6.878 | ff_hot | 0.0517 | met, extracted core (with resistance) |
+| sw_gate_r | at most 6.93 ohm | 6.755 | 6.871 | ff_hot | 0.0593 | met, extracted core (with resistance) |
 | drv_gate_r | at most 73.93 ohm | 67.29 | 72.66 | ss_hot | 1.27 | met, extracted core (with resistance) |
 | stack_ron | at most 5.42 ohm | 4.402 | 6.244 | ss_hot | -0.824 | missed, extracted core (with resistance) |
 
@@ -370,19 +370,20 @@ python3 scripts/extraction_delta.py                 # tt output power of both ru
 python3 doc/results_table.py --with-resistance      # adds the worst of the pa_rc run to each row it holds
 ```
 
-The last `.ci/run` on a clean clone (CI=true, an empty HOME), at commit b3bd6fc, took 23 min 18 s
-on 8 cores, with the four configurations side by side: signoff/pa_rc.toml at normal priority and
-the other three at nice 19 on the cores that it leaves. signoff/pa.toml, signoff/pa_rc.toml and
-signoff/pa_gate_drivers.toml ended SIGNOFF PASS, and signoff/pa_core.toml SIGNOFF OPEN with only
-items of signoff/pending open. The tests and the build took about a minute before them. Each
-configuration's time in that run, from the start of CI to the end of its log:
+The last `.ci/run` on a clean clone (CI=true, an empty HOME, ../shared beside it), at commit
+d3dc543, took 24 min 25 s on 8 cores, with the four configurations side by side:
+signoff/pa_rc.toml at normal priority and the other three at nice 19 on the cores that it leaves.
+signoff/pa.toml, signoff/pa_rc.toml and signoff/pa_gate_drivers.toml ended SIGNOFF PASS, and
+signoff/pa_core.toml SIGNOFF OPEN with only items of signoff/pending open. The tests and the build
+took about a minute before them. Each configuration's time in that run, from the start of CI to
+the end of its log:
 
 | Configuration | Verdict | Time | What takes it |
 |---|---|---|---|
-| signoff/pa.toml | SIGNOFF PASS | about 23 min, niced | spec 794 s (tx, stability, ramp, off, startup and the model bench at seven corners, 8 mismatch samples), faults 520 s |
-| signoff/pa_core.toml | SIGNOFF OPEN | about 20 min, niced | spec 781 s (core and ports benches at five corners, each with its resistance extraction), faults 377 s |
-| signoff/pa_gate_drivers.toml | SIGNOFF PASS | about 3.5 min, niced | DRC of the drivers and of pa_stage 135 s, spec 164 s (gate_drivers bench at five corners with its resistance extraction) |
-| signoff/pa_rc.toml | SIGNOFF PASS | about 23 min | five resistance-extracted tx runs of the whole stage side by side, 1353 s in all |
+| signoff/pa.toml | SIGNOFF PASS | about 24 min, niced | spec 823 s (tx, stability, ramp, off, startup and the model bench at seven corners, 8 mismatch samples), faults 557 s |
+| signoff/pa_core.toml | SIGNOFF OPEN | about 22 min, niced | spec 928 s (core and ports benches at five corners, each with its resistance extraction), faults 358 s |
+| signoff/pa_gate_drivers.toml | SIGNOFF PASS | about 4 min, niced | DRC of the drivers and of pa_stage 144 s, then the gate_drivers bench at five corners with its resistance extraction |
+| signoff/pa_rc.toml | SIGNOFF PASS | about 24 min | five resistance-extracted tx runs of the whole stage side by side, 1416 s in all |
 
 The resistance-extracted runs set CI's time. Before the gate drivers were placed, when the
 resistance runs extracted the core alone, CI took 16 min 9 s (commit 3bcbc70, pa_rc 554 s). The

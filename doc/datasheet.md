@@ -64,8 +64,8 @@ models with a Q of 15 (cells/coil.sp) and are placed outside the drawn core.
 ## Electrical characteristics
 
 The table is printed by doc/datasheet_table.py from the sign-off run `signoff run signoff/pa.toml`
-of the last clean-clone CI. Transistor figures come from the whole PA with pa_core drawn and extracted
-(capacitance only) and the other blocks as schematics. Model figures come from the compiled
+of the last clean-clone CI. Transistor figures come from the whole PA with the output stage (pa_core
+and its gate drivers) drawn and extracted (capacitance only) and the other blocks as schematics. Model figures come from the compiled
 Verilog-A model fitted at the same corner. Conditions are 0 dBm available from 50 ohm at 2.45 GHz
 into 50 ohm, with 10 uA of reference current. Peak voltages are maxima over the whole run, the
 2 ns drive ramp included.
