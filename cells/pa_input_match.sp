@@ -1,4 +1,4 @@
-* Input L-section, 50 ohm up to the driver gate
+* Input L-section to the driver gate, lighter than a 50 ohm match for power gain
 .include coil.sp
 
 .subckt pa_input_match rfin drv_gate bias vss

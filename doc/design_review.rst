@@ -433,3 +433,8 @@ output stage, the core with its drawn gate drivers), unless the row names anothe
        first segments' enables in pa_top, and the lowest step then falls 9.8 to 11.4 dB under the
        next
      - fault_segment_order, caught by step_drop_max
+   * - K1
+     - the datasheet called RFIN matched to 50 ohm; the lighter input section is not
+     - low
+     - pin table and section comment corrected: 3.7 dB of drive stays out at tt
+     - gain 17.61 dB against transducer gain 13.93 dB at tt

@@ -10,8 +10,8 @@ RLOAD = 50.0
 def columns(envelope_ns, output, stop_ns, ppp=64, vdd=1.8, idc=25e-3):
     """Columns of a run whose source EMF follows the PWL envelope (ns, peak V).
 
-    The PA input is a matched 50 ohm. output(t, a_in) gives the load amplitude for available
-    input amplitude a_in at time t (s)."""
+    The synthetic input is a plain 50 ohm, so all of the available power enters it. output(t, a_in)
+    gives the load amplitude for available input amplitude a_in at time t (s)."""
     # a uniform grid that ends exactly at the stop time, as ngspice's output does
     t = np.append(np.arange(int(stop_ns * 1e-9 * F0 * ppp)) / (F0 * ppp), stop_ns * 1e-9)
     times, values = zip(*envelope_ns)

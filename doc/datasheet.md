@@ -42,7 +42,7 @@ models with a Q of 15 (cells/coil.sp) and are placed outside the drawn core.
 
 | Pin | Direction | Description |
 |---|---|---|
-| rfin | input | RF input, 2.45 GHz, matched to a 50 ohm source (0.1 pF pad assumed) |
+| rfin | input | RF input, 2.45 GHz, driven from a 50 ohm source but not matched to it (0.1 pF pad assumed). At tt the power that enters is 3.7 dB under the available power (power gain against transducer gain, Electrical characteristics) |
 | rfout | output | RF output into a 50 ohm load (0.1 pF pad assumed), DC-returned to vss through 10 kohm |
 | vdd | supply | 1.62 to 1.98 V, through a bond wire of about 1 nH and 0.2 ohm |
 | vss | ground | ground and substrate |
