@@ -156,7 +156,7 @@ the rows that configuration holds.
 |---|---|---|---|---|---|---|---|
 | function_tt | at least 10 dBm | 13.93 | 13.93 | tt | 3.93 | met, extracted core (capacitance only) |  |
 | pout | at least 10 dBm | 13.93 | 11.35 | ss_rclow_lv_hot | 1.35 | met, extracted core (capacitance only) | 10.51 at ss_rclow_lv_hot |
-| pae | at least 25 % | 45.65 | 37.3 | ss_hot | 12.3 | met, extracted core (capacitance only) | 33.14 at ss_hot |
+| pae | at least 25 % | 45.65 | 37.3 | ss_hot | 12.3 | met, extracted core (capacitance only) | 33.15 at ss_hot |
 | gain | at least 10 dB | 17.61 | 14.25 | ss_hot | 4.25 | met, extracted core (capacitance only) |  |
 | h2 | at most -30 dBc | -45.1 | -37.47 | ss_cold | 7.47 | met, extracted core (capacitance only) |  |
 | switch_vds | at most 1.98 V | 0.9411 | 1.229 | ff_rchigh_hv_hot | 0.751 | met, extracted core (capacitance only) |  |
@@ -212,7 +212,7 @@ report.json and configuration.
 
 | Corner | Pout (dBm), c / rc | PAE (%), c / rc | sw_vgd (V), c / rc | cascode_vdg (V), c / rc | rc run |
 |---|---|---|---|---|---|
-| tt | 13.93 / 13.27 | 45.6 / 41.5 | 1.489 / 1.389 | 2.624 / 2.391 | pa_rc |
+| tt | 13.93 / 13.27 | 45.6 / 41.5 | 1.489 / 1.389 | 2.624 / 2.392 | pa_rc |
 | ss_hot | 11.60 / 10.75 | 37.3 / 33.1 | 1.279 / 1.182 | 1.956 / 1.746 | pa_rc |
 | ss_cold | 13.08 / 12.38 | 45.8 / 41.6 | 1.553 / 1.462 | 2.428 / 2.191 | pa_rc |
 | ff_hot | 14.25 / 13.48 | 43.9 / 39.4 | 1.633 / 1.562 | 2.688 / 2.430 | fast_corners |
@@ -238,7 +238,7 @@ by `doc/results_table.py --run build/signoff/pa_core` from the same CI run:
 | Row | Limit | tt | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
 | drain_charge | at most 0.59 pF | 1.805 | 1.949 | ff_hot | -1.36 | missed, extracted core (with resistance) |
-| sw_gate_r | at most 6.93 ohm | 6.755 | 6.871 | ff_hot | 0.0593 | met, extracted core (with resistance) |
+| sw_gate_r | at most 6.93 ohm | 6.762 | 6.878 | ff_hot | 0.0516 | met, extracted core (with resistance) |
 | drv_gate_r | at most 73.93 ohm | 67.29 | 72.66 | ss_hot | 1.27 | met, extracted core (with resistance) |
 | stack_ron | at most 5.42 ohm | 4.402 | 6.244 | ss_hot | -0.824 | missed, extracted core (with resistance) |
 
@@ -371,7 +371,7 @@ python3 doc/results_table.py --with-resistance      # adds the worst of the pa_r
 ```
 
 The last `.ci/run` on a clean clone (CI=true, an empty HOME, ../shared beside it), at commit
-d3dc543, took 24 min 25 s on 8 cores, with the four configurations side by side:
+4b2a859, took 22 min 53 s on 8 cores, with the four configurations side by side:
 signoff/pa_rc.toml at normal priority and the other three at nice 19 on the cores that it leaves.
 signoff/pa.toml, signoff/pa_rc.toml and signoff/pa_gate_drivers.toml ended SIGNOFF PASS, and
 signoff/pa_core.toml SIGNOFF OPEN with only items of signoff/pending open. The tests and the build
@@ -380,10 +380,10 @@ the end of its log:
 
 | Configuration | Verdict | Time | What takes it |
 |---|---|---|---|
-| signoff/pa.toml | SIGNOFF PASS | about 24 min, niced | spec 823 s (tx, stability, ramp, off, startup and the model bench at seven corners, 8 mismatch samples), faults 557 s |
-| signoff/pa_core.toml | SIGNOFF OPEN | about 22 min, niced | spec 928 s (core and ports benches at five corners, each with its resistance extraction), faults 358 s |
-| signoff/pa_gate_drivers.toml | SIGNOFF PASS | about 4 min, niced | DRC of the drivers and of pa_stage 144 s, then the gate_drivers bench at five corners with its resistance extraction |
-| signoff/pa_rc.toml | SIGNOFF PASS | about 24 min | five resistance-extracted tx runs of the whole stage side by side, 1416 s in all |
+| signoff/pa.toml | SIGNOFF PASS | about 21 min, niced | spec 781 s (tx, stability, ramp, off, startup and the model bench at seven corners, 8 mismatch samples), faults 412 s |
+| signoff/pa_core.toml | SIGNOFF OPEN | about 18 min, niced | spec 821 s (core and ports benches at five corners, each with its resistance extraction), faults 216 s |
+| signoff/pa_gate_drivers.toml | SIGNOFF PASS | about 3 min, niced | DRC of the drivers and of pa_stage 140 s, then the gate_drivers bench at five corners with its resistance extraction |
+| signoff/pa_rc.toml | SIGNOFF PASS | about 23 min | five resistance-extracted tx runs of the whole stage side by side, 1331 s in all |
 
 The resistance-extracted runs set CI's time. Before the gate drivers were placed, when the
 resistance runs extracted the core alone, CI took 16 min 9 s (commit 3bcbc70, pa_rc 554 s). The
